@@ -1,0 +1,33 @@
+* generator.sp   whole generator at one control voltage
+
+.param vc=0.75
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply, references and inputs
+* ------------------------------------------------------------------
+v_supply  vdd 0     dc {vdd}
+x_iref    iref 0    iref_bench
+x_vref    vref 0    vref_bench
+v_vc      vc_source 0  dc {vc}
+r_vc      vc_source vc 2k
+c_vc      vc 0 2p
+v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 10u 20u)
+r_en      en_source en 1k
+
+xdut      vdd iref vref vc en pwm 0  todramp_pwm
+x_load    pwm 0  pwm_load
+
+* ------------------------------------------------------------------
+* Run: start-up, then three measured periods
+* ------------------------------------------------------------------
+.control
+set num_threads=1
+save v(pwm) v(xdut.ramp) v(xdut.hyst) v(xdut.vth) v(xdut.reset) v(xdut.sell) v(vdd) i(v_supply)
+tran 0.2n 3.4u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata generator.txt v(pwm) v(xdut.ramp) v(xdut.hyst) v(xdut.vth) v(xdut.reset) v(xdut.sell) v(vdd) i(v_supply)
+.endc
+.end

@@ -1,0 +1,36 @@
+* startup.sp   enable, disable, low VC and EN glitch
+
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply, references and inputs
+* ------------------------------------------------------------------
+v_supply  vdd 0     dc {vdd}
+x_iref    iref 0    iref_bench
+x_vref    vref 0    vref_bench
+r_vc      vc_source vc 2k
+c_vc      vc 0 2p
+r_en      en_source en 1k
+xdut      vdd iref vref vc en pwm 0  todramp_pwm
+x_load    pwm 0  pwm_load
+
+* schedule
+*   0.3 us    enable at VC = 0.75 V, first ramp and first pulse
+*   2.8 us    disable a running generator
+*   3.4 us    enable at VC = 0.20 V, below the valley
+*   5.8 us    10 ns EN glitch at VC = 0.75 V
+v_en      en_source 0  pwl(0 0  300n 0  305n {vdd}  2.800u {vdd}  2.805u 0
++                          3.400u 0  3.405u {vdd}  5.400u {vdd}  5.405u 0
++                          5.800u 0  5.805u {vdd}  5.810u {vdd}  5.815u 0)
+v_vc      vc_source 0  pwl(0 0.75  3.0u 0.75  3.01u 0.20  5.5u 0.20  5.51u 0.75)
+
+.control
+set num_threads=1
+save v(xdut.ramp) v(xdut.hyst) v(xdut.cmp) v(pwm) v(en) v(vc) v(vdd)
+tran 0.2n 6.8u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xdut.ramp) v(xdut.hyst) v(xdut.cmp) v(pwm) v(en) v(vc) v(vdd)
+.endc
+.end

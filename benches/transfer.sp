@@ -1,0 +1,49 @@
+* transfer.sp   duty against control voltage, one run
+
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply, references and inputs
+* ------------------------------------------------------------------
+v_supply  vdd 0     dc {vdd}
+x_iref    iref 0    iref_bench
+x_vref    vref 0    vref_bench
+r_vc      vc_source vc 2k
+c_vc      vc 0 2p
+v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 30u 60u)
+r_en      en_source en 1k
+
+* VC levels, 1.25 us each after a 1.5 us start: 15 mV apart near both
+* ends, so at least one level lands within 10 to 12 % and 88 to 90 %
+v_vc      vc_source 0  pwl(
++  0      0.300   1.50u  0.300
++  1.51u  0.320   2.75u  0.320
++  2.76u  0.335   4.00u  0.335
++  4.01u  0.350   5.25u  0.350
++  5.26u  0.365   6.50u  0.365
++  6.51u  0.380   7.75u  0.380
++  7.76u  0.400   9.00u  0.400
++  9.01u  0.550  10.25u  0.550
++ 10.26u  0.750  11.50u  0.750
++ 11.51u  0.950  12.75u  0.950
++ 12.76u  1.080  14.00u  1.080
++ 14.01u  1.095  15.25u  1.095
++ 15.26u  1.110  16.50u  1.110
++ 16.51u  1.125  17.75u  1.125
++ 17.76u  1.140  19.00u  1.140
++ 19.01u  1.160  20.25u  1.160
++ 20.26u  1.200  21.50u  1.200 )
+
+xdut      vdd iref vref vc en pwm 0  todramp_pwm
+x_load    pwm 0  pwm_load
+
+.control
+set num_threads=1
+save v(pwm) v(xdut.hyst) v(vc) v(vdd)
+tran 0.2n 21.5u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.txt v(pwm) v(xdut.hyst) v(vc) v(vdd)
+.endc
+.end

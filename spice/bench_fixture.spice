@@ -1,0 +1,25 @@
+* ------------------------------------------------------------------
+* bench_fixture.spice   bench sources and PWM load
+* ------------------------------------------------------------------
+
+* IREF bench reference: 10 uA out of the pin, 10 Mohm and 5 pF
+.subckt iref_bench IREF VSS
+i_ref     IREF VSS  dc 10u
+r_leak    IREF VSS  10meg
+c_pin     IREF VSS  5p
+.ends iref_bench
+
+* VREF bench reference: 1.2 V through 200 ohm, 2 pF at the pin
+.subckt vref_bench VREF VSS
+v_ref     SOURCE VSS  dc 1.2
+r_source  SOURCE VREF 200
+c_pin     VREF VSS    2p
+.ends vref_bench
+
+* gate-driver input on its own supply, plus 1 pF
+.subckt pwm_load PWM VSS
+v_load    SUPPLY VSS  dc {vdd}
+x_pmos    OUT PWM SUPPLY SUPPLY sg13_hv_pmos w=20u l=0.45u ng=1 m=1
+x_nmos    OUT PWM VSS VSS       sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+c_load    PWM VSS 1p
+.ends pwm_load

@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------
+# post.py   figures of the todramp-pwm benches from ngspice records
+# ------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from todramp.waveform import (MeasurementError, average, comparator_delays, count_pulses,
+                              crossings, cycle_duty, finite, fit_deviation, load_table,
+                              period_and_duty, plateaus, ramp_turns, sink_ratio, slower,
+                              step_delay, trip_point)
+
+RAMP = "v(xdut.ramp)"
+HYST = "v(xdut.hyst)"
+VTH = "v(xdut.vth)"
+RESET = "v(xdut.reset)"
+SELL = "v(xdut.sell)"
+PWM = "v(pwm)"
+VC = "v(vc)"
+EN = "v(en)"
+VDD = "v(vdd)"
+IDD = "i(v_supply)"
+
+MEASURED_PERIODS = 3
+SETTLE = 50e-9
+LOW_FRACTION = 0.1
+RAMP_LOW = 0.1
+QUIET_WINDOW = 100e-9
+LONG_ENABLE = 300e-9
+GLITCH = 100e-9
+LOW_CONTROL = 0.25
+
+
+def half_supply(table):
+    return 0.5 * float(np.mean(table[VDD]))
+
+
+# ------------------------------------------------------------------
+# Whole generator
+# ------------------------------------------------------------------
+
+def generator(path):
+    table = load_table(path, [PWM, RAMP, HYST, VTH, RESET, SELL, VDD, IDD])
+    time, level = table["scale"], half_supply(table)
+
+    period, duty, edges = period_and_duty(time, table[PWM], level, MEASURED_PERIODS)
+    supply = -average(time, table[IDD], edges[0], edges[-1])
+
+    peaks, valleys = ramp_turns(time, table[RAMP], table[HYST], level)
+    t1, t2 = comparator_delays(time, table[RAMP], table[VTH], table[HYST], level)
+    ratio = sink_ratio(time, table[RAMP], peaks[-MEASURED_PERIODS:], valleys[-MEASURED_PERIODS:])
+
+    # tap change must lead the sink at every peak
+    select = crossings(time, table[SELL], level, "rise")
+    reset = crossings(time, table[RESET], level, "rise")
+    leads = [r - select[select <= r][-1] for r in reset if np.any(select <= r)]
+    if not leads:
+        raise MeasurementError("no RESET edge after a SELL edge")
+
+    return {
+        "freq_mhz": 1e-6 / period,
+        "duty_pct": duty,
+        "idd_ma": supply * 1e3,
+        "t1_ns": float(np.mean(t1[-MEASURED_PERIODS:])) * 1e9,
+        "t2_ns": float(np.mean(t2[-MEASURED_PERIODS:])) * 1e9,
+        "k": ratio,
+        "peak_v": float(np.mean(peaks[-MEASURED_PERIODS:, 1])),
+        "valley_v": float(np.mean(valleys[-MEASURED_PERIODS:, 1])),
+        "select_lead_ns": float(min(leads)) * 1e9,
+    }
+
+
+def transfer_points(path):
+    """VC level and duty of the last full ramp cycle on each VC plateau."""
+    table = load_table(path, [PWM, HYST, VC, VDD])
+    time, level = table["scale"], half_supply(table)
+    starts = crossings(time, table[HYST], level, "rise")
+
+    points = []
+    for begin, end in plateaus(time, table[VC], 2e-3, 200e-9):
+        inside = starts[(starts >= begin + SETTLE) & (starts <= end)]
+        if len(inside) < 2:
+            raise MeasurementError(f"no full ramp cycle on the plateau at {begin * 1e6:.2f} us")
+        control = average(time, table[VC], begin + SETTLE, end)
+        points.append((control, cycle_duty(time, table[PWM], level, inside[-2], inside[-1])))
+    if len(points) < 13:
+        raise MeasurementError(f"{len(points)} VC levels, at least 13 needed")
+    return points
+
+
+def transfer(path):
+    points = transfer_points(path)
+    deviation, gain, offset = fit_deviation([p[0] for p in points], [p[1] for p in points])
+    return {"duty_dev_pct": deviation, "gain_pct_per_v": gain, "levels": len(points)}
+
+
+def ramp(path):
+    table = load_table(path, [RAMP, HYST, RESET, VDD])
+    time, level = table["scale"], half_supply(table)
+    peaks, valleys = ramp_turns(time, table[RAMP], table[HYST], level)
+    amplitude = peaks[-MEASURED_PERIODS:, 1] - valleys[-MEASURED_PERIODS:, 1]
+
+    # charge step: peak against the fall line extrapolated back to it
+    steps = []
+    for (tp, vp), (tv, vv) in zip(peaks[-MEASURED_PERIODS:], valleys[-MEASURED_PERIODS:]):
+        inside = (time >= tp + 0.25 * (tv - tp)) & (time <= tv - 0.25 * (tv - tp))
+        gain, offset = np.polyfit(time[inside], table[RAMP][inside], 1)
+        steps.append(vp - (gain * tp + offset))
+    return {"amplitude_v": float(np.mean(amplitude)),
+            "reset_step_mv": float(np.mean(steps)) * 1e3}
+
+
+def startup(path):
+    table = load_table(path, [RAMP, HYST, PWM, EN, VC, VDD, "v(xdut.cmp)"])
+    time, level = table["scale"], half_supply(table)
+    ups = crossings(time, table[EN], level, "rise")
+    downs = crossings(time, table[EN], level, "fall")
+    if len(ups) == 0:
+        raise MeasurementError("EN never rises")
+
+    enables = []
+    for up in ups:
+        later = downs[downs > up]
+        enables.append((up, later[0] if len(later) else time[-1]))
+
+    # quiet state at the end of every long EN low interval
+    faults = 0
+    lows = [(time[0], ups[0])] + [(down, ups[ups > down][0]) for down in downs if np.any(ups > down)]
+    for begin, end in lows:
+        if end - begin < LONG_ENABLE:
+            continue
+        window = (time >= end - QUIET_WINDOW) & (time < end)
+        faults += int(np.max(table[RAMP][window]) > RAMP_LOW)
+        for name in (HYST, "v(xdut.cmp)", PWM):
+            faults += int(np.max(table[name][window]) > LOW_FRACTION * 2 * level)
+
+    main, low_control, glitch = None, 0, 0
+    for up, down in enables:
+        control = float(np.interp(up, time, table[VC]))
+        if down - up < GLITCH:
+            glitch += count_pulses(time, table[PWM], level, up, up + 1e-6)
+        elif control < LOW_CONTROL:
+            low_control += count_pulses(time, table[PWM], level, up, down)
+        elif main is None:
+            main = (up, down)
+    if main is None:
+        raise MeasurementError("no normal enable in the record")
+
+    up, down = main
+    hyst = crossings(time, table[HYST], level, "rise")
+    hyst = hyst[(hyst > up) & (hyst < down)]
+    falls = crossings(time, table[HYST], level, "fall")
+    if len(hyst) < 2:
+        raise MeasurementError("fewer than two ramps after enable")
+    after = falls[falls > hyst[1]]
+    stop = after[0] if len(after) else down
+    span = (time >= hyst[1]) & (time <= stop)
+    peak_time = time[span][np.argmax(table[RAMP][span])]
+
+    pulse_rise = crossings(time, table[PWM], level, "rise")
+    pulse_fall = crossings(time, table[PWM], level, "fall")
+    pulse_rise = pulse_rise[(pulse_rise > up) & (pulse_rise < down)]
+    if len(pulse_rise) == 0:
+        raise MeasurementError("no PWM pulse after enable")
+    width = pulse_fall[pulse_fall > pulse_rise[0]]
+    if len(width) == 0:
+        raise MeasurementError("first PWM pulse never ends")
+
+    return {"first_ramp_us": (peak_time - up) * 1e6,
+            "first_pulse_ns": (width[0] - pulse_rise[0]) * 1e9,
+            "enable_faults": faults,
+            "low_vc_pulses": low_control,
+            "glitch_pulses": glitch}
+
+
+# ------------------------------------------------------------------
+# PWM comparator alone
+# ------------------------------------------------------------------
+
+def offset(path):
+    table = load_table(path, ["v(ramp)", "v(vc)", "v(cmp)", VDD])
+    sweep = table["v(ramp)"] - table["v(vc)"]
+    return {"vos_mv": trip_point(sweep, table["v(cmp)"], half_supply(table)) * 1e3}
+
+
+def delay(path):
+    table = load_table(path, ["v(ramp_gate)", "v(vc_gate)", "v(cmp)", VDD])
+    time, level = table["scale"], half_supply(table)
+    difference = table["v(ramp_gate)"] - table["v(vc_gate)"]
+    middle = time[-1] / 2
+    first, second = time <= middle, time > middle
+    rising = step_delay(time[first], difference[first], table["v(cmp)"][first], level, "rise")
+    falling = step_delay(time[second], difference[second], table["v(cmp)"][second], level, "fall")
+    return {"delay_ns": slower([rising, falling]) * 1e9,
+            "rise_delay_ns": rising * 1e9, "fall_delay_ns": falling * 1e9}
+
+
+BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
+           "startup": startup, "offset": offset, "delay": delay}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the figures of one bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/BENCH.txt)")
+    arguments = parser.parse_args(argv)
+
+    record = arguments.record
+    if record is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("post: no record given and SIGNOFF_DIR unset", file=sys.stderr)
+            return 2
+        record = os.path.join(folder, arguments.bench + ".txt")
+    try:
+        figures = BENCHES[arguments.bench](record)
+        for name, value in figures.items():
+            print(f"{name} = {finite(float(value), name):.6g}")
+    except MeasurementError as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
