@@ -11,7 +11,7 @@ x_reset    RAMP RESET ISNK VSS                  ramp_reset
 
 * tap-selected thresholds
 x_string   VREF VL VSS                          threshold_string
-x_tap      VREF VL SELH SELL VTH                tap_select
+x_tap      VREF VL SELH SELL VTH VSS            tap_select
 x_hyst     VDD RAMP VTH ITH HYST VSS            hyst_comparator
 
 * PWM path
