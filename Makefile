@@ -12,7 +12,13 @@ XSCHEM_HOME := $(abspath $(BUILD))/xschem_home
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist clean
+CONFIG   := signoff/todramp_pwm.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS     ?= $(shell nproc)
+VC       ?= 0.75
+SIM      := signoff sim $(CONFIG)
+
+.PHONY: all netlist typ duty sweep corners mismatch test check clean
 
 all: netlist
 
@@ -32,6 +38,49 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch | $(NETLIST_DIR)
 
 $(NETLIST_DIR):
 	mkdir -p $@
+
+# ------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------
+
+typ: netlist
+	$(SIM) generator --corner tt --out $(BUILD)/typ
+	python3 -m todramp.report figures $(BUILD)/typ/spec/values.csv freq_mhz duty_pct idd_ma
+
+duty: netlist
+	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty
+	python3 -m todramp.report figures $(BUILD)/duty/spec/values.csv period_ns duty_pct
+
+# runt cases at VC = 0.28 V and 1.205 V are recorded, failures included
+sweep: netlist
+	mkdir -p runs
+	$(SIM) transfer --corner tt --out $(BUILD)/sweep
+	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
+	-$(SIM) generator --corner tt --at vc=0.28,1.205 -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
+	python3 -m todramp.report runt $(BUILD)/runt | tee -a runs/sweep_tt.txt
+
+corners: netlist
+	mkdir -p runs
+	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners
+	cp $(BUILD)/corners/spec/table.md runs/corners.md
+
+mismatch: netlist
+	mkdir -p runs
+	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch
+	cp $(BUILD)/mismatch/spec/table.md runs/mismatch.md
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+
+test:
+	python3 -m pytest -q tests
+
+check: netlist test
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

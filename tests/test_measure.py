@@ -17,6 +17,7 @@ CASES = pathlib.Path(__file__).parent / "cases"
 TOLERANCE = {"freq_mhz": 0.006, "duty_pct": 0.15, "idd_ma": 0.001, "t1_ns": 0.2, "t2_ns": 0.2,
              "k": 0.02, "peak_v": 0.002, "valley_v": 0.002, "first_ramp_us": 0.002,
              "first_pulse_ns": 1.0, "duty_dev_pct": 0.3, "levels": 0,
+             "period_ns": 1.5, "shortest_high_ns": 1.0, "shortest_low_ns": 1.0,
              "enable_faults": 0, "low_vc_pulses": 0, "glitch_pulses": 0}
 
 

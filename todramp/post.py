@@ -10,7 +10,7 @@ import numpy as np
 
 from todramp.waveform import (MeasurementError, average, comparator_delays, count_pulses,
                               crossings, cycle_duty, finite, fit_deviation, load_table,
-                              period_and_duty, plateaus, ramp_turns, sink_ratio, slower,
+                              period_and_duty, plateaus, pulse_extremes, ramp_turns, sink_ratio, slower,
                               step_delay, trip_point)
 
 RAMP = "v(xdut.ramp)"
@@ -60,7 +60,9 @@ def generator(path):
     if not leads:
         raise MeasurementError("no RESET edge after a SELL edge")
 
+    high, low = pulse_extremes(time, table[PWM], level, edges[0], edges[-1])
     return {
+        "period_ns": period * 1e9,
         "freq_mhz": 1e-6 / period,
         "duty_pct": duty,
         "idd_ma": supply * 1e3,
@@ -70,6 +72,8 @@ def generator(path):
         "peak_v": float(np.mean(peaks[-MEASURED_PERIODS:, 1])),
         "valley_v": float(np.mean(valleys[-MEASURED_PERIODS:, 1])),
         "select_lead_ns": float(min(leads)) * 1e9,
+        "shortest_high_ns": high * 1e9,
+        "shortest_low_ns": low * 1e9,
     }
 
 

@@ -118,6 +118,17 @@ def period_and_duty(time, pwm, level, count):
     return float(np.mean(periods)), float(np.mean(duties)), edges
 
 
+def pulse_extremes(time, pwm, level, start, stop):
+    """Shortest high and shortest low interval that lie wholly in [start, stop]."""
+    rises = crossings(time, pwm, level, "rise")
+    falls = crossings(time, pwm, level, "fall")
+    highs = [f - r for r in rises for f in falls[falls > r][:1] if start <= r and f <= stop]
+    lows = [r - f for f in falls for r in rises[rises > f][:1] if start <= f and r <= stop]
+    if not highs or not lows:
+        raise MeasurementError("no whole high and low interval")
+    return float(min(highs)), float(min(lows))
+
+
 def cycle_duty(time, pwm, level, start, stop):
     """Duty (%) of one ramp cycle between two reset edges."""
     return 100 * high_time(time, pwm, level, start, stop) / (stop - start)

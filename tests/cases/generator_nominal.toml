@@ -2,7 +2,7 @@
 # peak   = VH + s t1                    = 1.2120 V
 # valley = VL - (k - 1) s t2            = 0.2784 V
 # T      = k (peak - valley) / ((k - 1) s) = 518.67 ns
-# duty   = (VC - valley) / (peak - valley)
+# duty   = (VC - valley) / (peak - valley) = 50.514 %, high 262.0 ns, low 256.67 ns
 
 [input]
 duration = 3.2e-6
@@ -10,6 +10,9 @@ enable   = [[0.0, 0], [50e-9, 1]]
 control  = [[0.0, 0.75]]
 
 [expect]
+period_ns        = 518.67
+shortest_high_ns = 262.0
+shortest_low_ns  = 256.67
 freq_mhz = 1.92802
 duty_pct = 50.514
 idd_ma   = 0.15

@@ -1,0 +1,86 @@
+.. ------------------------------------------------------------------
+.. design_notes.rst   design failures met, with cause and fix
+.. ------------------------------------------------------------------
+
+=========================
+todramp-pwm design notes
+=========================
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come
+from schematic simulations at the corner named.
+
+1 Hysteretic comparator
+=======================
+
+1.1 First cut too slow
+----------------------
+
+The first cut gave t1 = 7.3 ns at typical in a closed-loop block bench. A 4 um PMOS
+mirror loaded the output node, and the output inverter tripped low, near 1.3 V. The
+mirror was shrunk to 1.2/0.45 um and the inverter made 2/0.5 um, which raised its trip
+point. t1 fell to 5.5 ns at typical and 5.9 ns at slow_hot.
+
+1.2 Larger cross-coupled ratio slowed the falling edge
+------------------------------------------------------
+
+A cross-coupled to diode ratio of 0.85 to 0.9 raised t2 to 4.9 ns at typical. With the
+pair fully switched the cross-coupled device pulls the low stage-1 node to ground, and
+a higher ratio slows its recovery. The ratio stays at 0.75.
+
+1.3 Output stage current above plan
+-----------------------------------
+
+The output stage draws about 18 uA at typical against 10 uA planned, because at
+L = 0.45 um the output devices carry about 1.5 times the diode current through the
+drain voltage difference. The 2 um output devices are kept for t2 margin at slow_hot.
+Output devices of 1.5 um would give about 14 uA at the cost of 0.3 ns on t1.
+
+1.4 No ground in tap_select
+---------------------------
+
+The planned port list of tap_select had no ground net, so the NMOS switch bulks had
+nowhere correct to go (on VL the VREF switch has the wrong body). VSS was added as the
+last port.
+
+2 PWM comparator
+================
+
+2.1 Cross-coupled loads too slow
+--------------------------------
+
+Cross-coupled NMOS loads gave a 25 ns delay at typical. The gate-drain capacitance of
+the stage-2 pair, multiplied by the stage-2 gain, put about 37 fF on each stage-1 node,
+and the cross-coupling drove the low side down to 0.6 V. Cascodes on the stage-2 pair,
+biased from a second diode stacked on IB2, cut the stage-1 node capacitance from 64 to
+26 fF.
+
+2.2 Small NMOS loads gave 3.9 mV offset
+---------------------------------------
+
+NMOS loads small enough for speed gave an offset sigma of 3.9 mV in 20 mismatch seeds.
+At about 0.4 V overdrive their gm is near 0.4 of the pair's, so they would need over
+100 um2 each to reach 0.7 mV. The loads are rppd resistors of 110 kohm, which have no
+threshold mismatch and add no gate capacitance. The stage-1 gain is 6.65.
+
+2.3 Wrong stage-2 tail ratio in a sizing sweep
+----------------------------------------------
+
+One sizing sweep ran the stage-2 tail at 4:1 (40 uA) because the diode was 2/1 um
+against an 8/1 um tail. It understated the delay by about 0.9 ns. The diode is 4/1 um,
+which gives 2:1 and 20 uA.
+
+2.4 Larger stage-2 pair and mirror
+----------------------------------
+
+A 4/1 um stage-2 pair, tried for offset, slowed the comparator to about 17 ns because its
+gate capacitance sits on the stage-1 nodes. A 4/2 um mirror saved 0.2 mV and cost 1 to
+2 ns. The stage-2 pair is 3/0.7 um and the mirror 3/1 um.
+
+2.5 Delay and offset short of their budgets
+-------------------------------------------
+
+The first cut gives 13.6 ns at typical and 15.2 ns at fast_hot against budgets of 8 and
+14 ns (limit 20 ns), and about 1.78 mV offset sigma in 20 seeds against a 1.4 mV budget
+(limit 2 mV). Stage-1 settling and the full swing of the stage-2 output share the delay
+about equally. In the static state the stage-2 tail node sits near ground, which
+lengthens recovery. Limiting that swing is the next step for speed.

@@ -1,0 +1,106 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   review findings and where each is covered
+.. ------------------------------------------------------------------
+
+=====================================
+todramp-pwm design review findings
+=====================================
+
+1 Plan review
+=============
+
+The plan was reviewed before design work by readers who had the requirements and the
+plan only. Nothing was simulated in that review. Each finding below changed the plan,
+and no requirement was eased. The table gives the failing case, its severity, the fix,
+and the bench, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ramp overshoots VH by I t1/CR and undershoots VL by 3 I t2/CR, so VC from
+       0.39 to 1.11 V gives about 13 to 89 % duty at typical and never reaches 10 %.
+     - serious
+     - The transfer bench steps VC over 17 levels from 0.30 to 1.20 V, 15 mV apart near
+       both ends, fits only the levels within 10 to 90 % duty, and fails unless they reach
+       below 12 % and above 88 %.
+     - transfer bench at every corner, test_transfer_levels_that_miss_the_ends_fail,
+       test_fit_deviation_refuses_a_missed_end
+   * - R2
+     - With GATE = EN and not CMP the first pulse after enable is too long, a 10 ns EN
+       glitch reaches PWM, and VC below the valley pulses at every enable.
+     - serious
+     - Arming latch ARMED in pwm_ctrl, set by HYST and cleared while EN is low, with
+       GATE = EN and ARMED and not CMP.
+     - startup bench (rows glitch_pulses, low_vc_pulses, first_ramp), and the synthetic
+       cases of test_startup_without_arming_latch_pulses
+   * - R3
+     - The frequency window was not checked at ss, 3.0 V, 125 C or at ff, 3.6 V, -40 C,
+       and the period budget left out the 10 Mohm bench leak, the VREF source drop and
+       the ratio error of an uncascoded sink.
+     - serious
+     - Five corners in the locked limits, the full period equation, a cascoded 4:1 sink,
+       CR centred with the bench model in place, and t1, t2, k, peak and valley printed.
+     - generator bench (frequency row at five corners)
+   * - R4
+     - Timed at the VC source, the 2 kohm and 2 pF network adds about 16 ns to the PWM
+       comparator delay.
+     - serious
+     - The delay bench drives the comparator gates through 50 ohm with 1 ns edges and
+       times from the differential zero crossing at the gates.
+     - delay bench at vcm = 0.39 and 1.11 V, test_delay_takes_the_slower_edge
+   * - R5
+     - The duty budget named kickback into VC, which is under 1 uV. The gate charge of
+       the PWM input pair released into RAMP is the larger term.
+     - minor
+     - Carried in the duty budget and rechecked when the input pair grows.
+     - transfer bench
+   * - R6
+     - A reset switch on the sink drain knocks RAMP about 16 mV below VH at every peak.
+     - minor
+     - Switch on the sink source, charge step under 5 mV, SELH and SELL switching no
+       later than RESET.
+     - ramp bench (reset_step_mv), generator bench (row select_before_reset)
+   * - R7
+     - VC between a threshold and the peak or valley gives runt pulses.
+     - minor
+     - Band stated in the datasheet.
+     - make sweep, listed cases at VC = 0.28 V and 1.205 V
+   * - R8
+     - The hysteretic input pair is close to triode at VL with its wells at its sources.
+     - minor
+     - Input-pair wells at VDD.
+     - saturation margin recorded in the design notes
+
+2 Second review
+===============
+
+A second reading of the plan and the specification found the case below. It was
+checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With RESET = HYST and the "not EN" term missing in the transistor pwm_ctrl, the
+       ramp chatters around VH while EN is low. first_ramp then passes with a better
+       figure, and no other row moves.
+     - serious
+     - The startup bench checks that RAMP, HYST, CMP and PWM are low at the end of every
+       EN low interval, before the first enable and after disabling a running generator,
+       and counts pulses in the low-VC and glitch cases. Each count is a row with a
+       limit of zero.
+     - rows enable_state, low_vc_pulses and glitch_pulses, and
+       test_startup_reset_without_enable_is_caught
