@@ -44,29 +44,31 @@ $(NETLIST_DIR):
 # ------------------------------------------------------------------
 
 typ: netlist
-	$(SIM) generator --corner tt --out $(BUILD)/typ
-	python3 -m todramp.report figures $(BUILD)/typ/spec/values.csv freq_mhz duty_pct idd_ma
+	$(SIM) generator --corner tt --out $(BUILD)/typ | tee $(BUILD)/typ.log
+	python3 -m todramp.report figures $(BUILD)/typ.log freq_mhz duty_pct idd_ma
 
 duty: netlist
-	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty
-	python3 -m todramp.report figures $(BUILD)/duty/spec/values.csv period_ns duty_pct
+	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty | tee $(BUILD)/duty.log
+	python3 -m todramp.report figures $(BUILD)/duty.log period_ns duty_pct
 
-# runt cases at VC = 0.28 V and 1.205 V are recorded, failures included
+# runt cases at VC = 0.28 V and 1.205 V are kept, failures included
 sweep: netlist
 	mkdir -p runs
 	$(SIM) transfer --corner tt --out $(BUILD)/sweep
 	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
 	-$(SIM) generator --corner tt --at vc=0.28,1.205 -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
-	python3 -m todramp.report runt $(BUILD)/runt | tee -a runs/sweep_tt.txt
+	{ echo "Runt band cases at tt, schematic (benches/generator.sp)"; \
+	  grep -E '^generator|^post|failed|error' $(BUILD)/runt.log || echo "  no figures: see $(BUILD)/runt.log"; \
+	} | tee -a runs/sweep_tt.txt
 
 corners: netlist
 	mkdir -p runs
-	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners
+	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners | tee $(BUILD)/corners.log
 	cp $(BUILD)/corners/spec/table.md runs/corners.md
 
 mismatch: netlist
 	mkdir -p runs
-	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch
+	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 	cp $(BUILD)/mismatch/spec/table.md runs/mismatch.md
 
 # ------------------------------------------------------------------

@@ -84,3 +84,32 @@ The first cut gives 13.6 ns at typical and 15.2 ns at fast_hot against budgets o
 (limit 2 mV). Stage-1 settling and the full swing of the stage-2 output share the delay
 about equally. In the static state the stage-2 tail node sits near ground, which
 lengthens recovery. Limiting that swing is the next step for speed.
+
+3 Whole generator
+=================
+
+3.1 Frequency low with the planned CR
+-------------------------------------
+
+With CR = 4.151 pF the first whole-generator run gave 1.82 MHz at typical. The gates of
+both comparators and the estimated wire loads add about 0.3 pF to RAMP. The four cmim
+units were cut from 26.25 to 25 um square (CR = 3.77 pF), which gives 1.99 MHz at
+typical and 1.79 to 2.22 MHz over the five corners.
+
+3.2 Operating point failure in one mismatch sample
+--------------------------------------------------
+
+Sample 22 of the 40-sample ramp run stopped with "timestep too small" after gmin and
+source stepping failed. Removing the mismatch of any one device library let it
+converge, so the cause is the Newton iteration limit of the initial operating point
+rather than one device. The DC iteration limit was raised to 500 (itl1) for every run.
+The operating point then converges directly, with RAMP at 23 mV while EN is low.
+
+3.3 VC plateaus split by the source network
+-------------------------------------------
+
+At slow_hot the transfer measurement found no full ramp cycle on one VC level. The
+plateau search compared every sample with the first of the plateau, which lay inside
+the 2 kohm and 2 pF edge, so the plateau was cut short. Plateaus are now the runs in
+which VC moves less than 5 mV over 20 ns, and a test with a filtered VC and 3 mV of
+kickback covers it.

@@ -17,7 +17,8 @@ def step(value, time):
 
 def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0.3,
               rise_delay=5e-9, fall_delay=3e-9, vdd=3.3, supply=-0.15e-3, dt=0.1e-9,
-              arming=True, reset_follows_enable=True, inverted=False):
+              arming=True, reset_follows_enable=True, inverted=False, control_tau=0.0,
+              kick=0.0):
     """Discrete-time ideal loop: ramp, hysteretic comparator with delays, control logic."""
     time = np.arange(0.0, duration, dt)
     en = step(enable, time) > 0.5
@@ -58,6 +59,16 @@ def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0
         ramp += dt * (slope - (ratio * slope if reset else 0.0))
         ramp = max(ramp, 0.0)
 
+    # VC pin: source network and comparator kickback
+    if control_tau > 0:
+        filtered = np.copy(vc)
+        for index in range(1, len(vc)):
+            filtered[index] = filtered[index - 1] + dt / control_tau * (vc[index] - filtered[index - 1])
+        vc = filtered
+    if kick:
+        edges = np.nonzero(np.diff(record["v(xdut.hyst)"]) > 0)[0]
+        for edge in edges:
+            vc[edge:edge + int(5e-9 / dt)] += kick
     record["v(vc)"] = vc
     record["v(vdd)"] = np.full_like(time, vdd)
     record["i(v_supply)"] = np.full_like(time, supply)

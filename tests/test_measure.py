@@ -97,6 +97,11 @@ def test_transfer_levels(tmp_path):
     assert figures["gain_pct_per_v"] == pytest.approx(100 / 0.9336, rel=0.01)
 
 
+def test_transfer_levels_with_settling_and_kickback(tmp_path):
+    figures = post.transfer(record(tmp_path, "transfer_levels", control_tau=4e-9, kick=3e-3))
+    check(figures, case("transfer_levels")["expect"])
+
+
 def test_transfer_levels_that_miss_the_ends_fail(tmp_path):
     with pytest.raises(MeasurementError, match="must reach"):
         post.transfer(record(tmp_path, "transfer_narrow"))

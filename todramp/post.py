@@ -84,7 +84,7 @@ def transfer_points(path):
     starts = crossings(time, table[HYST], level, "rise")
 
     points = []
-    for begin, end in plateaus(time, table[VC], 2e-3, 200e-9):
+    for begin, end in plateaus(time, table[VC], 5e-3, 200e-9):
         inside = starts[(starts >= begin + SETTLE) & (starts <= end)]
         if len(inside) < 2:
             raise MeasurementError(f"no full ramp cycle on the plateau at {begin * 1e6:.2f} us")

@@ -238,15 +238,20 @@ def fit_deviation(control, duty, low=10.0, high=90.0, reach_low=12.0, reach_high
     return float(np.max(np.abs(residual))), float(gain), float(offset)
 
 
-def plateaus(time, control, tolerance, minimum):
-    """Intervals over which control stays within tolerance, at least minimum long."""
+def plateaus(time, control, tolerance, minimum, lag=20e-9):
+    """Intervals at least minimum long over which control moves less than tolerance in lag."""
+    earlier = np.interp(time - lag, time, control)
+    still = (np.abs(control - earlier) <= tolerance) & (time >= time[0] + lag)
     intervals = []
-    start = 0
-    for index in range(1, len(time) + 1):
-        if index == len(time) or abs(control[index] - control[start]) > tolerance:
-            if time[index - 1] - time[start] >= minimum:
-                intervals.append((time[start], time[index - 1]))
-            start = index
+    start = None
+    for index in range(len(time) + 1):
+        if index < len(time) and still[index]:
+            if start is None:
+                start = index
+            continue
+        if start is not None and time[index - 1] - time[start] >= minimum:
+            intervals.append((time[start], time[index - 1]))
+        start = None
     return intervals
 
 
