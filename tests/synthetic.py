@@ -5,7 +5,7 @@
 import numpy as np
 
 COLUMNS = ["v(pwm)", "v(xdut.ramp)", "v(xdut.hyst)", "v(xdut.vth)", "v(xdut.reset)",
-           "v(xdut.sell)", "v(xdut.cmp)", "v(en)", "v(vc)", "v(vdd)", "i(v_supply)"]
+           "v(xdut.sell)", "v(xdut.cmp)", "v(xdut.x_hyst.stage1_n)", "v(en)", "v(vc)", "v(vdd)", "i(v_supply)"]
 
 
 def step(value, time):
@@ -70,6 +70,7 @@ def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0
         for edge in edges:
             vc[edge:edge + int(5e-9 / dt)] += kick
     record["v(vc)"] = vc
+    record["v(xdut.x_hyst.stage1_n)"] = np.full_like(time, 0.9)
     record["v(vdd)"] = np.full_like(time, vdd)
     record["i(v_supply)"] = np.full_like(time, supply)
     return time, record

@@ -61,6 +61,7 @@ def test_generator_ramp_figures_match_ramp_bench(tmp_path):
     figures = post.ramp(path)
     assert abs(figures["amplitude_v"] - (1.2120 - 0.2784)) <= 0.003
     assert abs(figures["reset_step_mv"]) < 1.0
+    assert figures["pair_drain_gate_v"] == pytest.approx(0.9 - 0.2784, abs=0.003)
 
 
 def test_tap_change_leads_reset(tmp_path):

@@ -22,6 +22,7 @@ PWM = "v(pwm)"
 VC = "v(vc)"
 EN = "v(en)"
 VDD = "v(vdd)"
+PAIR_DRAIN = "v(xdut.x_hyst.stage1_n)"
 IDD = "i(v_supply)"
 
 MEASURED_PERIODS = 3
@@ -102,19 +103,25 @@ def transfer(path):
 
 
 def ramp(path):
-    table = load_table(path, [RAMP, HYST, RESET, VDD])
+    table = load_table(path, [RAMP, HYST, VDD, PAIR_DRAIN])
     time, level = table["scale"], half_supply(table)
     peaks, valleys = ramp_turns(time, table[RAMP], table[HYST], level)
     amplitude = peaks[-MEASURED_PERIODS:, 1] - valleys[-MEASURED_PERIODS:, 1]
 
-    # charge step: peak against the fall line extrapolated back to it
+    # reset step: peak against the fall line extrapolated back to it; a charge step
+    # at turn-on shows positive, the rounding of a gradual sink turn-on negative
     steps = []
     for (tp, vp), (tv, vv) in zip(peaks[-MEASURED_PERIODS:], valleys[-MEASURED_PERIODS:]):
         inside = (time >= tp + 0.25 * (tv - tp)) & (time <= tv - 0.25 * (tv - tp))
         gain, offset = np.polyfit(time[inside], table[RAMP][inside], 1)
         steps.append(vp - (gain * tp + offset))
+
+    # hysteretic pair: drain above gate, against |Vth| for saturation
+    cycles = (time >= peaks[-MEASURED_PERIODS, 0]) & (time <= peaks[-1, 0])
+    drain_gate = table[PAIR_DRAIN][cycles] - table[RAMP][cycles]
     return {"amplitude_v": float(np.mean(amplitude)),
-            "reset_step_mv": float(np.mean(steps)) * 1e3}
+            "reset_step_mv": float(np.mean(steps)) * 1e3,
+            "pair_drain_gate_v": float(np.max(drain_gate))}
 
 
 def startup(path):
