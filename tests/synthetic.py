@@ -18,7 +18,7 @@ def step(value, time):
 def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0.3,
               rise_delay=5e-9, fall_delay=3e-9, vdd=3.3, supply=-0.15e-3, dt=0.1e-9,
               arming=True, reset_follows_enable=True, inverted=False, control_tau=0.0,
-              kick=0.0):
+              kick=0.0, dump=0.0):
     """Discrete-time ideal loop: ramp, hysteretic comparator with delays, control logic."""
     time = np.arange(0.0, duration, dt)
     en = step(enable, time) > 0.5
@@ -27,6 +27,7 @@ def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0
 
     ramp, hyst, armed = 0.0, False, False
     pending = None
+    was_reset = True
     for index, now in enumerate(time):
         reset = hyst or (not en[index] and reset_follows_enable)
         select_high = (not hyst) or (not en[index])
@@ -56,6 +57,9 @@ def generator(duration, enable, control, slope=2.4e6, ratio=4.0, high=1.2, low=0
         record["v(xdut.cmp)"][index] = vdd * cmp
         record["v(en)"][index] = vdd * en[index]
 
+        if reset and not was_reset:
+            ramp -= dump
+        was_reset = reset
         ramp += dt * (slope - (ratio * slope if reset else 0.0))
         ramp = max(ramp, 0.0)
 

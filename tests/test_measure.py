@@ -64,6 +64,12 @@ def test_generator_ramp_figures_match_ramp_bench(tmp_path):
     assert figures["pair_drain_gate_v"] == pytest.approx(0.9 - 0.2784, abs=0.003)
 
 
+@pytest.mark.parametrize("dump_mv", [2.0, 4.0])
+def test_reset_step_sign(tmp_path, dump_mv):
+    figures = post.ramp(record(tmp_path, "generator_nominal", dump=dump_mv * 1e-3))
+    assert figures["reset_step_mv"] == pytest.approx(dump_mv, abs=0.3)
+
+
 def test_tap_change_leads_reset(tmp_path):
     figures = post.generator(record(tmp_path, "generator_nominal"))
     assert figures["select_lead_ns"] >= 0
