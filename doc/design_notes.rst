@@ -6,13 +6,73 @@
 todramp-pwm design notes
 =========================
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come
-from schematic simulations at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Every figure
+is from a schematic simulation. Those of sections 1 to 3 come from block testbenches of
+the cells alone, which were run while designing and are not kept in the repository.
+Those of section 4 come from the project benches (make corners, make mismatch).
 
-1 Hysteretic comparator
+1 Ramp current path
+===================
+
+1.1 Sink ratio of 4.6
+---------------------
+
+The first sink gave k = 4.6. The replica switch under the reference diode had its gate
+on ISNK at about 0.9 V and dropped 19 mV against 3.3 mV on the sink switches. A
+level-shift diode (MLS) lifts ISNK to about 2 V, the replica is 16 um wide and each sink
+switch 10 um.
+
+1.2 Sink in triode
+------------------
+
+The sink units sat at 0.16 V drain voltage, in triode, and the sink output resistance
+was about 1 Mohm (k moved from 4.30 to 4.66 over the ramp). The rppd R1 in the reference
+branch raises the unit drain voltage to about 0.2 V, with wider cascodes. R1 first came
+out at half its intended value because a 0.5 um wide rppd has twice the squares of a
+1 um one. It was set by simulation to 0.5 by 36 um.
+
+1.3 Slow sink turn-on
+---------------------
+
+Turn-on took 34 ns and the sink current never recovered during the fall. While the sink
+is off its unit sources float up about 0.3 V, and at turn-on their gate capacitance
+kicks the gate line down 70 to 90 mV, which recovers only slowly through R1 from 10 uA.
+Decoupling capacitance on the line does not help, because the charge lost is about four
+times the kick whatever the capacitor. Smaller 8/1 um units and two small cancelling
+devices driven from RESET (MKG 2/0.45 um on the gate line, MKC 3/0.45 um on the cascode
+line) cut turn-on to 1.5 ns at typical.
+
+1.4 Overcompensated turn-on at fast_cold
+----------------------------------------
+
+With 2.5 and 5 um cancelling devices the turn-on step reached 17.6 mV at fast_cold,
+because the coupling grows with the supply. The 2 and 3 um sizes keep it at or below
+3.4 mV over the corners.
+
+1.5 Mirror output resistance at fast_cold
+-----------------------------------------
+
+Widening the weak cascode bias diode dropped the unit source-drain voltage to 0.32 V and
+the RAMP output resistance to 78 Mohm at fast_cold. The 2/4 um diode was kept, which
+gives 128 Mohm at fast_cold, 3.6 V and RAMP = 0.2 V.
+
+1.6 Open points of the first cut
+--------------------------------
+
+The sink ratio moves 1.5 % over the fall at typical and 3 % at slow_hot against a budget
+of 0.1 %, mostly in the bottom 100 mV, where the cascode and units near triode. During
+the fall k is 3.92 rather than the DC 3.99, because the sink cascodes draw about 0.15 uA
+from their own bias line through their gate-drain capacitance. After turn-off the
+sink nodes recharge and take a further 14 to 18 mV from RAMP, which lowers the valley.
+These figures come from block runs of the three cells alone. In the whole generator the
+duty deviation stays at or below 0.22 % of the period over the corners (make corners,
+schematic), so none of them costs a row yet. No mismatch run of the sink alone has
+been made.
+
+2 Hysteretic comparator
 =======================
 
-1.1 First cut too slow
+2.1 First cut too slow
 ----------------------
 
 The first cut gave t1 = 7.3 ns at typical in a closed-loop block bench. A 4 um PMOS
@@ -20,14 +80,14 @@ mirror loaded the output node, and the output inverter tripped low, near 1.3 V. 
 mirror was shrunk to 1.2/0.45 um and the inverter made 2/0.5 um, which raised its trip
 point. t1 fell to 5.5 ns at typical and 5.9 ns at slow_hot.
 
-1.2 Larger cross-coupled ratio slowed the falling edge
+2.2 Larger cross-coupled ratio slowed the falling edge
 ------------------------------------------------------
 
 A cross-coupled to diode ratio of 0.85 to 0.9 raised t2 to 4.9 ns at typical. With the
 pair fully switched the cross-coupled device pulls the low stage-1 node to ground, and
 a higher ratio slows its recovery. The ratio stays at 0.75.
 
-1.3 Output stage current above plan
+2.3 Output stage current above plan
 -----------------------------------
 
 The output stage draws about 18 uA at typical against 10 uA planned, because at
@@ -35,17 +95,17 @@ L = 0.45 um the output devices carry about 1.5 times the diode current through t
 drain voltage difference. The 2 um output devices are kept for t2 margin at slow_hot.
 Output devices of 1.5 um would give about 14 uA at the cost of 0.3 ns on t1.
 
-1.4 No ground in tap_select
+2.4 No ground in tap_select
 ---------------------------
 
 The planned port list of tap_select had no ground net, so the NMOS switch bulks had
 nowhere correct to go (on VL the VREF switch has the wrong body). VSS was added as the
 last port.
 
-2 PWM comparator
+3 PWM comparator
 ================
 
-2.1 Cross-coupled loads too slow
+3.1 Cross-coupled loads too slow
 --------------------------------
 
 Cross-coupled NMOS loads gave a 25 ns delay at typical. The gate-drain capacitance of
@@ -54,7 +114,7 @@ and the cross-coupling drove the low side down to 0.6 V. Cascodes on the stage-2
 biased from a second diode stacked on IB2, cut the stage-1 node capacitance from 64 to
 26 fF.
 
-2.2 Small NMOS loads gave 3.9 mV offset
+3.2 Small NMOS loads gave 3.9 mV offset
 ---------------------------------------
 
 NMOS loads small enough for speed gave an offset sigma of 3.9 mV in 20 mismatch seeds.
@@ -62,33 +122,34 @@ At about 0.4 V overdrive their gm is near 0.4 of the pair's, so they would need 
 100 um2 each to reach 0.7 mV. The loads are rppd resistors of 110 kohm, which have no
 threshold mismatch and add no gate capacitance. The stage-1 gain is 6.65.
 
-2.3 Wrong stage-2 tail ratio in a sizing sweep
+3.3 Wrong stage-2 tail ratio in a sizing sweep
 ----------------------------------------------
 
 One sizing sweep ran the stage-2 tail at 4:1 (40 uA) because the diode was 2/1 um
 against an 8/1 um tail. It understated the delay by about 0.9 ns. The diode is 4/1 um,
 which gives 2:1 and 20 uA.
 
-2.4 Larger stage-2 pair and mirror
+3.4 Larger stage-2 pair and mirror
 ----------------------------------
 
 A 4/1 um stage-2 pair, tried for offset, slowed the comparator to about 17 ns because its
 gate capacitance sits on the stage-1 nodes. A 4/2 um mirror saved 0.2 mV and cost 1 to
 2 ns. The stage-2 pair is 3/0.7 um and the mirror 3/1 um.
 
-2.5 Delay and offset short of their budgets
+3.5 Delay and offset short of their budgets
 -------------------------------------------
 
 The first cut gives 13.6 ns at typical and 15.2 ns at fast_hot against budgets of 8 and
 14 ns (limit 20 ns), and about 1.78 mV offset sigma in 20 seeds against a 1.4 mV budget
-(limit 2 mV). Stage-1 settling and the full swing of the stage-2 output share the delay
+(limit 2 mV). The project benches give 13.4 ns at typical, 14.9 ns at fast_hot (make
+corners) and 1.68 mV sigma in 40 samples (make mismatch). Stage-1 settling and the full swing of the stage-2 output share the delay
 about equally. In the static state the stage-2 tail node sits near ground, which
 lengthens recovery. Limiting that swing is the next step for speed.
 
-3 Whole generator
+4 Whole generator
 =================
 
-3.1 Frequency low with the planned CR
+4.1 Frequency low with the planned CR
 -------------------------------------
 
 With CR = 4.151 pF the first whole-generator run gave 1.82 MHz at typical. The gates of
@@ -96,7 +157,7 @@ both comparators and the estimated wire loads add about 0.3 pF to RAMP. The four
 units were cut from 26.25 to 25 um square (CR = 3.77 pF), which gives 1.99 MHz at
 typical and 1.79 to 2.22 MHz over the five corners.
 
-3.2 Operating point failure in one mismatch sample
+4.2 Operating point failure in one mismatch sample
 --------------------------------------------------
 
 Sample 22 of the 40-sample ramp run stopped with "timestep too small" after gmin and
@@ -105,7 +166,7 @@ converge, so the cause is the Newton iteration limit of the initial operating po
 rather than one device. The DC iteration limit was raised to 500 (itl1) for every run.
 The operating point then converges directly, with RAMP at 23 mV while EN is low.
 
-3.3 VC plateaus split by the source network
+4.3 VC plateaus split by the source network
 -------------------------------------------
 
 At slow_hot the transfer measurement found no full ramp cycle on one VC level. The
