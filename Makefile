@@ -65,6 +65,11 @@ corners: netlist
 	mkdir -p runs
 	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners | tee $(BUILD)/corners.log
 	cp $(BUILD)/corners/spec/table.md runs/corners.md
+	{ echo "Ramp figures from the generator runs of make corners, schematic"; \
+	  for corner in tt slow_cold slow_hot fast_hot fast_cold; do \
+	    echo "$$corner"; \
+	    python3 -m todramp.post ramp $(BUILD)/corners/spec/generator/$$corner/generator.txt 2>&1 | sed 's/^/  /'; \
+	  done; } | tee runs/corners_ramp.txt
 
 mismatch: netlist
 	mkdir -p runs

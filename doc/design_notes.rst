@@ -102,6 +102,16 @@ The planned port list of tap_select had no ground net, so the NMOS switch bulks 
 nowhere correct to go (on VL the VREF switch has the wrong body). VSS was added as the
 last port.
 
+2.5 Input pair margin at the valley
+-----------------------------------
+
+With the wells at their sources the input pair would sit within about 10 mV of triode
+at the valley at fast corners. The wells go to VDD, which raises the pair threshold.
+The block bench gave a saturation margin (Vsd - Vdsat) of 0.55 V at slow_hot and 0.69 V
+at typical with 0.26 V at the input. In the whole generator the drain of the RAMP-side
+device stays at most 0.51 to 0.67 V above its gate over the five corners
+(pair_drain_gate_v in runs/corners_ramp.txt), well under the raised threshold.
+
 3 PWM comparator
 ================
 

@@ -76,7 +76,8 @@ and the bench, test or run that covers it.
      - The hysteretic input pair is close to triode at VL with its wells at its sources.
      - minor
      - Input-pair wells at VDD.
-     - saturation margin recorded in the design notes
+     - design notes, section 2.5, with pair_drain_gate_v from the ramp figures of
+       make corners
 
 2 Second review
 ===============
