@@ -66,7 +66,9 @@ and the bench, test or run that covers it.
      - minor
      - Switch on the sink source, charge step under 5 mV, SELH and SELL switching no
        later than RESET.
-     - ramp bench (reset_step_mv), generator bench (row select_before_reset)
+     - ramp bench (reset_step_mv, -9.5 to +2.3 mV over the corners in
+       runs/corners_ramp.txt, positive for a charge step), generator bench (row
+       select_before_reset)
    * - R7
      - VC between a threshold and the peak or valley gives runt pulses.
      - minor
