@@ -8,13 +8,9 @@
 * Supply, references and inputs
 * ------------------------------------------------------------------
 v_supply  vdd 0     dc {vdd}
-x_iref    iref 0    iref_bench
-x_vref    vref 0    vref_bench
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
 v_vc      vc_source 0  dc {vc}
-r_vc      vc_source vc 2k
-c_vc      vc 0 2p
 v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 10u 20u)
-r_en      en_source en 1k
 
 xdut      vdd iref vref vc en pwm 0  todramp_pwm
 x_load    pwm 0  pwm_load

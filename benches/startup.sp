@@ -7,11 +7,7 @@
 * Supply, references and inputs
 * ------------------------------------------------------------------
 v_supply  vdd 0     dc {vdd}
-x_iref    iref 0    iref_bench
-x_vref    vref 0    vref_bench
-r_vc      vc_source vc 2k
-c_vc      vc 0 2p
-r_en      en_source en 1k
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
 xdut      vdd iref vref vc en pwm 0  todramp_pwm
 x_load    pwm 0  pwm_load
 

@@ -7,12 +7,8 @@
 * Supply, references and inputs
 * ------------------------------------------------------------------
 v_supply  vdd 0     dc {vdd}
-x_iref    iref 0    iref_bench
-x_vref    vref 0    vref_bench
-r_vc      vc_source vc 2k
-c_vc      vc 0 2p
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
 v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 30u 60u)
-r_en      en_source en 1k
 
 * VC levels, 1.25 us each after a 1.5 us start: 15 mV apart near both
 * ends, so at least one level lands within 10 to 12 % and 88 to 90 %

@@ -22,6 +22,9 @@ on ISNK at about 0.9 V and dropped 19 mV against 3.3 mV on the sink switches. A
 level-shift diode (MLS) lifts ISNK to about 2 V, the replica is 16 um wide and each sink
 switch 10 um.
 
+A netlisting slip met on the way gave two devices of ramp_mirror the same name (MB2).
+The bias branch devices were renamed MBA and MBB.
+
 1.2 Sink in triode
 ------------------
 
@@ -105,8 +108,9 @@ last port.
 2.5 Input pair margin at the valley
 -----------------------------------
 
-With the wells at their sources the input pair would sit within about 10 mV of triode
-at the valley at fast corners. The wells go to VDD, which raises the pair threshold.
+The plan review estimated that with the wells at their sources the input pair would sit
+within about 10 mV of triode at the valley at fast corners. This was not simulated. The
+wells go to VDD, which raises the pair threshold.
 The block bench gave a saturation margin (Vsd - Vdsat) of 0.55 V at slow_hot and 0.69 V
 at typical with 0.26 V at the input. In the whole generator the drain of the RAMP-side
 device stays at most 0.51 to 0.67 V above its gate over the five corners
@@ -184,3 +188,12 @@ plateau search compared every sample with the first of the plateau, which lay in
 the 2 kohm and 2 pF edge, so the plateau was cut short. Plateaus are now the runs in
 which VC moves less than 5 mV over 20 ns, and a test with a filtered VC and 3 mV of
 kickback covers it.
+
+4.4 Duty lost at an edge on the interval start
+----------------------------------------------
+
+The first duty measurement took the PWM state at the start of each period from the
+sampled value there. Periods start on a PWM edge, so the state was read exactly at the
+threshold and came out either way, and an inverted PWM read 27 % instead of 81.6 % in a
+synthetic record. The state at the start is now taken from the first edge inside the
+interval, and a test with a swapped PWM polarity covers it.

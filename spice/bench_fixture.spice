@@ -23,3 +23,12 @@ x_pmos    OUT PWM SUPPLY SUPPLY sg13_hv_pmos w=20u l=0.45u ng=1 m=1
 x_nmos    OUT PWM VSS VSS       sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 c_load    PWM VSS 1p
 .ends pwm_load
+
+* references and input networks of the whole-generator benches
+.subckt generator_inputs IREF VREF VC_SOURCE VC EN_SOURCE EN VSS
+x_iref    IREF VSS          iref_bench
+x_vref    VREF VSS          vref_bench
+r_vc      VC_SOURCE VC      2k
+c_vc      VC VSS            2p
+r_en      EN_SOURCE EN      1k
+.ends generator_inputs
