@@ -18,7 +18,7 @@ JOBS     ?= $(shell nproc)
 VC       ?= 0.75
 SIM      := signoff sim $(CONFIG)
 
-.PHONY: all netlist typ duty sweep corners mismatch test check clean
+.PHONY: all netlist typ duty sweep corners mismatch crossings test check clean
 
 all: netlist
 
@@ -75,6 +75,22 @@ mismatch: netlist
 	mkdir -p runs
 	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 	cp $(BUILD)/mismatch/spec/table.md runs/mismatch.md
+
+# each block's shortest bench once at the range crossings, failures kept
+CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_cold_high_wcs
+
+crossings: netlist
+	mkdir -p runs
+	-signoff sim benches/crossings.toml delay offset generator startup --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	{ echo "# Range crossings"; echo; \
+	  echo "Each block's shortest bench at the crossings of benches/crossings.toml (make crossings)."; \
+	  echo "Rows are judged against the limits of signoff/todramp_pwm.toml."; echo; \
+	  cat $(BUILD)/crossings/spec/table.md 2>/dev/null || echo "no table: the run stopped, see the lines below"; \
+	  echo; echo "Every line that the benches printed:"; echo; echo '```'; \
+	  grep -vE '^\s*$$' $(BUILD)/crossings.log; echo '```'; \
+	} > runs/crossings.md
+	cat runs/crossings.md
 
 # ------------------------------------------------------------------
 # Tests and sign-off
