@@ -21,12 +21,12 @@ C {lab_pin.sym} 40 -360 0 0 {name=l4 lab=VSS}
 C {sg13g2_pr/rppd.sym} 40 -260 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 40 -290 0 0 {name=l5 lab=ncas}
 C {lab_pin.sym} 40 -230 0 0 {name=l6 lab=ngate}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -160 0 0 {name=MCREF l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -160 0 0 {name=MCREF l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -190 0 0 {name=l7 lab=ngate}
 C {lab_pin.sym} 40 -130 0 0 {name=l8 lab=y_ref}
 C {lab_pin.sym} 0 -160 0 0 {name=l9 lab=ncas}
 C {lab_pin.sym} 40 -160 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 -60 0 0 {name=MREF l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 -60 0 0 {name=MREF l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 -90 0 0 {name=l11 lab=y_ref}
 C {lab_pin.sym} 40 -30 0 0 {name=l12 lab=s_ref}
 C {lab_pin.sym} 0 -60 0 0 {name=l13 lab=ngate}
@@ -42,12 +42,12 @@ T {IR sets unit VDS near 0.2 V} -200 -260 0 0 0.2 0.2 {}
 T {replica of the switch drop} -200 40 0 0 0.2 0.2 {}
 T {Sink, four units
 --------------------} 260 -480 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -160 0 0 {name=MCS1 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -160 0 0 {name=MCS1 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -190 0 0 {name=l19 lab=RAMP}
 C {lab_pin.sym} 320 -130 0 0 {name=l20 lab=y_sink}
 C {lab_pin.sym} 280 -160 0 0 {name=l21 lab=ncas}
 C {lab_pin.sym} 320 -160 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MS1 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MS1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 0 {name=l23 lab=y_sink}
 C {lab_pin.sym} 320 -30 0 0 {name=l24 lab=s_sink}
 C {lab_pin.sym} 280 -60 0 0 {name=l25 lab=ngate}
@@ -57,12 +57,12 @@ C {lab_pin.sym} 320 10 0 0 {name=l27 lab=s_sink}
 C {lab_pin.sym} 320 70 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 280 40 0 0 {name=l29 lab=RESET}
 C {lab_pin.sym} 320 40 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -160 0 0 {name=MCS2 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -160 0 0 {name=MCS2 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -190 0 0 {name=l31 lab=RAMP}
 C {lab_pin.sym} 500 -130 0 0 {name=l32 lab=y_sink}
 C {lab_pin.sym} 460 -160 0 0 {name=l33 lab=ncas}
 C {lab_pin.sym} 500 -160 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 -60 0 0 {name=MS2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -60 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -90 0 0 {name=l35 lab=y_sink}
 C {lab_pin.sym} 500 -30 0 0 {name=l36 lab=s_sink}
 C {lab_pin.sym} 460 -60 0 0 {name=l37 lab=ngate}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 500 10 0 0 {name=l39 lab=s_sink}
 C {lab_pin.sym} 500 70 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 460 40 0 0 {name=l41 lab=RESET}
 C {lab_pin.sym} 500 40 0 0 {name=l42 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 -160 0 0 {name=MCS3 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -160 0 0 {name=MCS3 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -190 0 0 {name=l43 lab=RAMP}
 C {lab_pin.sym} 680 -130 0 0 {name=l44 lab=y_sink}
 C {lab_pin.sym} 640 -160 0 0 {name=l45 lab=ncas}
 C {lab_pin.sym} 680 -160 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=MS3 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -60 0 0 {name=MS3 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -90 0 0 {name=l47 lab=y_sink}
 C {lab_pin.sym} 680 -30 0 0 {name=l48 lab=s_sink}
 C {lab_pin.sym} 640 -60 0 0 {name=l49 lab=ngate}
@@ -87,12 +87,12 @@ C {lab_pin.sym} 680 10 0 0 {name=l51 lab=s_sink}
 C {lab_pin.sym} 680 70 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 640 40 0 0 {name=l53 lab=RESET}
 C {lab_pin.sym} 680 40 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -160 0 0 {name=MCS4 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -160 0 0 {name=MCS4 l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -190 0 0 {name=l55 lab=RAMP}
 C {lab_pin.sym} 860 -130 0 0 {name=l56 lab=y_sink}
 C {lab_pin.sym} 820 -160 0 0 {name=l57 lab=ncas}
 C {lab_pin.sym} 860 -160 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 -60 0 0 {name=MS4 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 -60 0 0 {name=MS4 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -90 0 0 {name=l59 lab=y_sink}
 C {lab_pin.sym} 860 -30 0 0 {name=l60 lab=s_sink}
 C {lab_pin.sym} 820 -60 0 0 {name=l61 lab=ngate}
@@ -102,25 +102,25 @@ C {lab_pin.sym} 860 10 0 0 {name=l63 lab=s_sink}
 C {lab_pin.sym} 860 70 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 820 40 0 0 {name=l65 lab=RESET}
 C {lab_pin.sym} 860 40 0 0 {name=l66 lab=VSS}
-T {cascodes keep the sink drain at RAMP} 1040 -160 0 0 0.2 0.2 {}
-T {8/1 um units, small gate charge} 1040 -60 0 0 0.2 0.2 {}
+T {cascodes keep the sink drain at RAMP, L = 0.5 um for less gate charge} 1040 -160 0 0 0.2 0.2 {}
+T {4/0.5 um units, small gate charge} 1040 -60 0 0 0.2 0.2 {}
 T {switch on the source side} 1040 30 0 0 0.2 0.2 {}
 T {1.4 mV drop at 40 uA} 1040 50 0 0 0.2 0.2 {}
 T {Turn-on kick cancellation
 -----------------------------} 0 140 0 0 0.35 0.35 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 260 0 0 {name=MKG l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 260 0 0 {name=MKG l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 230 0 0 {name=l67 lab=ngate}
 C {lab_pin.sym} 40 290 0 0 {name=l68 lab=ngate}
 C {lab_pin.sym} 0 260 0 0 {name=l69 lab=RESET}
 C {lab_pin.sym} 40 260 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MKC l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MKC l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l71 lab=ncas}
 C {lab_pin.sym} 220 290 0 0 {name=l72 lab=ncas}
 C {lab_pin.sym} 180 260 0 0 {name=l73 lab=RESET}
 C {lab_pin.sym} 220 260 0 0 {name=l74 lab=VSS}
-T {When RESET rises, the falling unit sources pull ngate and ncas down and} 0 320 0 0 0.2 0.2 {}
-T {the sink would need about 10 ns to reach full current. MKG and MKC return} 0 340 0 0 0.2 0.2 {}
-T {that charge from RESET. Larger sizes overshoot by more than 5 mV at fast_cold.} 0 360 0 0 0.2 0.2 {}
+T {When RESET rises, the unit and cascode sources fall from where they floated} 0 320 0 0 0.2 0.2 {}
+T {while off and pull ngate and ncas down. MKG and MKC return that charge from} 0 340 0 0 0.2 0.2 {}
+T {RESET. Their coupling grows with the supply, so keep them scaled to the sink gate area.} 0 360 0 0 0.2 0.2 {}
 T {Wire load
 -------------} 700 140 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 720 260 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
