@@ -18,7 +18,7 @@ JOBS     ?= $(shell nproc)
 VC       ?= 0.75
 SIM      := signoff sim $(CONFIG)
 
-.PHONY: all netlist typ duty sweep corners mismatch test check clean
+.PHONY: all netlist typ duty sweep corners mismatch powerup test check clean
 
 all: netlist
 
@@ -75,6 +75,35 @@ mismatch: netlist
 	mkdir -p runs
 	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 	cp $(BUILD)/mismatch/spec/table.md runs/mismatch.md
+
+# EN tied to VDD while VDD ramps is a listed case with no row, failures included
+powerup: netlist
+	mkdir -p runs
+	-$(SIM) powerup -j 2 --at vc=0.2,0.75 --out $(BUILD)/powerup > $(BUILD)/powerup.log 2>&1
+	{ echo "# Power-up with EN tied to VDD"; \
+	  echo; \
+	  echo "Schematic simulation of the powerup bench (benches/powerup.sp), written by make powerup."; \
+	  echo "VDD ramps from 0 to the corner's supply in 10 us with EN fed from VDD through 1 kohm."; \
+	  echo "A pulse counts when PWM rises above half the rising VDD before VDD is within 1 % of its final value."; \
+	  echo; \
+	  echo "The figures of each corner and control voltage are listed below."; \
+	  echo; \
+	  echo "| Corner | VC (V) | Pulses before VDD settles | Longest of them (ns) | Highest PWM before settling (V) |"; \
+	  echo "|---|---|---|---|---|"; \
+	  for corner in tt slow_cold slow_hot fast_hot fast_cold; do \
+	    for vc in 0.2 0.75; do \
+	      line=$$(grep -E "^powerup $$corner vc=$$vc:" $(BUILD)/powerup.log | head -1); \
+	      pulses=$$(echo "$$line" | sed -n 's/.*powerup_pulses=\([^,]*\).*/\1/p'); \
+	      longest=$$(echo "$$line" | sed -n 's/.*longest_pulse_ns=\([^,]*\).*/\1/p'); \
+	      highest=$$(echo "$$line" | sed -n 's/.*highest_pwm_v=\([^,]*\).*/\1/p'); \
+	      if [ -n "$$pulses" ]; then \
+	        echo "| $$corner | $$vc | $$pulses | $$longest | $$highest |"; \
+	      else \
+	        echo "| $$corner | $$vc | failed: $${line#*: } | | |"; \
+	      fi; \
+	    done; \
+	  done; } > runs/powerup.md
+	cat runs/powerup.md
 
 # ------------------------------------------------------------------
 # Tests and sign-off

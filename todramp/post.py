@@ -33,6 +33,9 @@ QUIET_WINDOW = 100e-9
 LONG_ENABLE = 300e-9
 GLITCH = 100e-9
 LOW_CONTROL = 0.25
+SETTLED = 0.01
+SETTLED_SPAN = 1e-6
+SUPPLY_FLOOR = 0.2
 
 
 def half_supply(table):
@@ -187,6 +190,38 @@ def startup(path):
             "glitch_pulses": glitch}
 
 
+def powerup(path):
+    table = load_table(path, [PWM, VDD])
+    time, pwm, supply = table["scale"], table[PWM], table[VDD]
+    final = float(supply[-1])
+    if final <= 0:
+        raise MeasurementError("VDD ends at or below zero")
+
+    away = np.nonzero(np.abs(supply - final) > SETTLED * final)[0]
+    settled = time[away[-1] + 1] if len(away) else time[0]
+    if settled + SETTLED_SPAN > time[-1]:
+        raise MeasurementError("VDD settles less than 1 us before the record ends")
+
+    # high against half the rising supply, with a floor to keep out noise near 0 V
+    level = 0.5 * np.maximum(supply, SUPPLY_FLOOR * final)
+    rises = crossings(time, pwm - level, 0.0, "rise")
+    falls = crossings(time, pwm - level, 0.0, "fall")
+    early = rises[rises < settled]
+    if pwm[0] >= level[0]:
+        early = np.concatenate(([time[0]], early))
+
+    widths = []
+    for rise in early:
+        ends = falls[falls > rise]
+        if len(ends) == 0:
+            raise MeasurementError(f"PWM pulse from {rise * 1e6:.3f} us never ends")
+        widths.append(ends[0] - rise)
+
+    return {"powerup_pulses": len(early),
+            "longest_pulse_ns": max(widths, default=0.0) * 1e9,
+            "highest_pwm_v": float(np.max(pwm[time < settled]))}
+
+
 # ------------------------------------------------------------------
 # PWM comparator alone
 # ------------------------------------------------------------------
@@ -210,7 +245,7 @@ def delay(path):
 
 
 BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
-           "startup": startup, "offset": offset, "delay": delay}
+           "startup": startup, "powerup": powerup, "offset": offset, "delay": delay}
 
 
 def main(argv=None):
