@@ -72,6 +72,197 @@ duty deviation stays at or below 0.22 % of the period over the corners (make cor
 schematic), so none of them costs a row yet. No mismatch run of the sink alone has
 been made.
 
+1.7 Reset step above 5 mV at slow_hot
+-------------------------------------
+
+The ramp figures of make corners gave a reset step of -4.6 mV at tt, -5.1 mV at
+slow_cold, -9.5 mV at slow_hot, -3.2 mV at fast_hot and +2.3 mV at fast_cold, against the
+5 mV budget of the plan. Unlike 1.1 to 1.6, the entries from here on come from the
+whole-generator benches. To find the cause, the generator deck written by signoff sim
+was rerun at slow_hot and fast_cold with the sink nodes saved (schematic).
+
+While the sink is off, its unit sources float up to 0.39 V at slow_hot (0.26 V at
+fast_cold) and the cascode sources to 0.55 V (0.40 V), because the threshold voltage is
+lowest when hot. At turn-on the units must pull the cascode sources down by about
+0.34 V before RAMP sees the full sink current, and the falling sources kick ngate down
+by 78 mV and ncas by 43 mV at slow_hot. Both lines then recover over 20 to 40 ns through
+the 10 uA reference leg. The rerun, with a finer time step, gives -9.4 mV at slow_hot.
+Of this, the first nanosecond after the peak gives 3.8 mV, 1 to 5 ns give 3.1 mV and the recovery from 5 to 20 ns gives 3.3 mV.
+MKG and MKC return a charge that grows with RESET above their threshold, so they return
+too little at 3.0 V and 125 C and too much at 3.6 V and -40 C, where the fall starts
+10 % steeper than its final slope. Both the kick and the charge returned scale with the
+gate area of the sink devices, and so does the spread of the step over the corners.
+
+The attempts below were simulated from the schematic, and each was read at the five
+corners with these commands::
+
+   make netlist
+   signoff sim signoff/todramp_pwm.toml generator --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 2 --out DIR
+   python3 -m todramp.post ramp DIR/spec/generator/CORNER/generator.txt
+
+The reset step of each attempt is given in mV in the following table, next to the
+circuit of make corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - 1.8
+     - 1.9
+     - 1.10 (kept)
+   * - tt
+     - -4.57
+     - -14.03
+     - -1.00
+     - -0.51
+   * - slow_cold
+     - -5.14
+     - -12.20
+     - -0.35
+     - -0.16
+   * - slow_hot
+     - -9.52
+     - -13.96
+     - -2.33
+     - -3.45
+   * - fast_hot
+     - -3.16
+     - -21.35
+     - -1.94
+     - -1.06
+   * - fast_cold
+     - +2.27
+     - -17.78
+     - +1.08
+     - +2.84
+
+The other generator figures of the same runs are ranges over the five corners, as
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - 1.8
+     - 1.9
+     - 1.10 (kept)
+   * - Frequency (MHz)
+     - 1.792 to 2.224
+     - 1.750 to 2.110
+     - 1.822 to 2.258
+     - 1.806 to 2.237
+   * - k
+     - 3.909 to 3.932
+     - 3.910 to 3.943
+     - 3.946 to 3.974
+     - 3.912 to 3.935
+   * - select_lead_ns
+     - 0.330 to 0.604
+     - 0.198 to 0.376
+     - 0.317 to 0.577
+     - 0.319 to 0.582
+   * - Valley (V)
+     - 0.255 to 0.266
+     - 0.205 to 0.237
+     - 0.255 to 0.266
+     - 0.256 to 0.267
+   * - Amplitude (V)
+     - 0.946 to 0.964
+     - 0.980 to 1.022
+     - 0.945 to 0.962
+     - 0.945 to 0.961
+
+1.8 Switch between the cascode and the units
+--------------------------------------------
+
+The switches were placed between the cascodes and the units, with the replica MREP
+moved to the same place in the reference leg and MKG removed, so that the units keep
+their channel while off and ngate sees no kick. The step grew at every corner. The
+RESET edge couples through the switch gates into the two floating nodes beside them and
+lifts both to about 1.26 V at fast_hot, and the units need about 4 ns to pull them back
+before the cascodes conduct. The valley also fell by 28 to 51 mV. This attempt was
+dropped.
+
+1.9 Sink devices at a quarter of the gate area
+----------------------------------------------
+
+The units and MREF were made 4/0.5 um and the cascodes and MCREF 8/0.5 um, which keeps
+W/L and cuts the gate area to a quarter. MKG and MKC were scaled with them to 0.5 and
+0.75 um. The step stays within 2.4 mV at every corner and k rises to 3.95. The period at
+fast_cold fell by 1.5 %, however, mostly through the smaller drain capacitance of the
+narrower cascodes on RAMP (1.10 brought most of it back), and the frequency at fast_cold
+rose to 2.258 MHz, 1.8 % under the limit against 3.3 % before. This attempt was
+dropped for that margin.
+
+1.10 Short cascodes at full width (kept)
+----------------------------------------
+
+The cascodes and MCREF were kept 16 um wide at L = 0.5 um, so the cascode drains on RAMP
+keep their width and the cascode gate area halves. The units and MREF stay 4/0.5 um, and
+MKG and MKC are 0.5 and 1.5 um wide. The step is -3.5 to +2.8 mV over the corners, with
+1.5 mV left at slow_hot. k is unchanged, and the frequency is 1.806 to 2.237 MHz, which
+leaves 6.2 % at slow_hot and 2.7 % at fast_cold. The amplitude is about 2 mV smaller, as
+the peak falls and the valley rises by about 1 mV each. The units now have a quarter of
+their former gate area, so their current mismatch is about twice as large. No mismatch
+run of the sink has been made.
+
+The startup bench gives a first ramp of 0.87 to 1.07 us over the five corners (limit
+2 us), from ``signoff sim signoff/todramp_pwm.toml startup --corner
+tt,slow_cold,slow_hot,fast_hot,fast_cold -j 2``. The duty figure at VC = 0.75 V is 51.7
+to 52.2 % in the generator runs.
+
+1.11 Long pulses at power-up with EN tied to VDD
+------------------------------------------------
+
+The powerup bench ramps VDD from 0 to the corner's supply in 10 us with EN fed from VDD
+through 1 kohm. Its PWM load keeps its own supply at the settled value from the start,
+which stands for a gate driver that is powered first and acts on every pulse. IREF and
+VREF come from the fixture of the other whole-generator benches and are present from
+the start. The results are recorded in runs/powerup.md by make powerup (schematic), and
+the figures at VC = 0.75 V and 0.20 V are summarised below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pulses before settling, VC = 0.75 V
+     - Longest (ns)
+     - Pulses before settling, VC = 0.20 V
+     - Highest PWM at VC = 0.20 V (V)
+   * - tt
+     - 9
+     - 262
+     - 0
+     - 0.004
+   * - slow_cold
+     - 7
+     - 2081
+     - 1
+     - 1.32
+   * - slow_hot
+     - 8
+     - 1585
+     - 0
+     - 0.006
+   * - fast_hot
+     - 15
+     - 1005
+     - 0
+     - 0.006
+   * - fast_cold
+     - 11
+     - 217
+     - 0
+     - 0.004
+
+At slow_cold, slow_hot and fast_hot at VC = 0.75 V, the first pulse starts at VDD of
+1.09 to 1.15 V and lasts 1.0 to 2.1 us. At slow_cold it also starts at VC = 0.20 V and
+reaches 1.32 V. At tt and fast_cold the generator starts with pulses of about the
+normal width once VDD passes 2 V. The circuit was left unchanged, and EN must stay low
+until VDD is within 3.0 to 3.6 V. A supply-OK gate on ARMED remains open.
+
 2 Hysteretic comparator
 =======================
 
