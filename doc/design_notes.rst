@@ -212,6 +212,9 @@ The startup bench gives a first ramp of 0.87 to 1.07 us over the five corners (l
 2 us), from ``signoff sim signoff/todramp_pwm.toml startup --corner
 tt,slow_cold,slow_hot,fast_hot,fast_cold -j 2``. The duty figure at VC = 0.75 V is 51.7
 to 52.2 % in the generator runs.
+The transfer bench gives a duty deviation of 0.079 to 0.207 % of the period over the
+corners, against 0.088 to 0.217 % in make corners before the change, from ``signoff sim
+signoff/todramp_pwm.toml transfer --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 2``.
 
 1.11 Long pulses at power-up with EN tied to VDD
 ------------------------------------------------
