@@ -1,17 +1,19 @@
-* offset.sp   PWM comparator trip point at 0.75 V
+* offset.sp   PWM comparator trip point at common mode vcm
 
+.param vcm=0.75
 .include $ROOT/spice/comparator_fixture.spice
 .include $ROOT/spice/bench_fixture.spice
 
-v_supply  vdd 0   dc {vdd}
-v_vc      vc 0    dc 0.75
-v_ramp    ramp 0  dc 0.75
+* RAMP rides on VC, so the sweep follows vcm
+v_supply  vdd 0     dc {vdd}
+v_vc      vc 0      dc {vcm}
+v_diff    ramp vc   dc 0
 xdut      vdd ramp vc cmp 0  comparator_fixture
 
 .control
 set num_threads=1
 save v(ramp) v(vc) v(cmp) v(vdd)
-dc v_ramp 0.735 0.765 0.05m
+dc v_diff -15m 15m 0.05m
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(ramp) v(vc) v(cmp) v(vdd)
