@@ -156,9 +156,166 @@ gate capacitance sits on the stage-1 nodes. A 4/2 um mirror saved 0.2 mV and cos
 The first cut gives 13.6 ns at typical and 15.2 ns at fast_hot against budgets of 8 and
 14 ns (limit 20 ns), and about 1.78 mV offset sigma in 20 seeds against a 1.4 mV budget
 (limit 2 mV). The project benches give 13.4 ns at typical, 14.9 ns at fast_hot (make
-corners) and 1.68 mV sigma in 40 samples (make mismatch). Stage-1 settling and the full swing of the stage-2 output share the delay
-about equally. In the static state the stage-2 tail node sits near ground, which
-lengthens recovery. Limiting that swing is the next step for speed.
+corners) and 1.68 mV sigma in 40 samples (make mismatch). Stage-1 settling and the full
+swing of the stage-2 output share the delay about equally. In the static state the
+stage-2 tail node sits near ground (74 mV at fast_hot), which lengthens recovery. These
+figures belong to the first cut. Entries 3.6 to 3.11 give the changes that replaced it.
+
+3.6 Offset shares by device group
+---------------------------------
+
+Each device group was given its mismatch alone (mm_ok=0 on every other device of the
+comparator fixture), and the offset deck was run at VC = 0.75 V over the 40 fixed seeds
+at typical, in ngspice on the schematic netlist. These block runs are not kept. The
+shares are listed below, beside those of the final sizes.
+
+=====================  ====================  ================  ============
+Group                  Devices (final)       First cut (mV)    Final (mV)
+=====================  ====================  ================  ============
+Input pair             MA1-MA4, MB1-MB4      1.45              0.92
+Stage-2 pair           M12, M13              1.00              0.44
+Load resistors         RA1-RA4, RB1-RB4      0.44              0.22
+Stage-2 mirror         M8, M9                0.27              0.12
+Stage-2 cascodes       M10, M11              0.02              0.01
+Everything else        M5-M7, M14-M16 and    under 0.01        under 0.01
+                       the other cells
+Root sum of squares                          1.83              1.05
+All devices            one sampled run       1.68              0.86
+=====================  ====================  ================  ============
+
+The stage-2 pair took 1.00 mV against a planned 0.5 mV, because the stage-1 gain of 6.7
+divides its 6.8 mV of threshold mismatch only that far. A larger stage-2 pair puts its
+gate capacitance on the stage-1 nodes (3.4, 3.9), so the gain was raised instead. The
+sampled sigma with fixed seeds is one draw of the 40 values, and it moves whenever the
+device order changes (the eight-unit pair or an extracted netlist draws other numbers).
+The root sum of squares (1.05 mV) is therefore the planning figure for the final sizes.
+
+3.7 Pair shape and stage-1 gain
+-------------------------------
+
+The eight-unit pair with dummies was first built with 8/2 um units (64 um2 a side),
+which gave 1.18 mV at VC = 0.39 V (signoff sim offset, 40 samples), and the block runs
+below gave a worst delay of 14.8 ns. Units of 16/1 um keep the area and raise W/L to 64
+a side. The pair moves toward weak inversion, and the stage-1 gain rises from 6.7 to 15
+(difference of the stage-1 nodes at +10 and -10 mV, typical, VC = 0.39 V), which halves
+the shares of the stage-2 pair, the loads and the mirror. The sizing runs below are
+block runs of the offset deck (VC = 0.75 V, 40 seeds) and of the delay deck (five
+corners, VC = 0.39 and 1.11 V) with the candidate netlist in place of the schematic.
+
+==========================================  ===========  ===============
+Candidate                                   Sigma (mV)   Worst delay (ns)
+==========================================  ===========  ===============
+4/2 um units (first-cut area)               1.45         14.8
+8/2 um units                                1.04         14.8
+8/2 um units, 4/1 um stage-2 pair           0.91         18.2
+16/1 um units                               0.84         15.6
+16/1 um units, keeper                       not run      14.5
+16/1 um units, keeper, 4:1 tail (final)     0.84         13.4
+16/1.5 um units, keeper, 4:1 tail           0.78         14.2
+Final with a 4/0.7 um stage-2 pair          0.81         14.2
+12/1 um units, keeper, 4:1 tail             0.96         12.2
+==========================================  ===========  ===============
+
+The 16/1 um units alone missed the 15 ns target at slow_hot with VC = 1.11 V (15.6 ns).
+There the stage-1 nodes rest 0.65 V apart, stage 1 crosses only 10 ns after the input
+step, and the stage-2 tail sits at 4 mV.
+
+3.8 Stage-2 tail collapsed to ground
+------------------------------------
+
+While the mirror side of stage 2 is off, M9 sources no current, so stage2 and the tail
+node fall to ground and M7 drops into triode. The next edge must first recharge them.
+The keeper M16 (1/0.5 um NMOS follower from VDD with its gate on IB2) holds stage2 at
+0.46 V (slow_hot) to 0.70 V (fast_cold) and keeps the tail at 0.24 to 0.45 V. It is off
+near the trip point, so its offset share is under 0.01 mV and the mean offset is
+unchanged (0.30 mV). The worst delay fell from 15.6 to 14.5 ns. Doubling the stage-2
+tail to 40 uA (M7 16/1 um, 4:1 on the IB2 diode) raises the stage-2 gm and brings the
+worst delay to 13.4 ns. The tail now draws its 40 uA in both states, where the first cut
+drew 20 uA in one state only.
+
+3.9 Rejected stage-2 changes
+----------------------------
+
+A 4/1 um stage-2 pair slowed the comparator by 2.6 to 3.5 ns at every corner (18.2 ns
+worst with 8/2 um units, 18.6 ns with 16/1 um units), as in 3.4. With 8/2 um units its
+run at typical and VC = 0.39 V also stopped with "timestep too small" at 105 ns. It was
+not used.
+
+A high-side clamp (1/0.5 um PMOS from stage2 to VSS, gate on bias) limited stage2 to
+about 2.5 V and cut the worst delay to 13.9 ns with the 2:1 tail. At fast_cold the
+output inverter then conducted in that state and the fixture drew about 48 uA more, and
+CMP rested at 0.1 V. The clamp was removed, and the larger tail was used instead.
+
+3.10 RAMP capacitance and duty linearity
+----------------------------------------
+
+The pair's gate capacitance loads RAMP, and it steps down as the RAMP-side units turn
+off when the ramp passes VC. The table gives the RAMP input capacitance of the
+comparator fixture from an AC run of the offset deck at 1 MHz (typical, VC = 0.75 V,
+block run).
+
+=======================  =========  ========  ==========
+RAMP against VC          -0.4 V     0 V       +0.4 V
+=======================  =========  ========  ==========
+First cut (fF)           160        92        75
+Final (fF)               299        226       112
+=======================  =========  ========  ==========
+
+The step grew from about 85 to 187 fF. Because the step follows VC, the ramp rises and
+falls more slowly below VC than above it, so the period and the duty bend with VC. The
+transfer bench (signoff sim signoff/todramp_pwm.toml transfer, schematic) gives a duty
+deviation of 0.46 % at tt, 0.43 % at slow_cold, 0.44 % at slow_hot, 0.45 % at fast_hot
+and 0.39 % at fast_cold, against 0.09 to 0.22 % for the first cut (make corners). This
+is inside the 1 % limit, but it leaves little of the 0.5 % duty budget. The 12/1 um
+units of 3.7 (step of 140 fF at 0.96 mV) are the fallback if the budget is needed
+elsewhere. The larger capacitance also lowers the frequency by about 2 %, so CR of 4.1
+must be centred again.
+
+3.11 Results of the final sizes
+-------------------------------
+
+The final cell has the eight 16/1 um pair units with four dummies, four 0.5/52.875 um
+rppd segments per load with two dummies, the 4:1 stage-2 tail and the keeper M16. The
+offset sigma from signoff sim signoff/todramp_pwm.toml offset --corner tt --samples 40
+--at vcm=V (schematic) is given below.
+
+=============  ============
+VC (V)         Sigma (mV)
+=============  ============
+0.39           0.861
+0.75           0.858
+1.11           0.854
+=============  ============
+
+The delay from signoff sim signoff/todramp_pwm.toml delay --corner
+tt,slow_cold,slow_hot,fast_hot,fast_cold --at vcm=0.39,1.11 (schematic, slower edge) is
+given below.
+
+=============  ==============  ==============
+Corner         0.39 V (ns)     1.11 V (ns)
+=============  ==============  ==============
+tt             10.65           11.34
+slow_cold      9.85            11.52
+slow_hot       10.75           13.29
+fast_hot       11.59           11.82
+fast_cold      9.98            10.08
+=============  ==============  ==============
+
+The whole generator with this comparator, from signoff sim signoff/todramp_pwm.toml
+generator at the five corners (schematic, VC = 0.75 V), is given below. The supply
+current at typical rose from 0.132 to 0.158 mA, through the larger stage-2 tail of 3.8.
+The frequency fell by about 2 % at every corner (1.99 to 1.94 MHz at typical), and
+slow_hot is 3.4 % above the lower edge of the window.
+
+=============  ===============  ==========  ===========
+Corner         Frequency (MHz)  Duty (%)    Supply (mA)
+=============  ===============  ==========  ===========
+tt             1.944            52.47       0.158
+slow_cold      1.784            52.29       0.153
+slow_hot       1.757            52.57       0.154
+fast_hot       2.131            52.73       0.162
+fast_cold      2.176            52.25       0.164
+=============  ===============  ==========  ===========
 
 4 Whole generator
 =================

@@ -16,10 +16,11 @@ C {iopin.sym} -600 -400 0 0 {name=p6 lab=CMP}
 C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
 T {Input pair} -400 -560 0 0 0.3 0.3 {}
 T {Eight 16/1 um units, four a side, ABBA over BAAB} -400 -530 0 0 0.2 0.2 {}
-T {64 um2 a side for 0.9 mV of pair offset, W/L of 64 a side} -400 -510 0 0 0.2 0.2 {}
-T {lifts the stage-1 gain to about 11, which divides the stage-2 offset} -400 -490 0 0 0.2 0.2 {}
-T {Wells at VDD add |Vth| for saturation margin near 0.36 V} -400 -470 0 0 0.2 0.2 {}
-T {MD1 to MD4 are row-end dummies} -400 -450 0 0 0.2 0.2 {}
+T {64 um2 a side for 0.9 mV of pair offset} -400 -510 0 0 0.2 0.2 {}
+T {W/L of 64 a side lifts the stage-1 gain from 6.7 to 15,} -400 -490 0 0 0.2 0.2 {}
+T {which divides the stage-2 offset} -400 -470 0 0 0.2 0.2 {}
+T {Wells at VDD add |Vth| for saturation margin near 0.36 V} -400 -450 0 0 0.2 0.2 {}
+T {MD1 to MD4 are row-end dummies} -400 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -380 -330 0 0 {name=MA1 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -300 0 0 {name=l1 lab=ramp_drain}
 C {lab_pin.sym} -360 -360 0 0 {name=l2 lab=IPWM}
@@ -174,7 +175,7 @@ C {lab_pin.sym} 480 500 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 480 560 0 0 {name=l106 lab=stage2}
 C {lab_pin.sym} 440 530 0 0 {name=l107 lab=IB2}
 C {lab_pin.sym} 480 530 0 0 {name=l108 lab=VSS}
-T {Keeper holds stage2 near 0.6 V and the tail above ground} 520 510 0 0 0.2 0.2 {}
+T {Keeper holds stage2 at 0.46 to 0.7 V and the tail above ground} 520 510 0 0 0.2 0.2 {}
 T {while the mirror side is off, which shortens recovery} 520 530 0 0 0.2 0.2 {}
 T {off near the trip point, so it adds no offset} 520 550 0 0 0.2 0.2 {}
 T {Output inverter} 800 60 0 0 0.3 0.3 {}
