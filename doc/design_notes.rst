@@ -7,9 +7,10 @@ todramp-pwm design notes
 =========================
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure
-is from a schematic simulation. Those of sections 1 to 3 come from block testbenches of
-the cells alone, which were run while designing and are not kept in the repository.
-Those of section 4 come from the project benches (make corners, make mismatch).
+is from a schematic simulation unless it is marked extracted. Entries 1.1 to 1.6, 2.1 to
+2.5 and 3.1 to 3.4 come from block testbenches of the cells alone, which were run while
+designing and are not kept in the repository. The later entries name the project bench
+or signoff run that made each figure.
 
 1 Ramp current path
 ===================
@@ -205,8 +206,10 @@ MKG and MKC are 0.5 and 1.5 um wide. The step is -3.5 to +2.8 mV over the corner
 1.5 mV left at slow_hot. k is unchanged, and the frequency is 1.806 to 2.237 MHz, which
 leaves 6.2 % at slow_hot and 2.7 % at fast_cold. The amplitude is about 2 mV smaller, as
 the peak falls and the valley rises by about 1 mV each. The units now have a quarter of
-their former gate area, so their current mismatch is about twice as large. No mismatch
-run of the sink has been made.
+their former gate area, so their current mismatch is about twice as large. The ramp
+amplitude spread rose from 0.16 % to 0.29 % (sigma over mean, 40 samples at typical,
+``signoff sim signoff/todramp_pwm.toml ramp --corner tt --samples 40``, schematic with
+the first-cut PWM comparator), still inside the 0.3 % budget and the 1 % limit.
 
 The startup bench gives a first ramp of 0.87 to 1.07 us over the five corners (limit
 2 us), from ``signoff sim signoff/todramp_pwm.toml startup --corner
