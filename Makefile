@@ -18,7 +18,13 @@ JOBS     ?= $(shell nproc)
 VC       ?= 0.75
 SIM      := signoff sim $(CONFIG)
 
-.PHONY: all netlist typ duty sweep corners mismatch test check clean
+LAYOUT_DIR   := $(BUILD)/layout
+LAYOUT_CELLS := threshold_string pwm_comparator
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE   ?= python3
+CORE_CONFIG  := signoff/core.toml
+
+.PHONY: all netlist layout core plot typ duty sweep corners mismatch test check clean
 
 all: netlist
 
@@ -38,6 +44,33 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch | $(NETLIST_DIR)
 
 $(NETLIST_DIR):
 	mkdir -p $@
+
+# ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+
+layout: $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+# always redrawn, so a patched script never meets an older GDS
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/extblock.py FORCE | $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "no GDS from $<: see $(LAYOUT_DIR)/$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(LAYOUT_DIR):
+	mkdir -p $@
+
+core: netlist layout
+	signoff run $(CORE_CONFIG) -j $(JOBS)
+	$(MAKE) typ
+
+plot: layout
+	klayout -zz -r layout/plot_core.py -rd out=doc/layout_core.png \
+	  $(LAYOUT_DIR)/threshold_string.gds $(LAYOUT_DIR)/pwm_comparator.gds
+
+FORCE:
 
 # ------------------------------------------------------------------
 # Simulation
@@ -83,7 +116,7 @@ mismatch: netlist
 test:
 	python3 -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \
