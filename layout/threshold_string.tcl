@@ -54,6 +54,8 @@ proc centre {index} {
 # Segments
 # ------------------------------------------------------------------
 
+# a stale .mag would be loaded and painted over
+file delete -force threshold_string.mag
 load threshold_string -silent
 snap internal
 

@@ -1,0 +1,453 @@
+# ------------------------------------------------------------------
+# pwm_comparator.tcl   two-stage PWM comparator layout
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Sizes (um)
+# ------------------------------------------------------------------
+
+set pair_w          4.0
+set pair_l          2.0
+set load_w          0.5
+set load_l          52.875
+set load_segments   4
+
+# name  kind  w  l
+set devices {
+    M6   nmos  4    1
+    M5   nmos  4    0.5
+    M7   nmos  8    1
+    M12  nmos  3    0.7
+    M13  nmos  3    0.7
+    M10  nmos  4    0.5
+    M11  nmos  4    0.5
+    M8   pmos  3    1
+    M9   pmos  3    1
+    M14  pmos  2    0.45
+    M15  nmos  0.5  0.45
+}
+
+# ------------------------------------------------------------------
+# Connectivity
+# ------------------------------------------------------------------
+
+# name  left  gate  right  body
+set wiring {
+    M6   bias            bias        VSS             VSS
+    M5   IB2             IB2         bias            VSS
+    M7   tail            bias        VSS             VSS
+    M12  cascode_mirror  ramp_drain  tail            VSS
+    M13  cascode_out     vc_drain    tail            VSS
+    M10  mirror          IB2         cascode_mirror  VSS
+    M11  stage2          IB2         cascode_out     VSS
+    M8   mirror          mirror      VDD             VDD
+    M9   stage2          mirror      VDD             VDD
+    M14  CMP             stage2      VDD             VDD
+    M15  CMP             stage2      VSS             VSS
+}
+
+# bus tracks from the bottom up; the stage-1 outputs come first because
+# only they are reached from below by metal2
+set tracks {ramp_drain vc_drain IPWM RAMP VC VDD VSS IB2 bias tail
+            cascode_mirror cascode_out mirror stage2 CMP}
+set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
+
+# ------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------
+
+set wire   0.4
+set pitch  0.9
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc square {layers x y} {
+    set half [expr {$::wire / 2.0}]
+    foreach layer $layers {
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc vline {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hline {layer x1 x2 y {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc track_y {net} {
+    return [expr {0.6 + [lsearch $::tracks $net] * $::pitch}]
+}
+
+# metal2 from y down or up to the net's track
+proc drop2 {net x y {width 0.2}} {
+    set target [track_y $net]
+    vline metal2 $x $y $target $width
+    square via2 $x $target
+    lappend ::taps($net) $x
+}
+
+# metal4 from a metal2 point to the net's track
+proc drop4 {net x y} {
+    set target [track_y $net]
+    square {via2 via3} $x $y
+    vline metal4 $x $y $target
+    square via3 $x $target
+    lappend ::taps($net) $x
+}
+
+# place a generated device with its bounding box at x y and record
+# its terminal labels in top-cell coordinates
+proc place {name generator x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$generator $name {*}$args
+    select cell $name
+    move to ${x}um ${y}um
+    select cell $name
+    set bounds [box values]
+    set child [instance list celldef $name]
+    load $child
+    select top cell
+    set local [box values]
+    set dx [expr {[lindex $bounds 0] - [lindex $local 0]}]
+    set dy [expr {[lindex $bounds 1] - [lindex $local 1]}]
+    foreach label {D S G B} {
+        if {![catch {findlabel $label}]} {
+            set at [box values]
+            set ::pin($name,$label) [list [expr {[lindex $at 0] + $dx}] [expr {[lindex $at 1] + $dy}]]
+        }
+    }
+    load pwm_comparator
+    set ::frame($name) $bounds
+    return $bounds
+}
+
+proc shift {name dy} {
+    select cell $name
+    move n ${dy}um
+    foreach key [array names ::pin $name,*] {
+        lset ::pin($key) 1 [expr {[lindex $::pin($key) 1] + $dy}]
+    }
+}
+
+proc px {name label} { return [lindex $::pin($name,$label) 0] }
+proc py {name label} { return [lindex $::pin($name,$label) 1] }
+proc left_x {name}  { return [expr {min([px $name D], [px $name S])}] }
+proc right_x {name} { return [expr {max([px $name D], [px $name S])}] }
+
+# a stale .mag would be loaded and painted over
+file delete -force pwm_comparator.mag
+load pwm_comparator -silent
+snap internal
+
+# ------------------------------------------------------------------
+# Input pair, ABBA over BAAB with a dummy at each row end
+# ------------------------------------------------------------------
+
+set unit_pitch  [expr {$pair_l + 1.4}]
+set row_pitch   [expr {$pair_w + 2.4}]
+set rows        {{D A B B A D} {D B A A B D}}
+set column_x0   0.0
+set column_nets {IPWM ramp_drain vc_drain RAMP VC VDD}
+set array_x0    [expr {$column_x0 + [llength $column_nets] * $pitch + 3.0}]
+set row_top     [expr {-4.0 - $row_pitch}]
+set strip_half  [expr {($pair_w - 0.14) / 2.0}]
+set gate_half   [expr {$pair_l / 2.0 - 0.02}]
+
+for {set row 0} {$row < 2} {incr row} {
+    set y [expr {$row_top - $row * $row_pitch}]
+    set units [lindex $rows $row]
+    for {set index 0} {$index < [llength $units]} {incr index} {
+        set kind [lindex $units $index]
+        set name P$row$index
+        set x [expr {$array_x0 + $index * $unit_pitch}]
+        if {$kind eq "B"} {set contacts {topc 0 botc 1}} else {set contacts {topc 1 botc 0}}
+        place $name sg13_hv_pmos $x $y w $pair_w l $pair_l nf 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 {*}$contacts
+        set kinds($name) $kind
+    }
+
+    # align the strips of top- and bottom-contacted units
+    set centre [py P${row}0 D]
+    for {set index 1} {$index < [llength $units]} {incr index} {
+        set offset [expr {$centre - [py P$row$index D]}]
+        if {abs($offset) > 0.001} { shift P$row$index $offset }
+    }
+}
+
+# centre each row on its strips for the tracks across them
+proc row_y {row} { return [py P${row}0 D] }
+
+for {set row 0} {$row < 2} {incr row} {
+    set units [lindex $rows $row]
+    set last [expr {[llength $units] - 1}]
+    set centre [row_y $row]
+    set source_y  [expr {$centre - 0.3 * $pair_w}]
+    set drain_y   $centre
+    set other_y   [expr {$centre + 0.3 * $pair_w}]
+
+    # strips to the tracks across the row
+    foreach index [lrange [lsearch -all $units {[AB]}] 0 end] {
+        set name P$row$index
+        square {metal1 via1} [left_x $name] $source_y
+        if {$kinds($name) eq "A"} {
+            square {metal1 via1} [right_x $name] $drain_y
+        } else {
+            square {metal1 via1} [right_x $name] $other_y
+        }
+    }
+    set line(IPWM,$row)       $source_y
+    set line(ramp_drain,$row) $drain_y
+    set line(vc_drain,$row)   $other_y
+    foreach net {IPWM ramp_drain vc_drain} {
+        hline metal2 [expr {$column_x0 - 0.2}] [right_x P${row}$last] $line($net,$row)
+    }
+
+    # gate lines, RAMP on top and VC below
+    foreach kind {A B} net {RAMP VC} sign {1 -1} {
+        set members [lsearch -all $units $kind]
+        set first P$row[lindex $members 0]
+        set final P$row[lindex $members end]
+        set gate_y [py $first G]
+        set outer [expr {$gate_y + $sign * 0.32}]
+        rect metal1 [expr {[px $first G] - $gate_half}] [expr {$gate_y - $sign * 0.08}] \
+            [expr {[px $final G] + $gate_half}] $outer
+        set middle [expr {$gate_y + $sign * 0.12}]
+        square via1 [px $first G] $middle
+        hline metal2 [expr {$column_x0 - 0.2}] [px $first G] $middle
+        set line($net,$row) $middle
+    }
+
+    # dummies: gate and both strips to the well ring
+    foreach index [list 0 $last] {
+        set name P$row$index
+        set gate_y [py $name G]
+        rect metal1 [expr {[left_x $name] - 0.13}] [expr {[py $name D] + $strip_half - 0.2}] \
+            [expr {[right_x $name] + 0.13}] [expr {$gate_y + 0.08}]
+    }
+}
+
+# well ring around the pair
+set ring_left   [expr {[left_x P00] - 1.7}]
+set ring_right  [expr {[right_x P05] + 1.7}]
+set ring_high   [expr {[row_y 0] + $pair_w / 2.0 + 1.6}]
+set ring_low    [expr {[row_y 1] - $pair_w / 2.0 - 1.6}]
+box [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_low + $ring_high) / 2.0}]um \
+    [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_low + $ring_high) / 2.0}]um
+sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_high - $ring_low}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type hvnsd plus_contact_type hvnsc
+        sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 sub_surround 0.62
+        diff_width 0.5}]
+
+for {set row 0} {$row < 2} {incr row} {
+    hline metal1 $ring_left [left_x P${row}0] [row_y $row]
+    hline metal1 [right_x P${row}5] $ring_right [row_y $row]
+}
+
+# ring to the VDD column
+square {metal1 via1} $ring_left $ring_high
+hline metal2 [expr {$column_x0 - 0.2}] $ring_left $ring_high
+set line(VDD,0) $ring_high
+
+# columns up to the bus
+for {set index 0} {$index < [llength $column_nets]} {incr index} {
+    set net [lindex $column_nets $index]
+    set x [expr {$column_x0 + $index * $pitch}]
+    set low 0.0
+    foreach key [array names line $net,*] {
+        square {via2 via3} $x $line($key)
+        set low [expr {min($low, $line($key))}]
+    }
+    vline metal4 $x $low [track_y $net]
+    square via3 $x [track_y $net]
+    lappend taps($net) $x
+}
+
+# ------------------------------------------------------------------
+# Stage-1 loads, interdigitated series segments
+# ------------------------------------------------------------------
+
+set bank_pitch   1.5
+set bank_x0      [expr {$ring_right + 3.0}]
+set bank_height  [expr {$load_l + 0.86}]
+set bank_top     [expr {$ring_high + 0.77}]
+set bank_bottom  [expr {$bank_top - $bank_height}]
+set pad_half     [expr {$load_w / 2.0 - 0.02}]
+
+set order D
+for {set group 0} {$group < $load_segments / 2} {incr group} {
+    lappend order A B B A
+}
+lappend order D
+
+for {set index 0} {$index < [llength $order]} {incr index} {
+    set x [expr {$bank_x0 + $index * $bank_pitch}]
+    box ${x}um ${bank_bottom}um ${x}um ${bank_bottom}um
+    magic::gencell sg13g2::rppd R$index w $load_w l $load_l bar 0 vias 0 guard 0
+}
+
+proc segment_x {index} {
+    return [expr {$::bank_x0 + $index * $::bank_pitch + $::load_w / 2.0}]
+}
+set pad_top     [expr {$bank_top - 0.15}]
+set pad_bottom  [expr {$bank_bottom + 0.15}]
+
+proc strap {left right y} {
+    rect metal1 [expr {[segment_x $left] - $::pad_half}] [expr {$y - 0.25}] \
+        [expr {[segment_x $right] + $::pad_half}] [expr {$y + 0.25}]
+}
+
+# series links, alternately at the bottom and the top
+set levels(top) 0
+set levels(bottom) 0
+foreach kind {A B} {
+    set members [lsearch -all $order $kind]
+    for {set k 0} {$k < [llength $members] - 1} {incr k} {
+        set left  [lindex $members $k]
+        set right [lindex $members [expr {$k + 1}]]
+        set side [expr {$k % 2 == 0 ? "bottom" : "top"}]
+        set pad [expr {$side eq "top" ? $pad_top : $pad_bottom}]
+        if {$right - $left == 1} {
+            strap $left $right $pad
+        } else {
+            set sign [expr {$side eq "top" ? 1 : -1}]
+            set y [expr {$pad + $sign * (1.2 + $levels($side) * $pitch)}]
+            incr levels($side)
+            vline metal1 [segment_x $left] $pad $y
+            vline metal1 [segment_x $right] $pad $y
+            square via1 [segment_x $left] $y
+            square via1 [segment_x $right] $y
+            hline metal2 [segment_x $left] [segment_x $right] $y
+        }
+    }
+}
+
+# drain ends up to the bus
+set exit_y [expr {$pad_top + 1.2 + $levels(top) * $pitch}]
+foreach kind {A B} net {ramp_drain vc_drain} {
+    set x [segment_x [lsearch $order $kind]]
+    vline metal1 $x $pad_top $exit_y
+    square via1 $x $exit_y
+    drop2 $net $x $exit_y 0.4
+}
+
+# VSS ends and dummies to the substrate ring
+set last [expr {[llength $order] - 1}]
+strap [expr {$last - 2}] $last $pad_top
+set side_left  [expr {[segment_x 0] - 0.75}]
+set side_right [expr {[segment_x $last] + 0.75}]
+foreach index [list 0 $last] side [list $side_left $side_right] {
+    rect metal1 [segment_x $index] [expr {$pad_top - 0.25}] $side [expr {$pad_top + 0.25}]
+    rect metal1 [segment_x $index] [expr {$pad_bottom - 0.25}] $side [expr {$pad_bottom + 0.25}]
+}
+
+# ------------------------------------------------------------------
+# Bias, stage 2 and output row above the bus
+# ------------------------------------------------------------------
+
+set row_bottom [expr {[track_y [lindex $tracks end]] + 2.0}]
+set x [expr {$column_x0 + [llength $column_nets] * $pitch + 2.0}]
+foreach {name kind width length} $devices {
+    set bounds [place $name sg13_hv_$kind $x $row_bottom w $width l $length nf 1 guard 1]
+    set x [expr {[lindex $bounds 2] + 1.5}]
+    set device_w($name) $width
+    set surround($name) [expr {$kind eq "pmos" ? 0.77 : 0.46}]
+}
+
+foreach {name left gate right body} $wiring {
+    set bounds $frame($name)
+    # drops step outward to clear the lower gate contact, whose pad
+    # is lengthened to the metal2 minimum area
+    set contact_half [expr {($device_w($name) - 0.14) / 2.0}]
+    set strip_low [expr {[py $name D] - $contact_half + 0.1}]
+    set strip_end [expr {[py $name D] - $contact_half - 0.045}]
+    set x_left [left_x $name]
+    set x_right [right_x $name]
+    rect metal2 [expr {$x_left - 0.16}] $strip_end [expr {$x_left + 0.1}] $strip_low
+    rect metal2 [expr {$x_right - 0.1}] $strip_end [expr {$x_right + 0.16}] $strip_low
+    drop2 $left  [expr {$x_left - 0.06}]  $strip_end
+    drop2 $right [expr {$x_right + 0.06}] $strip_end
+    set gate_low [expr {[py $name D] - $device_w($name) / 2.0 - 0.22}]
+    vline metal2 [px $name G] [expr {$gate_low - 0.6}] $gate_low 0.2
+
+    set hook [expr {[lindex $bounds 3] + 0.8}]
+    set gate_top [expr {[py $name D] + $device_w($name) / 2.0 + 0.22}]
+    vline metal2 [px $name G] $gate_top $hook 0.2
+    drop4 $gate [px $name G] $hook
+
+    # body tap just outside the ring corner
+    set ring_x [expr {[lindex $bounds 0] + $surround($name) - 0.2}]
+    square {metal1 via1} $ring_x [py $name B]
+    drop2 $body $ring_x [py $name B] 0.4
+}
+
+# ------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------
+
+foreach net $tracks {
+    if {![info exists taps($net)]} continue
+    set xs [lsort -real $taps($net)]
+    hline metal3 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [track_y $net]
+}
+
+# ------------------------------------------------------------------
+# Substrate ring and VSS
+# ------------------------------------------------------------------
+
+select top cell
+set extent [box values]
+set outer_left   [expr {[lindex $extent 0] - 1.5}]
+set outer_bottom [expr {[lindex $extent 1] - 1.5}]
+set outer_right  [expr {[lindex $extent 2] + 1.5}]
+set outer_top    [expr {[lindex $extent 3] + 1.5}]
+box [expr {($outer_left + $outer_right) / 2.0}]um [expr {($outer_bottom + $outer_top) / 2.0}]um \
+    [expr {($outer_left + $outer_right) / 2.0}]um [expr {($outer_bottom + $outer_top) / 2.0}]um
+sg13g2::guard_ring [expr {$outer_right - $outer_left}] [expr {$outer_top - $outer_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub}]
+
+# the ring generator fills its inside with pwell, over the pair well
+box ${outer_left}um ${outer_bottom}um ${outer_right}um ${outer_top}um
+erase pwell
+rect nwell [expr {$ring_left - 0.87}] [expr {$ring_low - 0.87}] \
+    [expr {$ring_right + 0.87}] [expr {$ring_high + 0.87}]
+
+# bank dummies down to the ring bottom
+foreach side [list $side_left $side_right] {
+    vline metal1 $side $outer_bottom [expr {$pad_top + 0.25}]
+}
+
+# VSS track out to the ring
+set vss_y [track_y VSS]
+hline metal3 $outer_left [lindex [lsort -real $taps(VSS)] 0] $vss_y
+square {metal1 via1 via2} $outer_left $vss_y
+
+# ------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------
+
+set index 1
+foreach net $ports {
+    set x [lindex [lsort -real $taps($net)] 0]
+    set y [track_y $net]
+    box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
+    label $net c metal3
+    port make $index
+    incr index
+}
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write pwm_comparator.gds
+quit -noprompt
