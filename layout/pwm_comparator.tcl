@@ -6,7 +6,8 @@
 # Sizes (um)
 # ------------------------------------------------------------------
 
-set pair_w          4.0
+set pair_w          8.0
+set pair_fingers    2
 set pair_l          2.0
 set load_w          0.5
 set load_l          52.875
@@ -14,17 +15,17 @@ set load_segments   4
 
 # name  kind  w  l
 set devices {
-    M6   nmos  4    1
-    M5   nmos  4    0.5
-    M7   nmos  8    1
-    M12  nmos  3    0.7
-    M13  nmos  3    0.7
-    M10  nmos  4    0.5
-    M11  nmos  4    0.5
-    M8   pmos  3    1
-    M9   pmos  3    1
     M14  pmos  2    0.45
     M15  nmos  0.5  0.45
+    M11  nmos  4    0.5
+    M9   pmos  3    1
+    M8   pmos  3    1
+    M10  nmos  4    0.5
+    M12  nmos  3    0.7
+    M13  nmos  3    0.7
+    M7   nmos  8    1
+    M6   nmos  4    1
+    M5   nmos  4    0.5
 }
 
 # ------------------------------------------------------------------
@@ -46,10 +47,11 @@ set wiring {
     M15  CMP             stage2      VSS             VSS
 }
 
-# bus tracks from the bottom up; the stage-1 outputs come first because
-# only they are reached from below by metal2
-set tracks {ramp_drain vc_drain IPWM RAMP VC VDD VSS IB2 bias tail
-            cascode_mirror cascode_out mirror stage2 CMP}
+# bus tracks from the bottom up; the stage-1 outputs, reached from below,
+# come first with VDD between them as a shield, and stage2 sits on top
+# beside a bias line
+set tracks {ramp_drain VDD vc_drain IPWM RAMP VC CMP VSS tail
+            cascode_mirror IB2 cascode_out mirror bias stage2}
 set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
 
 # ------------------------------------------------------------------
@@ -57,7 +59,7 @@ set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
 # ------------------------------------------------------------------
 
 set wire   0.4
-set pitch  0.9
+set pitch  1.2
 
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
@@ -118,7 +120,7 @@ proc place {name generator x y args} {
     set local [box values]
     set dx [expr {[lindex $bounds 0] - [lindex $local 0]}]
     set dy [expr {[lindex $bounds 1] - [lindex $local 1]}]
-    foreach label {D S G B} {
+    foreach label {D S G B D0 S1} {
         if {![catch {findlabel $label}]} {
             set at [box values]
             set ::pin($name,$label) [list [expr {[lindex $at 0] + $dx}] [expr {[lindex $at 1] + $dy}]]
@@ -148,18 +150,38 @@ load pwm_comparator -silent
 snap internal
 
 # ------------------------------------------------------------------
+# Bias, stage 2 and output row above the bus
+# ------------------------------------------------------------------
+
+set row_bottom [expr {[track_y [lindex $tracks end]] + 2.0}]
+set x 0.0
+foreach {name kind width length} $devices {
+    set bounds [place $name sg13_hv_$kind $x $row_bottom w $width l $length nf 1 guard 1]
+    set x [expr {[lindex $bounds 2] + 1.5}]
+    set device_w($name) $width
+    set surround($name) [expr {$kind eq "pmos" ? 0.77 : 0.46}]
+}
+
+# ------------------------------------------------------------------
 # Input pair, ABBA over BAAB with a dummy at each row end
 # ------------------------------------------------------------------
 
-set unit_pitch  [expr {$pair_l + 1.4}]
-set row_pitch   [expr {$pair_w + 2.4}]
+# each unit has two fingers: outer strips are the source, the middle
+# strip the drain
+set finger_w    [expr {$pair_w / $pair_fingers}]
+set strip_step  [expr {$pair_l + 0.38}]
+set unit_pitch  [expr {2 * $pair_l + 2.2}]
+set row_pitch   [expr {$finger_w + 2.4}]
 set rows        {{D A B B A D} {D B A A B D}}
-set column_x0   0.0
-set column_nets {IPWM ramp_drain vc_drain RAMP VC VDD}
-set array_x0    [expr {$column_x0 + [llength $column_nets] * $pitch + 3.0}]
+set column_nets {IPWM RAMP VC VDD}
+
+# the pair is centred under the stage-2 pair, so the stage-1 outputs
+# stay short
+set array_x0    [expr {([px M12 G] + [px M13 G]) / 2.0 - 2.5 * $unit_pitch - $pair_l - 1.0}]
+set column_x0   [expr {$array_x0 - 3.0 - [llength $column_nets] * $pitch}]
 set row_top     [expr {-4.0 - $row_pitch}]
-set strip_half  [expr {($pair_w - 0.14) / 2.0}]
-set gate_half   [expr {$pair_l / 2.0 - 0.02}]
+set strip_half  [expr {($finger_w - 0.14) / 2.0}]
+set line_w      0.3
 
 for {set row 0} {$row < 2} {incr row} {
     set y [expr {$row_top - $row * $row_pitch}]
@@ -169,45 +191,52 @@ for {set row 0} {$row < 2} {incr row} {
         set name P$row$index
         set x [expr {$array_x0 + $index * $unit_pitch}]
         if {$kind eq "B"} {set contacts {topc 0 botc 1}} else {set contacts {topc 1 botc 0}}
-        place $name sg13_hv_pmos $x $y w $pair_w l $pair_l nf 1 guard 0 \
-            viasrc 0 viadrn 0 viagate 0 {*}$contacts
+        place $name sg13_hv_pmos $x $y w $finger_w l $pair_l nf $pair_fingers guard 0 \
+            viasrc 0 viadrn 0 viagate 0 conn_gates 1 {*}$contacts
         set kinds($name) $kind
     }
 
     # align the strips of top- and bottom-contacted units
-    set centre [py P${row}0 D]
+    set centre [py P${row}0 S1]
     for {set index 1} {$index < [llength $units]} {incr index} {
-        set offset [expr {$centre - [py P$row$index D]}]
+        set offset [expr {$centre - [py P$row$index S1]}]
         if {abs($offset) > 0.001} { shift P$row$index $offset }
     }
 }
 
-# centre each row on its strips for the tracks across them
-proc row_y {row} { return [py P${row}0 D] }
+proc row_y {row} { return [py P${row}0 S1] }
+proc middle {name} { return [px $name S1] }
+
+set ring_left   [expr {[middle P00] - $strip_step - 1.8}]
+set ring_right  [expr {[middle P05] + $strip_step + 1.8}]
+set array_mid   [expr {([middle P02] + [middle P03]) / 2.0}]
+set ramp_riser  [expr {$array_mid - 1.0}]
+set vc_riser    [expr {$array_mid + 1.0}]
 
 for {set row 0} {$row < 2} {incr row} {
     set units [lindex $rows $row]
     set last [expr {[llength $units] - 1}]
     set centre [row_y $row]
-    set source_y  [expr {$centre - 0.3 * $pair_w}]
-    set drain_y   $centre
-    set other_y   [expr {$centre + 0.3 * $pair_w}]
+    set line(IPWM,$row)       $centre
+    set line(ramp_drain,$row) [expr {$centre + 0.25 * $finger_w}]
+    set line(vc_drain,$row)   [expr {$centre - 0.25 * $finger_w}]
 
-    # strips to the tracks across the row
-    foreach index [lrange [lsearch -all $units {[AB]}] 0 end] {
+    # strips to the lines across the row
+    set active [lsearch -all $units {[AB]}]
+    foreach index $active {
         set name P$row$index
-        square {metal1 via1} [left_x $name] $source_y
-        if {$kinds($name) eq "A"} {
-            square {metal1 via1} [right_x $name] $drain_y
-        } else {
-            square {metal1 via1} [right_x $name] $other_y
-        }
+        set x [middle $name]
+        square {metal1 via1} [expr {$x - $strip_step}] $centre
+        square {metal1 via1} [expr {$x + $strip_step}] $centre
+        set net [expr {$kinds($name) eq "A" ? "ramp_drain" : "vc_drain"}]
+        square {metal1 via1} $x $line($net,$row)
     }
-    set line(IPWM,$row)       $source_y
-    set line(ramp_drain,$row) $drain_y
-    set line(vc_drain,$row)   $other_y
-    foreach net {IPWM ramp_drain vc_drain} {
-        hline metal2 [expr {$column_x0 - 0.2}] [right_x P${row}$last] $line($net,$row)
+    set last_source [expr {[middle P$row[lindex $active end]] + $strip_step}]
+    hline metal2 [expr {$column_x0 - 0.2}] [expr {$last_source + 0.2}] $line(IPWM,$row) $line_w
+    foreach kind {A B} net {ramp_drain vc_drain} {
+        set members [lsearch -all $units $kind]
+        hline metal2 [expr {[middle P$row[lindex $members 0]] - 0.2}] \
+            [expr {[middle P$row[lindex $members end]] + 0.2}] $line($net,$row) $line_w
     }
 
     # gate lines, RAMP on top and VC below
@@ -215,30 +244,29 @@ for {set row 0} {$row < 2} {incr row} {
         set members [lsearch -all $units $kind]
         set first P$row[lindex $members 0]
         set final P$row[lindex $members end]
-        set gate_y [py $first G]
-        set outer [expr {$gate_y + $sign * 0.32}]
-        rect metal1 [expr {[px $first G] - $gate_half}] [expr {$gate_y - $sign * 0.08}] \
-            [expr {[px $final G] + $gate_half}] $outer
-        set middle [expr {$gate_y + $sign * 0.12}]
-        square via1 [px $first G] $middle
-        hline metal2 [expr {$column_x0 - 0.2}] [px $first G] $middle
-        set line($net,$row) $middle
+        set gate_y [expr {$centre + $sign * ($finger_w / 2.0 + 0.22)}]
+        rect metal1 [expr {[middle $first] - $strip_step}] [expr {$gate_y - $sign * 0.08}] \
+            [expr {[middle $final] + $strip_step}] [expr {$gate_y + $sign * 0.32}]
+        set via_y [expr {$gate_y + $sign * 0.12}]
+        square via1 [middle $first] $via_y
+        hline metal2 [expr {$column_x0 - 0.2}] [middle $first] $via_y
+        set line($net,$row) $via_y
     }
 
-    # dummies: gate and both strips to the well ring
+    # dummies: gate and every strip to the well ring
     foreach index [list 0 $last] {
-        set name P$row$index
-        set gate_y [py $name G]
-        rect metal1 [expr {[left_x $name] - 0.13}] [expr {[py $name D] + $strip_half - 0.2}] \
-            [expr {[right_x $name] + 0.13}] [expr {$gate_y + 0.08}]
+        set x [middle P$row$index]
+        set gate_y [expr {$centre + $finger_w / 2.0 + 0.22}]
+        rect metal1 [expr {$x - $strip_step - 0.13}] [expr {$centre + $strip_half - 0.2}] \
+            [expr {$x + $strip_step + 0.13}] [expr {$gate_y + 0.08}]
     }
+    hline metal1 $ring_left [expr {[middle P${row}0] - $strip_step}] $centre
+    hline metal1 [expr {[middle P${row}$last] + $strip_step}] $ring_right $centre
 }
 
 # well ring around the pair
-set ring_left   [expr {[left_x P00] - 1.7}]
-set ring_right  [expr {[right_x P05] + 1.7}]
-set ring_high   [expr {[row_y 0] + $pair_w / 2.0 + 1.6}]
-set ring_low    [expr {[row_y 1] - $pair_w / 2.0 - 1.6}]
+set ring_high   [expr {[row_y 0] + $finger_w / 2.0 + 1.6}]
+set ring_low    [expr {[row_y 1] - $finger_w / 2.0 - 1.6}]
 box [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_low + $ring_high) / 2.0}]um \
     [expr {($ring_left + $ring_right) / 2.0}]um [expr {($ring_low + $ring_high) / 2.0}]um
 sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_high - $ring_low}] \
@@ -246,17 +274,12 @@ sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_high - $ring_l
         sub_type nwell guard_sub_type nwell guard_sub_surround 0.62 sub_surround 0.62
         diff_width 0.5}]
 
-for {set row 0} {$row < 2} {incr row} {
-    hline metal1 $ring_left [left_x P${row}0] [row_y $row]
-    hline metal1 [right_x P${row}5] $ring_right [row_y $row]
-}
-
 # ring to the VDD column
 square {metal1 via1} $ring_left $ring_high
 hline metal2 [expr {$column_x0 - 0.2}] $ring_left $ring_high
 set line(VDD,0) $ring_high
 
-# columns up to the bus
+# inputs, tail and well up to the bus on metal4
 for {set index 0} {$index < [llength $column_nets]} {incr index} {
     set net [lindex $column_nets $index]
     set x [expr {$column_x0 + $index * $pitch}]
@@ -270,14 +293,24 @@ for {set index 0} {$index < [llength $column_nets]} {incr index} {
     lappend taps($net) $x
 }
 
+# stage-1 outputs rise through the middle of the pair from the loads
+# below. ramp_drain has the lowest track, so it rises on metal3 and
+# vc_drain on metal4, which keeps them apart
+foreach row {0 1} {
+    square via2 $ramp_riser $line(ramp_drain,$row)
+    square {via2 via3} $vc_riser $line(vc_drain,$row)
+}
+lappend taps(ramp_drain) $ramp_riser
+lappend taps(vc_drain) $vc_riser
+
 # ------------------------------------------------------------------
 # Stage-1 loads, interdigitated series segments
 # ------------------------------------------------------------------
 
-set bank_pitch   1.5
-set bank_x0      [expr {$ring_right + 3.0}]
+set bank_pitch   2.0
+set bank_x0      [expr {$ramp_riser - $bank_pitch - $load_w / 2.0}]
 set bank_height  [expr {$load_l + 0.86}]
-set bank_top     [expr {$ring_high + 0.77}]
+set bank_top     [expr {$ring_low - 0.77 - 3.0}]
 set bank_bottom  [expr {$bank_top - $bank_height}]
 set pad_half     [expr {$load_w / 2.0 - 0.02}]
 
@@ -329,14 +362,16 @@ foreach kind {A B} {
     }
 }
 
-# drain ends up to the bus
+# drain ends up through the pair to the bus
 set exit_y [expr {$pad_top + 1.2 + $levels(top) * $pitch}]
-foreach kind {A B} net {ramp_drain vc_drain} {
+foreach kind {A B} net {ramp_drain vc_drain} layers {{via1 via2} {via1 via2 via3}} \
+        riser {metal3 metal4} {
     set x [segment_x [lsearch $order $kind]]
     vline metal1 $x $pad_top $exit_y
-    square via1 $x $exit_y
-    drop2 $net $x $exit_y 0.4
+    square $layers $x $exit_y
+    vline $riser $x $exit_y [track_y $net]
 }
+square via3 $vc_riser [track_y vc_drain]
 
 # VSS ends and dummies to the substrate ring
 set last [expr {[llength $order] - 1}]
@@ -349,17 +384,8 @@ foreach index [list 0 $last] side [list $side_left $side_right] {
 }
 
 # ------------------------------------------------------------------
-# Bias, stage 2 and output row above the bus
+# Bias, stage 2 and output wiring to the bus
 # ------------------------------------------------------------------
-
-set row_bottom [expr {[track_y [lindex $tracks end]] + 2.0}]
-set x [expr {$column_x0 + [llength $column_nets] * $pitch + 2.0}]
-foreach {name kind width length} $devices {
-    set bounds [place $name sg13_hv_$kind $x $row_bottom w $width l $length nf 1 guard 1]
-    set x [expr {[lindex $bounds 2] + 1.5}]
-    set device_w($name) $width
-    set surround($name) [expr {$kind eq "pmos" ? 0.77 : 0.46}]
-}
 
 foreach {name left gate right body} $wiring {
     set bounds $frame($name)
