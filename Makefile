@@ -68,7 +68,7 @@ core: netlist layout
 
 plot: layout
 	klayout -zz -r layout/plot_core.py -rd out=doc/layout_core.png \
-	  $(LAYOUT_DIR)/threshold_string.gds $(LAYOUT_DIR)/pwm_comparator.gds
+	  -rd cells="$(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))"
 
 FORCE:
 
