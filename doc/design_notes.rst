@@ -197,3 +197,122 @@ sampled value there. Periods start on a PWM edge, so the state was read exactly 
 threshold and came out either way, and an inverted PWM read 27 % instead of 81.6 % in a
 synthetic record. The state at the start is now taken from the first edge inside the
 interval, and a test with a swapped PWM polarity covers it.
+
+5 Layout
+========
+
+pwm_comparator and threshold_string are drawn by one Magic Tcl script each
+(layout/pwm_comparator.tcl and layout/threshold_string.tcl), which place the PDK's
+own device generators and hand-placed wires. make layout writes build/layout, and
+layout/extblock.py then adds EXTBlock over every rppd SalBlock in the GDS. Each
+30 kohm string unit is two straight 1 by 57.86 um segments, because every rppd end
+adds 35 ohm um of end resistance and two 58 um segments would run 0.2 % high. The
+segments are placed in the order U U L U U L U U between two dummies, so the two
+VL-leg segments share the centroid of the six upper-leg ones. The comparator pair
+is eight two-finger units in ABBA over BAAB with a dummy at each row end, and each
+load is four interdigitated series segments (ABBA ABBA) between two dummies.
+
+The figures of this section come from extracted layouts, unless a line names the
+schematic. The drawn cells gave the results below in signoff run signoff/core.toml -j 2.
+
+=================  ==========  ============  ==================================  ========================================
+Cell               Area (um2)  DRC           LVS                                 Row
+=================  ==========  ============  ==================================  ========================================
+threshold_string   1550.6      no violation  10 devices and 3 ports match        core_string_span 0.052 % sigma/mean
+                                                                                 at tt, 40 samples (limit 1 %)
+pwm_comparator     6308.7      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 18.84 ns at slow_hot,
+                                                                                 vcm = 1.11 V (limit 20 ns)
+=================  ==========  ============  ==================================  ========================================
+
+With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
+generator --corner tt gives 1.953 MHz, 52.29 % duty and 0.132 mA, and signoff sim
+signoff/todramp_pwm.toml delay gives 18.44 ns at slow_hot as the worst of the five
+corners.
+
+5.1 Stale cell painted over
+---------------------------
+
+A second run of the comparator script loaded the .mag left in build/layout by the
+first and painted the new shapes over the old ones, which put a copy of the well ring
+through the right-hand dummies. Each script now deletes its own .mag before it loads
+the cell.
+
+5.2 One-sided gate contacts inside a guard ring
+-----------------------------------------------
+
+The bias and stage-2 devices were first generated with guard 1 and a gate contact on
+top only. The kit deck reported pSD.i1, pSD.j and pSD.j1 (pSD enclosure of and space
+to a gate inside ThickGateOx, 0.40 um) at the open gate end of every such device,
+between the gate and the guard ring. With both gate contacts the generator's spacing
+passes, so guard-ring devices keep both. The stage-1 pair, which has no guard ring of its own,
+keeps one-sided contacts.
+
+5.3 Well ring across the last dummy
+-----------------------------------
+
+The first well ring of the pair was placed from the lower-left corners of the units,
+taken as their centres, so its right side ran through the last dummy of each row. The
+deck reported Cnt.j, CntB.j, NW.c1 and a dozen more rules there. The ring is now
+placed 1.8 um outside the outer source strips.
+
+5.4 Pair well erased by the substrate ring
+------------------------------------------
+
+The PDK's guard-ring procedure fills the inside of a ring with its substrate type.
+Drawn last, the substrate ring around the comparator filled the whole cell with pwell
+and removed the well painted around the pair, so only the unit wells were left, split
+between the rows and not touching their tap ring (NW.b1, NBL.c, NBL.d, LU.a). pwell is
+erased after the substrate ring is drawn, and the pair well is painted again.
+
+5.5 Thick oxide sliver on the well ring
+---------------------------------------
+
+The 0.3 um wide hv tap diffusion of the pair ring gave a ThickGateOx strip of 0.84 um,
+under the 0.86 um of TGO.f. The ring diffusion is 0.5 um wide.
+
+5.6 Metal2 islands and waists at the bias devices
+-------------------------------------------------
+
+With both gate contacts, the generator's gate vias leave a lower metal2 pad of about
+0.08 um2, under the 0.144 um2 of M2.d. The metal2 drops from the source and drain
+strips had to step outward to keep 0.21 um from that pad, and on the short strips of
+the 0.5 um device the step left a diagonal waist under 0.2 um (M2.a). The lower gate pad
+is lengthened to 0.6 um, and each drop first covers the full strip width down to the
+strip end before it steps out.
+
+5.7 Metal1 notch at the well tap
+--------------------------------
+
+The via that ties the pair ring to the VDD column sat 0.1 um inside the ring corner and
+left a 0.02 um notch against the ring side (M1.b). The via is centred on the corner.
+
+5.8 Extracted comparator too slow
+---------------------------------
+
+The first drawn comparator, still on the earlier schematic with four pair halves, took
+24.4 ns at tt against 13.7 ns for its schematic (signoff sim signoff/core.toml
+comparator --corner tt, with and without --schematic). Signoff's extraction put 8.1 fF
+between ramp_drain and vc_drain and about 20 fF on each stage-1 output in all, because
+both outputs ran side by side through the pair, two adjacent bus tracks and two
+adjacent metal4 columns. The tt deck rerun without the stage-1 capacitors gave 14.7 ns.
+The two outputs were then given separate sides of the pair rows with the IPWM line
+between them, VDD as a shield track between their bus tracks, and risers on different
+layers.
+
+Drawn to the eight-unit schematic, the comparator then took 21.7 ns at slow_hot
+(signoff sim signoff/core.toml comparator). Moving the load bank under the pair, with
+the outputs rising through its middle, shortened the stage-1 wiring but left
+21.98 ns at fast_hot. The tt deck without the capacitors of one net at a time showed
+that stage2 (13 fF, 3.7 ns) and mirror (15 fF, 1.8 ns) now cost the most, because the
+row order stretched both across the whole bus and their tracks were adjacent. The row
+order now keeps the stage-2 pair, mirror and output devices together, the pair is
+centred under M12 and M13, the bus pitch is 1.2 um, and stage2 has the top track with a
+bias line below it. The worst corner is 18.84 ns at slow_hot.
+
+5.9 Estimated wire loads in the comparator schematic
+----------------------------------------------------
+
+LVS refuses pwm_comparator because its schematic still holds the cparasitic wire loads
+XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. The schematic is the copy from
+the comparator branch and keeps them until the merge. With those three lines taken out
+of the netlist, LVS reports 33 devices and 7 ports matched.
