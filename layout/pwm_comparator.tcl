@@ -210,16 +210,17 @@ proc middle {name} { return [px $name S1] }
 set ring_left   [expr {[middle P00] - $strip_step - 1.8}]
 set ring_right  [expr {[middle P05] + $strip_step + 1.8}]
 set array_mid   [expr {([middle P02] + [middle P03]) / 2.0}]
-set ramp_riser  [expr {$array_mid - 1.0}]
-set vc_riser    [expr {$array_mid + 1.0}]
+set bank_pitch  2.0
+set ramp_riser  [expr {$array_mid - $bank_pitch / 2.0}]
+set vc_riser    [expr {$array_mid + $bank_pitch / 2.0}]
 
 for {set row 0} {$row < 2} {incr row} {
     set units [lindex $rows $row]
     set last [expr {[llength $units] - 1}]
     set centre [row_y $row]
     set line(IPWM,$row)       $centre
-    set line(ramp_drain,$row) [expr {$centre + 0.25 * $finger_w}]
-    set line(vc_drain,$row)   [expr {$centre - 0.25 * $finger_w}]
+    set line(ramp_drain,$row) [expr {$centre + 0.35 * $finger_w}]
+    set line(vc_drain,$row)   [expr {$centre - 0.35 * $finger_w}]
 
     # strips to the lines across the row
     set active [lsearch -all $units {[AB]}]
@@ -307,7 +308,6 @@ lappend taps(vc_drain) $vc_riser
 # Stage-1 loads, interdigitated series segments
 # ------------------------------------------------------------------
 
-set bank_pitch   2.0
 set bank_x0      [expr {$ramp_riser - $bank_pitch - $load_w / 2.0}]
 set bank_height  [expr {$load_l + 0.86}]
 set bank_top     [expr {$ring_low - 0.77 - 3.0}]
