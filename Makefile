@@ -62,9 +62,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/extblock.py FORCE | $(LAYOUT_DIR)
 $(LAYOUT_DIR):
 	mkdir -p $@
 
+# the generator is resimulated with the extracted core whatever the verdict
 core: netlist layout
-	signoff run $(CORE_CONFIG) -j $(JOBS)
-	$(MAKE) typ
+	status=0; signoff run $(CORE_CONFIG) -j $(JOBS) || status=1; \
+	$(MAKE) typ || status=1; exit $$status
 
 plot: layout
 	klayout -zz -r layout/plot_core.py -rd out=doc/layout_core.png \

@@ -220,14 +220,15 @@ Cell               Area (um2)  DRC           LVS                                
 =================  ==========  ============  ==================================  ========================================
 threshold_string   1550.6      no violation  10 devices and 3 ports match        core_string_span 0.052 % sigma/mean
                                                                                  at tt, 40 samples (limit 1 %)
-pwm_comparator     6308.7      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 18.84 ns at slow_hot,
+pwm_comparator     6308.7      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 18.71 ns at slow_hot,
                                                                                  vcm = 1.11 V (limit 20 ns)
 =================  ==========  ============  ==================================  ========================================
 
 With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
-generator --corner tt gives 1.953 MHz, 52.29 % duty and 0.132 mA, and signoff sim
-signoff/todramp_pwm.toml delay gives 18.44 ns at slow_hot as the worst of the five
-corners.
+generator --corner tt gives 1.952 MHz, 52.28 % duty and 0.132 mA (1.949 MHz on the
+schematic), and signoff sim signoff/todramp_pwm.toml delay gives 18.40 ns at slow_hot
+as the worst of the five corners. The picture doc/layout_core.png (make plot) shows
+both cells at the same scale.
 
 5.1 Stale cell painted over
 ---------------------------
@@ -307,7 +308,8 @@ that stage2 (13 fF, 3.7 ns) and mirror (15 fF, 1.8 ns) now cost the most, becaus
 row order stretched both across the whole bus and their tracks were adjacent. The row
 order now keeps the stage-2 pair, mirror and output devices together, the pair is
 centred under M12 and M13, the bus pitch is 1.2 um, and stage2 has the top track with a
-bias line below it. The worst corner is 18.84 ns at slow_hot.
+bias line below it. This gave 18.84 ns at slow_hot, and drain lines moved from 0.25 to
+0.35 of the finger width away from the tail line gave 18.71 ns.
 
 5.9 Estimated wire loads in the comparator schematic
 ----------------------------------------------------
