@@ -389,6 +389,7 @@ foreach index [list 0 $last] side [list $side_left $side_right] {
 
 foreach {name left gate right body} $wiring {
     set bounds $frame($name)
+
     # drops step outward to clear the lower gate contact, whose pad
     # is lengthened to the metal2 minimum area
     set contact_half [expr {($device_w($name) - 0.14) / 2.0}]
