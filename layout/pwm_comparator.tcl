@@ -6,9 +6,9 @@
 # Sizes (um)
 # ------------------------------------------------------------------
 
-set pair_w          8.0
+set pair_w          16.0
 set pair_fingers    2
-set pair_l          2.0
+set pair_l          1.0
 set load_w          0.5
 set load_l          52.875
 set load_segments   4
@@ -17,13 +17,14 @@ set load_segments   4
 set devices {
     M14  pmos  2    0.45
     M15  nmos  0.5  0.45
+    M16  nmos  1    0.5
     M11  nmos  4    0.5
     M9   pmos  3    1
     M8   pmos  3    1
     M10  nmos  4    0.5
     M12  nmos  3    0.7
     M13  nmos  3    0.7
-    M7   nmos  8    1
+    M7   nmos  16   1
     M6   nmos  4    1
     M5   nmos  4    0.5
 }
@@ -45,6 +46,7 @@ set wiring {
     M9   stage2          mirror      VDD             VDD
     M14  CMP             stage2      VDD             VDD
     M15  CMP             stage2      VSS             VSS
+    M16  VDD             IB2         stage2          VSS
 }
 
 # bus tracks from the bottom up; the stage-1 outputs, reached from below,
