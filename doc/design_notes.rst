@@ -220,13 +220,13 @@ Cell               Area (um2)  DRC           LVS                                
 =================  ==========  ============  ==================================  ========================================
 threshold_string   1550.6      no violation  10 devices and 3 ports match        core_string_span 0.052 % sigma/mean
                                                                                  at tt, 40 samples (limit 1 %)
-pwm_comparator     6308.7      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 18.71 ns at slow_hot,
+pwm_comparator     7385.5      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 15.96 ns at slow_hot,
                                                                                  vcm = 1.11 V (limit 20 ns)
 =================  ==========  ============  ==================================  ========================================
 
 With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
-generator --corner tt gives 1.952 MHz, 52.28 % duty and 0.132 mA (1.949 MHz on the
-schematic), and signoff sim signoff/todramp_pwm.toml delay gives 18.40 ns at slow_hot
+generator --corner tt gives 1.957 MHz, 52.51 % duty and 0.158 mA (1.944 MHz on the
+schematic), and signoff sim signoff/todramp_pwm.toml delay gives 15.92 ns at slow_hot
 as the worst of the five corners. The picture doc/layout_core.png (make plot) shows
 both cells at the same scale.
 
@@ -311,10 +311,14 @@ centred under M12 and M13, the bus pitch is 1.2 um, and stage2 has the top track
 bias line below it. This gave 18.84 ns at slow_hot, and drain lines moved from 0.25 to
 0.35 of the finger width away from the tail line gave 18.71 ns.
 
+The final schematic (16/1 um pair units, a 16/1 um stage-2 tail and the keeper M16)
+was drawn by changing the size lines and adding M16 to the device and wiring tables.
+It passed DRC at the first run and takes 15.96 ns at slow_hot.
+
 5.9 Estimated wire loads in the comparator schematic
 ----------------------------------------------------
 
 LVS refuses pwm_comparator because its schematic still holds the cparasitic wire loads
 XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. The schematic is the copy from
 the comparator branch and keeps them until the merge. With those three lines taken out
-of the netlist, LVS reports 33 devices and 7 ports matched.
+of the netlist, LVS reports 34 devices and 7 ports matched.
