@@ -245,8 +245,8 @@ The bias and stage-2 devices were first generated with guard 1 and a gate contac
 top only. The kit deck reported pSD.i1, pSD.j and pSD.j1 (pSD enclosure of and space
 to a gate inside ThickGateOx, 0.40 um) at the open gate end of every such device,
 between the gate and the guard ring. With both gate contacts the generator's spacing
-passes, so guard-ring devices keep both. The stage-1 pair, which has no guard ring of its own,
-keeps one-sided contacts.
+passes, so guard-ring devices keep both. The stage-1 pair units have no guard ring of
+their own and keep one-sided contacts.
 
 5.3 Well ring across the last dummy
 -----------------------------------
@@ -277,7 +277,7 @@ under the 0.86 um of TGO.f. The ring diffusion is 0.5 um wide.
 With both gate contacts, the generator's gate vias leave a lower metal2 pad of about
 0.08 um2, under the 0.144 um2 of M2.d. The metal2 drops from the source and drain
 strips had to step outward to keep 0.21 um from that pad, and on the short strips of
-the 0.5 um device the step left a diagonal waist under 0.2 um (M2.a). The lower gate pad
+the 0.5 um wide M15 the step left a diagonal waist under 0.2 um (M2.a). The lower gate pad
 is lengthened to 0.6 um, and each drop first covers the full strip width down to the
 strip end before it steps out.
 
@@ -319,6 +319,6 @@ It passed DRC at the first run and takes 15.96 ns at slow_hot.
 ----------------------------------------------------
 
 LVS refuses pwm_comparator because its schematic still holds the cparasitic wire loads
-XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. The schematic is the copy from
-the comparator branch and keeps them until the merge. With those three lines taken out
-of the netlist, LVS reports 34 devices and 7 ports matched.
+XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. They must be removed from the
+schematic before the drawn comparator can match. With those three lines taken out of
+the netlist, LVS reports 34 devices and 7 ports matched.
