@@ -18,7 +18,13 @@ JOBS     ?= $(shell nproc)
 VC       ?= 0.75
 SIM      := signoff sim $(CONFIG)
 
-.PHONY: all netlist typ duty sweep corners mismatch crossings powerup test check clean
+LAYOUT_DIR   := $(BUILD)/layout
+LAYOUT_CELLS := threshold_string pwm_comparator
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE   ?= python3
+CORE_CONFIG  := signoff/core.toml
+
+.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup test check clean
 
 all: netlist
 
@@ -40,19 +46,47 @@ $(NETLIST_DIR):
 	mkdir -p $@
 
 # ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+
+layout: $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+# always redrawn, so a patched script never meets an older GDS
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/extblock.py FORCE | $(LAYOUT_DIR)
+	rm -f $@
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "no GDS from $<: see $(LAYOUT_DIR)/$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+$(LAYOUT_DIR):
+	mkdir -p $@
+
+# the generator is resimulated with the extracted core whatever the verdict
+core: netlist layout
+	status=0; signoff run $(CORE_CONFIG) -j $(JOBS) || status=1; \
+	$(MAKE) typ || status=1; exit $$status
+
+plot: layout
+	klayout -zz -r layout/plot_core.py -rd out=doc/layout_core.png \
+	  -rd cells="$(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))"
+
+FORCE:
+
+# ------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------
 
-typ: netlist
+typ: netlist layout
 	$(SIM) generator --corner tt --out $(BUILD)/typ | tee $(BUILD)/typ.log
 	python3 -m todramp.report figures $(BUILD)/typ.log freq_mhz duty_pct idd_ma
 
-duty: netlist
+duty: netlist layout
 	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty | tee $(BUILD)/duty.log
 	python3 -m todramp.report figures $(BUILD)/duty.log period_ns duty_pct
 
 # runt cases at VC = 0.28 V and 1.205 V are kept, failures included
-sweep: netlist
+sweep: netlist layout
 	mkdir -p runs
 	$(SIM) transfer --corner tt --out $(BUILD)/sweep
 	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
@@ -61,7 +95,7 @@ sweep: netlist
 	  grep -E '^generator' $(BUILD)/runt.log | awk '!seen[$$0]++' || echo "  no figures: see $(BUILD)/runt.log"; \
 	} | tee -a runs/sweep_tt.txt
 
-corners: netlist
+corners: netlist layout
 	mkdir -p runs
 	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners | tee $(BUILD)/corners.log
 	cp $(BUILD)/corners/spec/table.md runs/corners.md
@@ -71,7 +105,7 @@ corners: netlist
 	    python3 -m todramp.post ramp $(BUILD)/corners/spec/generator/$$corner/generator.txt 2>&1 | sed 's/^/  /'; \
 	  done; } | tee runs/corners_ramp.txt
 
-mismatch: netlist
+mismatch: netlist layout
 	mkdir -p runs
 	-$(SIM) offset ramp --corner tt -j $(JOBS) --out $(BUILD)/mismatch | tee $(BUILD)/mismatch.log
 	cp $(BUILD)/mismatch/spec/table.md runs/mismatch.md
@@ -79,7 +113,7 @@ mismatch: netlist
 # each block's shortest bench once at the range crossings, failures kept
 CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_low_bcs,ff_hot_low_wcs,ff_cold_high_wcs
 
-crossings: netlist
+crossings: netlist layout
 	mkdir -p runs
 	-signoff sim benches/crossings.toml delay offset generator startup --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
@@ -93,7 +127,7 @@ crossings: netlist
 	cat runs/crossings.md
 
 # EN tied to VDD while VDD ramps is a listed case with no row, failures included
-powerup: netlist
+powerup: netlist layout
 	mkdir -p runs
 	-$(SIM) powerup -j 2 --at vc=0.2,0.75 --out $(BUILD)/powerup > $(BUILD)/powerup.log 2>&1
 	{ echo "# Power-up with EN tied to VDD"; \
@@ -128,7 +162,7 @@ powerup: netlist
 test:
 	python3 -m pytest -q tests
 
-check: netlist test
+check: netlist layout test
 	status=0; for config in $(CONFIGS); do \
 	  signoff run $$config -j $(JOBS) || status=1; \
 	done; \

@@ -190,13 +190,3 @@ C {lab_pin.sym} 860 260 0 0 {name=l113 lab=CMP}
 C {lab_pin.sym} 860 320 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 820 290 0 0 {name=l115 lab=stage2}
 C {lab_pin.sym} 860 290 0 0 {name=l116 lab=VSS}
-T {Estimated wire loads} 800 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 820 460 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 820 430 0 0 {name=l117 lab=RAMP}
-C {lab_pin.sym} 820 490 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 920 460 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 920 430 0 0 {name=l119 lab=VC}
-C {lab_pin.sym} 920 490 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1020 460 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1020 430 0 0 {name=l121 lab=CMP}
-C {lab_pin.sym} 1020 490 0 0 {name=l122 lab=VSS}
