@@ -91,7 +91,7 @@ sweep: netlist layout
 	$(SIM) transfer --corner tt --out $(BUILD)/sweep
 	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
 	-$(SIM) generator --corner tt --at vc=0.28,1.205 -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
-	{ echo "Runt band cases at tt, schematic (benches/generator.sp)"; \
+	{ echo "Runt band cases at tt, drawn core extracted (benches/generator.sp)"; \
 	  grep -E '^generator' $(BUILD)/runt.log | awk '!seen[$$0]++' || echo "  no figures: see $(BUILD)/runt.log"; \
 	} | tee -a runs/sweep_tt.txt
 
@@ -99,7 +99,7 @@ corners: netlist layout
 	mkdir -p runs
 	-$(SIM) generator transfer offset delay startup --samples 0 -j $(JOBS) --out $(BUILD)/corners | tee $(BUILD)/corners.log
 	cp $(BUILD)/corners/spec/table.md runs/corners.md
-	{ echo "Ramp figures from the generator runs of make corners, schematic"; \
+	{ echo "Ramp figures from the generator runs of make corners, drawn core extracted"; \
 	  for corner in tt slow_cold slow_hot fast_hot fast_cold; do \
 	    echo "$$corner"; \
 	    python3 -m todramp.post ramp $(BUILD)/corners/spec/generator/$$corner/generator.txt 2>&1 | sed 's/^/  /'; \
@@ -129,10 +129,10 @@ crossings: netlist layout
 # EN tied to VDD while VDD ramps is a listed case with no row, failures included
 powerup: netlist layout
 	mkdir -p runs
-	-$(SIM) powerup -j 2 --at vc=0.2,0.75 --out $(BUILD)/powerup > $(BUILD)/powerup.log 2>&1
+	-$(SIM) powerup -j $(JOBS) --at vc=0.2,0.75 --out $(BUILD)/powerup > $(BUILD)/powerup.log 2>&1
 	{ echo "# Power-up with EN tied to VDD"; \
 	  echo; \
-	  echo "Schematic simulation of the powerup bench (benches/powerup.sp), written by make powerup."; \
+	  echo "Simulation of the powerup bench (benches/powerup.sp) with the drawn core extracted, written by make powerup."; \
 	  echo "VDD ramps from 0 to the corner's supply in 10 us with EN fed from VDD through 1 kohm."; \
 	  echo "A pulse counts when PWM rises above half the rising VDD before VDD is within 1 % of its final value."; \
 	  echo; \

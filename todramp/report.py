@@ -51,7 +51,7 @@ def figures(log, names):
 
 def transfer(record):
     points = transfer_points(record)
-    print("Transfer curve at tt, schematic (benches/transfer.sp)")
+    print("Transfer curve at tt, drawn core extracted (benches/transfer.sp)")
     print(f"  {'VC (V)':>8} {'duty (%)':>9}")
     for control, duty in points:
         print(f"  {control:>8.3f} {duty:>9.2f}")
