@@ -6,7 +6,7 @@
 # Sizes (um)
 # ------------------------------------------------------------------
 
-set pair_w          16.0
+set pair_w          12.0
 set pair_fingers    2
 set pair_l          1.0
 set load_w          0.5

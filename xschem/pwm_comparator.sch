@@ -21,62 +21,62 @@ T {W/L of 64 a side lifts the stage-1 gain from 6.7 to 15,} -400 -490 0 0 0.2 0.
 T {which divides the stage-2 offset} -400 -470 0 0 0.2 0.2 {}
 T {Wells at VDD add |Vth| for saturation margin near 0.36 V} -400 -450 0 0 0.2 0.2 {}
 T {MD1 to MD4 are row-end dummies} -400 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -380 -330 0 0 {name=MA1 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -330 0 0 {name=MA1 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -300 0 0 {name=l1 lab=ramp_drain}
 C {lab_pin.sym} -360 -360 0 0 {name=l2 lab=IPWM}
 C {lab_pin.sym} -400 -330 0 0 {name=l3 lab=RAMP}
 C {lab_pin.sym} -360 -330 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -240 -330 0 0 {name=MA2 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -240 -330 0 0 {name=MA2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 -300 0 0 {name=l5 lab=ramp_drain}
 C {lab_pin.sym} -220 -360 0 0 {name=l6 lab=IPWM}
 C {lab_pin.sym} -260 -330 0 0 {name=l7 lab=RAMP}
 C {lab_pin.sym} -220 -330 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -330 0 0 {name=MA3 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -330 0 0 {name=MA3 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -300 0 0 {name=l9 lab=ramp_drain}
 C {lab_pin.sym} -80 -360 0 0 {name=l10 lab=IPWM}
 C {lab_pin.sym} -120 -330 0 0 {name=l11 lab=RAMP}
 C {lab_pin.sym} -80 -330 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 -330 0 0 {name=MA4 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 -330 0 0 {name=MA4 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -300 0 0 {name=l13 lab=ramp_drain}
 C {lab_pin.sym} 60 -360 0 0 {name=l14 lab=IPWM}
 C {lab_pin.sym} 20 -330 0 0 {name=l15 lab=RAMP}
 C {lab_pin.sym} 60 -330 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -330 0 0 {name=MB1 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -330 0 0 {name=MB1 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -300 0 0 {name=l17 lab=vc_drain}
 C {lab_pin.sym} 200 -360 0 0 {name=l18 lab=IPWM}
 C {lab_pin.sym} 160 -330 0 0 {name=l19 lab=VC}
 C {lab_pin.sym} 200 -330 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 -330 0 0 {name=MB2 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -330 0 0 {name=MB2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -300 0 0 {name=l21 lab=vc_drain}
 C {lab_pin.sym} 340 -360 0 0 {name=l22 lab=IPWM}
 C {lab_pin.sym} 300 -330 0 0 {name=l23 lab=VC}
 C {lab_pin.sym} 340 -330 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 -330 0 0 {name=MB3 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -330 0 0 {name=MB3 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l25 lab=vc_drain}
 C {lab_pin.sym} 480 -360 0 0 {name=l26 lab=IPWM}
 C {lab_pin.sym} 440 -330 0 0 {name=l27 lab=VC}
 C {lab_pin.sym} 480 -330 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -330 0 0 {name=MB4 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -330 0 0 {name=MB4 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -300 0 0 {name=l29 lab=vc_drain}
 C {lab_pin.sym} 620 -360 0 0 {name=l30 lab=IPWM}
 C {lab_pin.sym} 580 -330 0 0 {name=l31 lab=VC}
 C {lab_pin.sym} 620 -330 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 740 -330 0 0 {name=MD1 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 740 -330 0 0 {name=MD1 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 760 -300 0 0 {name=l33 lab=VDD}
 C {lab_pin.sym} 760 -360 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 720 -330 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 760 -330 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 -330 0 0 {name=MD2 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -330 0 0 {name=MD2 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 -300 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 900 -360 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 860 -330 0 0 {name=l39 lab=VDD}
 C {lab_pin.sym} 900 -330 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -330 0 0 {name=MD3 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -330 0 0 {name=MD3 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1040 -300 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1040 -360 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1000 -330 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1040 -330 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -330 0 0 {name=MD4 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -330 0 0 {name=MD4 l=1u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1180 -360 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 1140 -330 0 0 {name=l47 lab=VDD}
