@@ -10,7 +10,7 @@ set pair_w          12.0
 set pair_fingers    2
 set pair_l          1.0
 set load_w          0.5
-set load_l          52.875
+set load_l          47.6
 set load_segments   4
 
 # name  kind  w  l

@@ -15,9 +15,9 @@ C {iopin.sym} -600 -420 0 0 {name=p5 lab=IB2}
 C {iopin.sym} -600 -400 0 0 {name=p6 lab=CMP}
 C {iopin.sym} -600 -380 0 0 {name=p7 lab=VSS}
 T {Input pair} -400 -560 0 0 0.3 0.3 {}
-T {Eight 16/1 um units, four a side, ABBA over BAAB} -400 -530 0 0 0.2 0.2 {}
-T {64 um2 a side for 0.9 mV of pair offset} -400 -510 0 0 0.2 0.2 {}
-T {W/L of 64 a side lifts the stage-1 gain from 6.7 to 15,} -400 -490 0 0 0.2 0.2 {}
+T {Eight 12/1 um units, four a side, ABBA over BAAB} -400 -530 0 0 0.2 0.2 {}
+T {48 um2 a side, about 1 mV of pair offset} -400 -510 0 0 0.2 0.2 {}
+T {W/L of 48 a side keeps the stage-1 gain high,} -400 -490 0 0 0.2 0.2 {}
 T {which divides the stage-2 offset} -400 -470 0 0 0.2 0.2 {}
 T {Wells at VDD add |Vth| for saturation margin near 0.36 V} -400 -450 0 0 0.2 0.2 {}
 T {MD1 to MD4 are row-end dummies} -400 -430 0 0 0.2 0.2 {}
@@ -82,37 +82,38 @@ C {lab_pin.sym} 1180 -360 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 1140 -330 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1180 -330 0 0 {name=l48 lab=VDD}
 T {Resistor loads} -400 -230 0 0 0.3 0.3 {}
-T {Four equal segments a side, 211.5 um in all, about 110 kohm} -400 -200 0 0 0.2 0.2 {}
+T {Four equal segments a side, 190.4 um in all, about 99 kohm} -400 -200 0 0 0.2 0.2 {}
+T {10 % below 110 kohm for stage-1 settling after extraction} -400 -140 0 0 0.2 0.2 {}
 T {rppd carries no Vth mismatch and adds no gate load} -400 -180 0 0 0.2 0.2 {}
 T {RD1 and RD2 are end dummies} -400 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RA1 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RA1 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} -360 -130 0 0 {name=l49 lab=ramp_drain}
 C {lab_pin.sym} -360 -70 0 0 {name=l50 lab=ramp_load1}
-C {sg13g2_pr/rppd.sym} -260 -100 0 0 {name=RA2 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} -260 -100 0 0 {name=RA2 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} -260 -130 0 0 {name=l51 lab=ramp_load1}
 C {lab_pin.sym} -260 -70 0 0 {name=l52 lab=ramp_load2}
-C {sg13g2_pr/rppd.sym} -160 -100 0 0 {name=RA3 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} -160 -100 0 0 {name=RA3 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} -160 -130 0 0 {name=l53 lab=ramp_load2}
 C {lab_pin.sym} -160 -70 0 0 {name=l54 lab=ramp_load3}
-C {sg13g2_pr/rppd.sym} -60 -100 0 0 {name=RA4 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} -60 -100 0 0 {name=RA4 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} -60 -130 0 0 {name=l55 lab=ramp_load3}
 C {lab_pin.sym} -60 -70 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 40 -100 0 0 {name=RB1 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 40 -100 0 0 {name=RB1 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 40 -130 0 0 {name=l57 lab=vc_drain}
 C {lab_pin.sym} 40 -70 0 0 {name=l58 lab=vc_load1}
-C {sg13g2_pr/rppd.sym} 140 -100 0 0 {name=RB2 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 140 -100 0 0 {name=RB2 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 140 -130 0 0 {name=l59 lab=vc_load1}
 C {lab_pin.sym} 140 -70 0 0 {name=l60 lab=vc_load2}
-C {sg13g2_pr/rppd.sym} 240 -100 0 0 {name=RB3 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 240 -100 0 0 {name=RB3 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 240 -130 0 0 {name=l61 lab=vc_load2}
 C {lab_pin.sym} 240 -70 0 0 {name=l62 lab=vc_load3}
-C {sg13g2_pr/rppd.sym} 340 -100 0 0 {name=RB4 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 340 -100 0 0 {name=RB4 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 340 -130 0 0 {name=l63 lab=vc_load3}
 C {lab_pin.sym} 340 -70 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/rppd.sym} 440 -100 0 0 {name=RD1 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 440 -100 0 0 {name=RD1 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 440 -130 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 440 -70 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=RD2 w=0.5e-6 l=52.875e-6 model=rppd body=VSS spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 540 -100 0 0 {name=RD2 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
 C {lab_pin.sym} 540 -130 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 540 -70 0 0 {name=l68 lab=VSS}
 T {Stage-2 bias} -400 60 0 0 0.3 0.3 {}
