@@ -63,6 +63,15 @@ set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
 set wire   0.4
 set pitch  1.2
 
+# the stage-1 outputs are drawn at minimum width, because their
+# capacitance sets most of the comparator delay
+set stage1_nets  {ramp_drain vc_drain}
+set stage1_w     0.2
+
+proc wire_w {net} {
+    return [expr {$net in $::stage1_nets ? $::stage1_w : $::wire}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
         [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
@@ -102,7 +111,7 @@ proc drop2 {net x y {width 0.2}} {
 proc drop4 {net x y} {
     set target [track_y $net]
     square {via2 via3} $x $y
-    vline metal4 $x $y $target
+    vline metal4 $x $y $target [wire_w $net]
     square via3 $x $target
     lappend ::taps($net) $x
 }
@@ -239,7 +248,7 @@ for {set row 0} {$row < 2} {incr row} {
     foreach kind {A B} net {ramp_drain vc_drain} {
         set members [lsearch -all $units $kind]
         hline metal2 [expr {[middle P$row[lindex $members 0]] - 0.2}] \
-            [expr {[middle P$row[lindex $members end]] + 0.2}] $line($net,$row) $line_w
+            [expr {[middle P$row[lindex $members end]] + 0.2}] $line($net,$row) [wire_w $net]
     }
 
     # gate lines, RAMP on top and VC below
@@ -371,7 +380,7 @@ foreach kind {A B} net {ramp_drain vc_drain} layers {{via1 via2} {via1 via2 via3
     set x [segment_x [lsearch $order $kind]]
     vline metal1 $x $pad_top $exit_y
     square $layers $x $exit_y
-    vline $riser $x $exit_y [track_y $net]
+    vline $riser $x $exit_y [track_y $net] [wire_w $net]
 }
 square via3 $vc_riser [track_y vc_drain]
 
@@ -424,7 +433,8 @@ foreach {name left gate right body} $wiring {
 foreach net $tracks {
     if {![info exists taps($net)]} continue
     set xs [lsort -real $taps($net)]
-    hline metal3 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [track_y $net]
+    hline metal3 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] [track_y $net] \
+        [wire_w $net]
 }
 
 # ------------------------------------------------------------------
