@@ -448,71 +448,160 @@ CMP rested at 0.1 V. The clamp was removed, and the larger tail was used instead
 
 The pair's gate capacitance loads RAMP, and it steps down as the RAMP-side units turn
 off when the ramp passes VC. The table gives the RAMP input capacitance of the
-comparator fixture from an AC run of the offset deck at 1 MHz (typical, VC = 0.75 V,
-block run).
+comparator fixture from an AC run of the offset deck at 1 MHz (typical, VC = 0.75 V).
+The first cut is a block run on the schematic. The final cell was run from the deck
+that signoff sim signoff/todramp_pwm.toml offset wrote, with the mismatch libraries
+replaced by the typical ones (extracted).
 
 =======================  =========  ========  ==========
 RAMP against VC          -0.4 V     0 V       +0.4 V
 =======================  =========  ========  ==========
 First cut (fF)           160        92        75
-Final (fF)               299        226       112
+Final (fF)               202        127       73
 =======================  =========  ========  ==========
 
-The step grew from about 85 to 187 fF. Because the step follows VC, the ramp rises and
+The step grew from about 85 to 129 fF. Because the step follows VC, the ramp rises and
 falls more slowly below VC than above it, so the period and the duty bend with VC. The
-transfer bench (signoff sim signoff/todramp_pwm.toml transfer, schematic) gives a duty
-deviation of 0.46 % at tt, 0.43 % at slow_cold, 0.44 % at slow_hot, 0.45 % at fast_hot
-and 0.39 % at fast_cold, against 0.09 to 0.22 % for the first cut (make corners). This
-is inside the 1 % limit, but it leaves little of the 0.5 % duty budget. The 12/1 um
-units of 3.7 (step of 140 fF at 0.96 mV) are the fallback if the budget is needed
-elsewhere. The larger capacitance also lowers the frequency by about 2 %, so CR of 4.1
-must be centred again.
+transfer bench (signoff sim signoff/todramp_pwm.toml transfer --corner
+tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4, extracted comparator and string) gives
+the duty deviation below, against 0.09 to 0.22 % for the first cut (make corners,
+schematic). The worst, 0.31 % at slow_hot, is inside the 1 % limit and the 0.5 %
+budget.
+
+=============  ===================
+Corner         Deviation (% of T)
+=============  ===================
+tt             0.287
+slow_cold      0.302
+slow_hot       0.308
+fast_hot       0.266
+fast_cold      0.155
+=============  ===================
 
 3.11 Results of the final sizes
 -------------------------------
 
-The final cell has the eight 16/1 um pair units with four dummies, four 0.5/52.875 um
-rppd segments per load with two dummies, the 4:1 stage-2 tail and the keeper M16. The
-offset sigma from signoff sim signoff/todramp_pwm.toml offset --corner tt --samples 40
---at vcm=V (schematic) is given below.
+The final cell has eight 12/1 um pair units with four dummies, four 0.5/47.6 um rppd
+segments per load (about 97 kohm a side at typical) with two dummies, the 4:1 stage-2
+tail and the keeper M16. Entries 3.12 and 5.10 give the last two changes. The offset
+sigma from signoff sim signoff/todramp_pwm.toml offset --corner tt --samples 40 -j 4
+(extracted comparator) is given below.
 
 =============  ============
 VC (V)         Sigma (mV)
 =============  ============
-0.39           0.861
-0.75           0.858
-1.11           0.854
+0.39           0.961
+0.75           0.958
+1.11           0.957
 =============  ============
 
-The delay from signoff sim signoff/todramp_pwm.toml delay --corner
-tt,slow_cold,slow_hot,fast_hot,fast_cold --at vcm=0.39,1.11 (schematic, slower edge) is
-given below.
+The delay (slower edge) is given below from two benches, both with the extracted
+comparator. The core bench is signoff run signoff/core.toml -j 4, and the generator
+bench is signoff sim signoff/todramp_pwm.toml delay --corner
+tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4. The schematic of the same cell gives
+8.87 to 11.08 ns in the core bench (signoff sim signoff/core.toml comparator --schematic
+at the five corners), so extraction adds 1.6 to 2.7 ns.
 
-=============  ==============  ==============
-Corner         0.39 V (ns)     1.11 V (ns)
-=============  ==============  ==============
-tt             10.65           11.34
-slow_cold      9.85            11.52
-slow_hot       10.75           13.29
-fast_hot       11.59           11.82
-fast_cold      9.98            10.08
-=============  ==============  ==============
+=============  ===========  ===========  ================  ================
+Corner         Core 0.39 V  Core 1.11 V  Generator 0.39 V  Generator 1.11 V
+=============  ===========  ===========  ================  ================
+tt             11.98        12.03        11.84             11.74
+slow_cold      11.40        11.78        11.25             11.71
+slow_hot       13.18        13.81        12.98             13.52
+fast_hot       12.92        12.93        12.54             12.56
+fast_cold      10.99        10.97        10.80             10.64
+=============  ===========  ===========  ================  ================
 
 The whole generator with this comparator, from signoff sim signoff/todramp_pwm.toml
-generator at the five corners (schematic, VC = 0.75 V), is given below. The supply
-current at typical rose from 0.132 to 0.158 mA, through the larger stage-2 tail of 3.8.
-The frequency fell by about 2 % at every corner (1.99 to 1.94 MHz at typical), and
-slow_hot is 3.4 % above the lower edge of the window.
+generator --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4 (extracted comparator
+and string, VC = 0.75 V), is given below. The frequency at fast_cold is 2.9 % under the
+upper edge of the window, and slow_hot is 5.6 % above the lower edge.
 
 =============  ===============  ==========  ===========
 Corner         Frequency (MHz)  Duty (%)    Supply (mA)
 =============  ===============  ==========  ===========
-tt             1.944            52.47       0.158
-slow_cold      1.784            52.29       0.153
-slow_hot       1.757            52.57       0.154
-fast_hot       2.131            52.73       0.162
-fast_cold      2.176            52.25       0.164
+tt             1.992            52.20       0.158
+slow_cold      1.823            52.06       0.153
+slow_hot       1.795            52.36       0.153
+fast_hot       2.187            52.44       0.161
+fast_cold      2.234            51.87       0.164
 =============  ===============  ==========  ===========
+
+3.12 Extracted delay over the 14 ns target
+------------------------------------------
+
+With 12/1 um units and 110 kohm loads, the core bench gave 14.88 ns at slow_hot and
+VC = 1.11 V (signoff run signoff/core.toml -j 4, extracted), against about 14 ns aimed
+for. The deck that signoff wrote for that point was rerun with the stage-1 outputs,
+tail, stage2 and mirror saved.
+
+Before the step the stage-1 outputs rest 1.2 V apart (1.81 and 0.61 V). The pair
+sources sit near 2.15 V, so the RAMP-side units are close to triode and the pair splits
+the tail about 3:1. After the step stage 1 settles toward 0.126 V with a time constant
+of about 4 ns and crosses zero 9.8 ns after the input (10.1 ns on the other edge).
+Stage 2 and the inverter take the remaining 5.1 and 4.4 ns, in which stage2 must move
+about 1.3 V from its resting level to the inverter threshold near 1.75 V.
+
+The extracted netlist puts 10.9 fF of wiring on ramp_drain and 10.7 fF on vc_drain, of
+which about 3.1 fF goes to VSS, 2.4 fF to IPWM, 2.2 fF to the unit's own gate line and
+1.0 fF between the two outputs. stage2 carries 8.8 fF, mirror 9.5 fF and tail 11.4 fF.
+The same deck was rerun with the wiring capacitors of one group removed at a time, which
+gave the delays below.
+
+=================================  ==========
+Capacitors removed                 Delay (ns)
+=================================  ==========
+None                               14.88
+Every wiring capacitor             9.14
+Stage-1 outputs, all               11.06
+Stage-1 outputs to VSS             13.90
+Stage-1 outputs to IPWM            14.11
+Stage-1 outputs to RAMP and VC     14.03
+Between the stage-1 outputs        14.26
+stage2, all                        13.29
+stage2 to VSS                      14.19
+mirror, all                        14.68
+cascode_mirror and cascode_out     14.63
+tail, all                          14.78
+=================================  ==========
+
+The IPWM and gate-line shares lie in the finger strips of the pair units, so rerouting
+can recover only part of the stage-1 wiring (5.10). The load value was changed instead.
+The load sets both the stage-1 time constant and the resting swing that stage 1 must
+recover, so the stage-1 delay scales with it. The gain that it also sets only divides
+the stage-2 offset, which had margin (1.09 mV against the 1.4 mV budget). The limit is
+the stage-2 tail, because the stage-1 common mode is the load times 10 uA and the tail
+node near the trip point sat at only 0.13 V (fast_cold) to 0.23 V (slow_hot). The
+resistors of the extracted netlist were scaled in the same deck. A line that names ten
+points covers the core bench at every corner and common mode, and the other lines give
+slow_hot at VC = 1.11 V alone.
+
+=======================================  ===================================================
+Trial                                    Result
+=======================================  ===================================================
+Load 1.1 times                           16.00 ns
+Load 0.9 times, ten points               13.97 ns worst, 11.10 ns at fast_cold
+Load 0.8 times                           13.58 ns, tail at 0.09 V with the step settled
+Load 0.9 times, M6 and M7 at L = 0.5 um  14.19 ns worst, ten points
+Load 0.9 times, M6 8/1 um, M7 32/1 um    13.92 ns worst, ten points, twice the tail area
+=======================================  ===================================================
+
+The loads are now four 0.5/47.6 um segments a side, and the tail devices are unchanged.
+An operating point of the four segments alone gives 97.2 kohm at typical, against 108.0
+kohm for the former 52.875 um segments. The drawn cell passed DRC and LVS and gave 11.10
+to 13.97 ns over the ten core points (signoff run signoff/core.toml -j 4) and 13.69 ns
+worst in the generator bench (signoff sim signoff/todramp_pwm.toml delay, five corners,
+extracted). The stage-1 difference with 10 mV at the input fell from 0.140 to 0.127 V at
+tt and VC = 1.11 V. The sampled offset sigma reads 0.96 mV at all three common modes,
+but this does not mean less mismatch. The shorter bank changed the device order of the
+extracted netlist, so the fixed seeds drew other values, while the lower gain raises the
+stage-2 share by about a tenth.
+
+The lower common mode costs stage-2 tail current. With the step settled, the tail node
+falls from 0.13 to 0.07 V at fast_cold and M7 enters triode, so the tail carries 23 uA
+instead of 30 uA (27 instead of 33 uA at tt). Stage 2 recovers its full current when it
+switches, and the delay still fell at every point. The rise and fall delays now differ
+by up to 0.9 ns (fast_cold), where they were within 0.5 ns.
 
 4 Whole generator
 =================
@@ -567,22 +656,22 @@ is eight two-finger units in ABBA over BAAB with a dummy at each row end, and ea
 load is four interdigitated series segments (ABBA ABBA) between two dummies.
 
 The figures of this section come from extracted layouts, unless a line names the
-schematic. The drawn cells gave the results below in signoff run signoff/core.toml -j 2.
+schematic. The drawn cells gave the results below in signoff run signoff/core.toml -j 4.
 
 =================  ==========  ============  ==================================  ========================================
 Cell               Area (um2)  DRC           LVS                                 Row
 =================  ==========  ============  ==================================  ========================================
 threshold_string   1550.6      no violation  10 devices and 3 ports match        core_string_span 0.052 % sigma/mean
                                                                                  at tt, 40 samples (limit 1 %)
-pwm_comparator     7385.5      no violation  fails on XC1 to XC3, see 5.9        core_pwm_delay 15.96 ns at slow_hot,
+pwm_comparator     6848.4      no violation  34 devices and 7 ports match        core_pwm_delay 13.81 ns at slow_hot,
                                                                                  vcm = 1.11 V (limit 20 ns)
 =================  ==========  ============  ==================================  ========================================
 
 With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
-generator --corner tt gives 1.957 MHz, 52.51 % duty and 0.158 mA (1.944 MHz on the
-schematic), and signoff sim signoff/todramp_pwm.toml delay gives 15.92 ns at slow_hot
-as the worst of the five corners. The picture doc/layout_core.png (make plot) shows
-both cells at the same scale.
+generator --corner tt gives 1.992 MHz, 52.20 % duty and 0.158 mA, and signoff sim
+signoff/todramp_pwm.toml delay gives 13.52 ns at slow_hot and vcm = 1.11 V as the worst
+of the ten points (3.11). The picture doc/layout_core.png shows both cells at the same
+scale as they were before 3.12 and 5.10, and make plot must be run again to remake it.
 
 5.1 Stale cell painted over
 ---------------------------
@@ -676,3 +765,17 @@ LVS refuses pwm_comparator because its schematic still holds the cparasitic wire
 XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. They must be removed from the
 schematic before the drawn comparator can match. With those three lines taken out of
 the netlist, LVS reports 34 devices and 7 ports matched.
+
+5.10 Stage-1 wiring after the load change
+-----------------------------------------
+
+Before the load change the wiring of the two stage-1 outputs cost about 3.8 ns at
+slow_hot (3.12). The risers from the load bank, the metal4 drops to the stage-2 gates,
+the two bus tracks and the drain lines across the pair rows of ramp_drain and vc_drain
+are now drawn at the 0.2 um minimum width instead of 0.3 and 0.4 um. signoff extract
+signoff/core.toml pwm_comparator gives 10.4 and 10.3 fF of wiring on the two nets
+instead of 10.9 and 10.7 fF, and 0.81 fF between them instead of 0.98 fF. The core bench
+moved from 13.97 to 13.81 ns at slow_hot and VC = 1.11 V (signoff run signoff/core.toml
+-j 4), and DRC passed at the first run. The small gain shows that most of what is left
+is the metal of the pair units and the capacitance to VSS along the path of about 50 um
+from the bank to the stage-2 gates, which only a shorter path would reduce.

@@ -82,8 +82,8 @@ C {lab_pin.sym} 1180 -360 0 0 {name=l46 lab=VDD}
 C {lab_pin.sym} 1140 -330 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 1180 -330 0 0 {name=l48 lab=VDD}
 T {Resistor loads} -400 -230 0 0 0.3 0.3 {}
-T {Four equal segments a side, 190.4 um in all, about 99 kohm} -400 -200 0 0 0.2 0.2 {}
-T {10 % below 110 kohm for stage-1 settling after extraction} -400 -140 0 0 0.2 0.2 {}
+T {Four equal segments a side, 190.4 um in all, about 97 kohm} -400 -200 0 0 0.2 0.2 {}
+T {10 % less load than before for stage-1 settling after extraction} -400 -140 0 0 0.2 0.2 {}
 T {rppd carries no Vth mismatch and adds no gate load} -400 -180 0 0 0.2 0.2 {}
 T {RD1 and RD2 are end dummies} -400 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RA1 w=0.5e-6 l=47.6e-6 model=rppd body=VSS spiceprefix=X b=0}
