@@ -641,6 +641,18 @@ threshold and came out either way, and an inverted PWM read 27 % instead of 81.6
 synthetic record. The state at the start is now taken from the first edge inside the
 interval, and a test with a swapped PWM polarity covers it.
 
+4.5 Frequency window off centre with the extracted core
+-------------------------------------------------------
+
+With the drawn core extracted, the shorter reset sink (1.10) and the final PWM
+comparator (3.12), the generator bench gave 1.795 to 2.234 MHz over the five corners,
+which leaves 5.6 % to the lower edge of the window but only 2.9 % to the
+upper one. The spread of 1.245 between the two ends allows at most 4.3 % a side.
+The four cmim units were enlarged from 25 to 25.2 um square (CR from 3.766 to 3.826 pF
+at cap_typ, from an AC run of the kit's cap_cmim), which gives 1.770 to 2.203 MHz, so
+4.1 % and 4.2 % are kept at the two ends (signoff sim signoff/todramp_pwm.toml
+generator at the five corners, core extracted).
+
 5 Layout
 ========
 
@@ -668,10 +680,10 @@ pwm_comparator     6848.4      no violation  34 devices and 7 ports match       
 =================  ==========  ============  ==================================  ========================================
 
 With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
-generator --corner tt gives 1.992 MHz, 52.20 % duty and 0.158 mA, and signoff sim
-signoff/todramp_pwm.toml delay gives 13.52 ns at slow_hot and vcm = 1.11 V as the worst
-of the ten points (3.11). The picture doc/layout_core.png shows both cells at the same
-scale as they were before 3.12 and 5.10, and make plot must be run again to remake it.
+generator --corner tt gives 1.992 MHz, 52.20 % duty and 0.158 mA with the 25 um CR
+units of 4.5, and signoff sim signoff/todramp_pwm.toml delay gives 13.52 ns at slow_hot
+and vcm = 1.11 V as the worst of the ten points (3.11). The picture doc/layout_core.png
+(make plot) shows both cells at the same scale.
 
 5.1 Stale cell painted over
 ---------------------------
