@@ -118,7 +118,7 @@ crossings: netlist layout
 	-signoff sim benches/crossings.toml delay offset generator startup --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	{ echo "# Range crossings"; echo; \
-	  echo "Each block's shortest bench at the crossings of benches/crossings.toml (make crossings)."; \
+	  echo "Each block's shortest bench at the crossings of benches/crossings.toml (make crossings),"; echo "with the drawn core extracted and the other cells simulated as schematics."; \
 	  echo "Rows are judged against the limits of signoff/todramp_pwm.toml."; echo; \
 	  cat $(BUILD)/crossings/spec/table.md 2>/dev/null || echo "no table: the run stopped, see the lines below"; \
 	  echo; echo "Every line that the benches printed:"; echo; echo '```'; \

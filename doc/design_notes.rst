@@ -515,7 +515,8 @@ fast_cold      10.99        10.97        10.80             10.64
 The whole generator with this comparator, from signoff sim signoff/todramp_pwm.toml
 generator --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 4 (extracted comparator
 and string, VC = 0.75 V), is given below. The frequency at fast_cold is 2.9 % under the
-upper edge of the window, and slow_hot is 5.6 % above the lower edge.
+upper edge of the window, and slow_hot is 5.6 % above the lower edge. These runs have
+the 25 um CR units, and 4.5 centres the window again.
 
 =============  ===============  ==========  ===========
 Corner         Frequency (MHz)  Duty (%)    Supply (mA)

@@ -107,3 +107,58 @@ checked against the design as built.
        limit of zero.
      - rows enable_state, low_vc_pulses and glitch_pulses, and
        test_startup_reset_without_enable_is_caught
+
+3 Review of the first whole-generator circuit
+=============================================
+
+The first whole-generator circuit was read as netlists and waveforms, and its shortest
+benches were run at typical, at the range crossings and with a supply ramp. The table
+gives each finding with its fix and the row or run that covers it. Every figure below
+comes from the drawn core extracted with the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The PWM comparator offset sigma of 1.68 mV lies within one standard error of a
+       40-sample estimate (about 11 %) of the 2 mV limit.
+     - serious
+     - Eight 12/1 um pair units raise the stage-1 gain, which divides the stage-2 pair's
+       share (design notes 3.6, 3.7 and 3.12). A 4:1 stage-2 tail and the keeper M16
+       hold the delay. Offset sigma 0.96 mV, delay at most 13.5 ns in the generator
+       bench and 13.8 ns in the core bench.
+     - row pwm_offset (40 samples), rows pwm_delay and core_pwm_delay
+   * - V2
+     - The offset was run at VC = 0.75 V only, while the pair has the least headroom at
+       0.39 V.
+     - serious
+     - The offset bench takes the common mode vcm. Offset sigma 0.96 mV at 0.39 V and
+       1.11 V.
+     - rows pwm_offset_low and pwm_offset_high (40 samples each)
+   * - V3
+     - The frequency window kept only 3.3 % at fast_cold, and the drawn core adds RAMP
+       capacitance.
+     - minor
+     - CR re-centred with the core extracted, four 25.2 um cmim units (design note
+       4.5). 1.770 to 2.203 MHz, so 4.1 % and 4.2 % are kept at the two ends.
+     - row frequency at five corners, make crossings
+   * - V4
+     - With EN tied to VDD during a 10 us supply ramp, ARMED sets near VDD = 1 V and PWM
+       gives long pulses before the supply settles.
+     - serious as a use case
+     - EN must stay low until VDD is within 3.0 to 3.6 V (README section 3). No
+       supply-OK gate is built, so the case is listed in signoff/pending.
+     - make powerup (runs/powerup.md), pending item powerup_pulses
+   * - V5
+     - The reset step reached -9.5 mV at slow_hot against the 5 mV of R6, from the slow
+       turn-on of the sink after its source nodes float up while it is off.
+     - minor
+     - Sink cascodes and units shortened to L = 0.5 um with smaller cancelling devices
+       (design notes 1.7 to 1.10). The step is -3.5 to +2.8 mV over the five corners.
+     - ramp figures of make corners (runs/corners_ramp.txt)
