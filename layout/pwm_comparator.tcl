@@ -12,6 +12,9 @@ set pair_l          1.0
 set load_w          0.5
 set load_l          47.6
 set load_segments   4
+set tail_device     {M7 nmos 16 1}
+set tail_x          1.0
+set pair_shift      2.0
 
 # name  kind  w  l
 set devices {
@@ -24,7 +27,6 @@ set devices {
     M10  nmos  4    0.5
     M12  nmos  3    0.7
     M13  nmos  3    0.7
-    M7   nmos  16   1
     M6   nmos  4    1
     M5   nmos  4    0.5
 }
@@ -37,7 +39,6 @@ set devices {
 set wiring {
     M6   bias            bias        VSS             VSS
     M5   IB2             IB2         bias            VSS
-    M7   tail            bias        VSS             VSS
     M12  cascode_mirror  ramp_drain  tail            VSS
     M13  cascode_out     vc_drain    tail            VSS
     M10  mirror          IB2         cascode_mirror  VSS
@@ -188,7 +189,7 @@ set column_nets {IPWM RAMP VC VDD}
 
 # the pair is centred under the stage-2 pair, so the stage-1 outputs
 # stay short
-set array_x0    [expr {([px M12 G] + [px M13 G]) / 2.0 - 2.5 * $unit_pitch - $pair_l - 1.0}]
+set array_x0    [expr {([px M12 G] + [px M13 G]) / 2.0 - 2.5 * $unit_pitch - $pair_l - 1.0 + $pair_shift}]
 set column_x0   [expr {$array_x0 - 3.0 - [llength $column_nets] * $pitch}]
 set row_top     [expr {-4.0 - $row_pitch}]
 set strip_half  [expr {($finger_w - 0.14) / 2.0}]
@@ -316,14 +317,79 @@ lappend taps(ramp_drain) $ramp_riser
 lappend taps(vc_drain) $vc_riser
 
 # ------------------------------------------------------------------
+# Stage-2 tail beside the pair
+# ------------------------------------------------------------------
+
+# M7 is three times the height of the row, so it is placed left of
+# the pair under the bus and reaches its tracks on metal4 from below
+lassign $tail_device name kind width length
+place $name sg13_hv_$kind $tail_x $ring_low w $width l $length nf 1 guard 1
+set device_w($name) $width
+set contact_half [expr {($width - 0.14) / 2.0}]
+set tail_via_y   [expr {[track_y VDD] - 0.8}]
+shift $name [expr {$tail_via_y - 1.0 - $contact_half - 0.045 - [py $name D]}]
+select cell $name
+set bounds [box values]
+select clear
+
+set strip_high [expr {[py $name D] + $contact_half - 0.1}]
+set strip_end  [expr {[py $name D] + $contact_half + 0.045}]
+set x_left     [left_x $name]
+set x_right    [right_x $name]
+rect metal2 [expr {$x_left - 0.16}] $strip_high [expr {$x_left + 0.1}] $strip_end
+rect metal2 [expr {$x_right - 0.1}] $strip_high [expr {$x_right + 0.16}] $strip_end
+foreach net {tail VSS} x [list [expr {$x_left - 0.06}] [expr {$x_right + 0.06}]] {
+    vline metal2 $x $strip_end $tail_via_y 0.2
+    drop4 $net $x $tail_via_y
+}
+
+set gate_top [expr {[py $name D] + $width / 2.0 + 0.22}]
+set gate_low [expr {[py $name D] - $width / 2.0 - 0.22}]
+set hook     [expr {[lindex $bounds 1] - 0.8}]
+vline metal2 [px $name G] $gate_top [expr {$gate_top + 0.6}] 0.2
+vline metal2 [px $name G] $hook $gate_low 0.2
+drop4 bias [px $name G] $hook
+
+# body ring to the source strip
+rect metal1 [expr {$x_right - 0.1}] [expr {[py $name D] - 0.2}] \
+    [expr {[lindex $bounds 2] - 0.2}] [expr {[py $name D] + 0.2}]
+
+# ------------------------------------------------------------------
 # Stage-1 loads, interdigitated series segments
 # ------------------------------------------------------------------
 
-set bank_x0      [expr {$ramp_riser - $bank_pitch - $load_w / 2.0}]
+# The bank is drawn in its own frame with upright segments and then
+# turned a quarter clockwise under the pair, so segment 0 lies on top
+# and the drain ends face right, towards the pair middle.
+set bank_x0      0.0
+set bank_bottom  0.0
 set bank_height  [expr {$load_l + 0.86}]
-set bank_top     [expr {$ring_low - 0.77 - 3.0}]
-set bank_bottom  [expr {$bank_top - $bank_height}]
+set bank_top     [expr {$bank_bottom + $bank_height}]
+set bank_ox      2.45
+set bank_oy      [expr {$ring_low - 2.5}]
 set pad_half     [expr {$load_w / 2.0 - 0.02}]
+
+proc bank_point {x y} {
+    return [list [expr {$::bank_ox + $y - $::bank_bottom}] [expr {$::bank_oy - $x + $::bank_x0}]]
+}
+
+proc bank_rect {layer x1 y1 x2 y2} {
+    rect $layer {*}[bank_point $x1 $y1] {*}[bank_point $x2 $y2]
+}
+
+proc bank_vline {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    bank_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc bank_hline {layer x1 x2 y {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    bank_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc bank_square {layers x y} {
+    square $layers {*}[bank_point $x $y]
+}
 
 set order D
 for {set group 0} {$group < $load_segments / 2} {incr group} {
@@ -335,7 +401,14 @@ for {set index 0} {$index < [llength $order]} {incr index} {
     set x [expr {$bank_x0 + $index * $bank_pitch}]
     box ${x}um ${bank_bottom}um ${x}um ${bank_bottom}um
     magic::gencell sg13g2::rppd R$index w $load_w l $load_l bar 0 vias 0 guard 0
+    select cell R$index
+    lassign [box values] left bottom right top
+    lassign [bank_point $right $bottom] to_x to_y
+    rotate 90
+    select cell R$index
+    move to ${to_x}um ${to_y}um
 }
+select clear
 
 proc segment_x {index} {
     return [expr {$::bank_x0 + $index * $::bank_pitch + $::load_w / 2.0}]
@@ -344,7 +417,7 @@ set pad_top     [expr {$bank_top - 0.15}]
 set pad_bottom  [expr {$bank_bottom + 0.15}]
 
 proc strap {left right y} {
-    rect metal1 [expr {[segment_x $left] - $::pad_half}] [expr {$y - 0.25}] \
+    bank_rect metal1 [expr {[segment_x $left] - $::pad_half}] [expr {$y - 0.25}] \
         [expr {[segment_x $right] + $::pad_half}] [expr {$y + 0.25}]
 }
 
@@ -364,23 +437,26 @@ foreach kind {A B} {
             set sign [expr {$side eq "top" ? 1 : -1}]
             set y [expr {$pad + $sign * (1.2 + $levels($side) * $pitch)}]
             incr levels($side)
-            vline metal1 [segment_x $left] $pad $y
-            vline metal1 [segment_x $right] $pad $y
-            square via1 [segment_x $left] $y
-            square via1 [segment_x $right] $y
-            hline metal2 [segment_x $left] [segment_x $right] $y
+            bank_vline metal1 [segment_x $left] $pad $y
+            bank_vline metal1 [segment_x $right] $pad $y
+            bank_square via1 [segment_x $left] $y
+            bank_square via1 [segment_x $right] $y
+            bank_hline metal2 [segment_x $left] [segment_x $right] $y
         }
     }
 }
 
-# drain ends up through the pair to the bus
+# drain ends left along their own segment, then up through the pair
 set exit_y [expr {$pad_top + 1.2 + $levels(top) * $pitch}]
 foreach kind {A B} net {ramp_drain vc_drain} layers {{via1 via2} {via1 via2 via3}} \
-        riser {metal3 metal4} {
+        riser {metal3 metal4} riser_x [list $ramp_riser $vc_riser] {
     set x [segment_x [lsearch $order $kind]]
-    vline metal1 $x $pad_top $exit_y
-    square $layers $x $exit_y
-    vline $riser $x $exit_y [track_y $net] [wire_w $net]
+    bank_vline metal1 $x $pad_top $exit_y
+    bank_square $layers $x $exit_y
+    lassign [bank_point $x $exit_y] exit_x exit_y_top
+    set half [expr {[wire_w $net] / 2.0}]
+    hline $riser [expr {$riser_x - $half}] $exit_x $exit_y_top [wire_w $net]
+    vline $riser $riser_x $exit_y_top [track_y $net] [wire_w $net]
 }
 square via3 $vc_riser [track_y vc_drain]
 
@@ -390,9 +466,12 @@ strap [expr {$last - 2}] $last $pad_top
 set side_left  [expr {[segment_x 0] - 0.75}]
 set side_right [expr {[segment_x $last] + 0.75}]
 foreach index [list 0 $last] side [list $side_left $side_right] {
-    rect metal1 [segment_x $index] [expr {$pad_top - 0.25}] $side [expr {$pad_top + 0.25}]
-    rect metal1 [segment_x $index] [expr {$pad_bottom - 0.25}] $side [expr {$pad_bottom + 0.25}]
+    bank_rect metal1 [segment_x $index] [expr {$pad_top - 0.25}] $side [expr {$pad_top + 0.25}]
+    bank_rect metal1 [segment_x $index] [expr {$pad_bottom - 0.25}] $side [expr {$pad_bottom + 0.25}]
+    bank_vline metal1 $side [expr {$pad_bottom - 0.25}] [expr {$pad_top + 0.25}]
 }
+lassign [bank_point $side_left $pad_bottom] bank_left side_top
+lassign [bank_point $side_right [expr {($pad_bottom + $pad_top) / 2.0}]] bank_middle side_bottom
 
 # ------------------------------------------------------------------
 # Bias, stage 2 and output wiring to the bus
@@ -458,10 +537,9 @@ erase pwell
 rect nwell [expr {$ring_left - 0.87}] [expr {$ring_low - 0.87}] \
     [expr {$ring_right + 0.87}] [expr {$ring_high + 0.87}]
 
-# bank dummies down to the ring bottom
-foreach side [list $side_left $side_right] {
-    vline metal1 $side $outer_bottom [expr {$pad_top + 0.25}]
-}
+# bank dummies out to the ring
+hline metal1 $outer_left [expr {$bank_left + 0.2}] $side_top
+vline metal1 $bank_middle $outer_bottom $side_bottom
 
 # VSS track out to the ring
 set vss_y [track_y VSS]
