@@ -53,8 +53,8 @@ set wiring {
 # bus tracks from the bottom up; the stage-1 outputs, reached from below,
 # come first with VDD between them as a shield, and stage2 sits on top
 # beside a bias line
-set tracks {ramp_drain VDD vc_drain IPWM RAMP VC CMP VSS tail
-            cascode_mirror IB2 cascode_out mirror bias stage2}
+set tracks {ramp_drain VDD vc_drain IPWM RAMP VC bias CMP VSS tail
+            cascode_mirror IB2 cascode_out mirror stage2}
 set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
 
 # ------------------------------------------------------------------
@@ -366,7 +366,7 @@ set bank_bottom  0.0
 set bank_height  [expr {$load_l + 0.86}]
 set bank_top     [expr {$bank_bottom + $bank_height}]
 set bank_ox      2.45
-set bank_oy      [expr {$ring_low - 2.5}]
+set bank_oy      [expr {$ring_low - 2.0}]
 set pad_half     [expr {$load_w / 2.0 - 0.02}]
 
 proc bank_point {x y} {
@@ -447,13 +447,11 @@ foreach kind {A B} {
 }
 
 # drain ends left along their own segment, then up through the pair
-set exit_y [expr {$pad_top + 1.2 + $levels(top) * $pitch}]
 foreach kind {A B} net {ramp_drain vc_drain} layers {{via1 via2} {via1 via2 via3}} \
         riser {metal3 metal4} riser_x [list $ramp_riser $vc_riser] {
     set x [segment_x [lsearch $order $kind]]
-    bank_vline metal1 $x $pad_top $exit_y
-    bank_square $layers $x $exit_y
-    lassign [bank_point $x $exit_y] exit_x exit_y_top
+    bank_square $layers $x $pad_top
+    lassign [bank_point $x $pad_top] exit_x exit_y_top
     set half [expr {[wire_w $net] / 2.0}]
     hline $riser [expr {$riser_x - $half}] $exit_x $exit_y_top [wire_w $net]
     vline $riser $riser_x $exit_y_top [track_y $net] [wire_w $net]
