@@ -51,8 +51,9 @@ set wiring {
 }
 
 # bus tracks from the bottom up; the stage-1 outputs, reached from below,
-# come first with VDD between them as a shield, and stage2 sits on top
-# beside a bias line
+# come first with VDD between them as a shield, and stage2 sits on top.
+# bias runs the full width to M7, so it is kept low, away from stage2
+# and mirror
 set tracks {ramp_drain VDD vc_drain IPWM RAMP VC bias CMP VSS tail
             cascode_mirror IB2 cascode_out mirror stage2}
 set ports  {VDD RAMP VC IPWM IB2 CMP VSS}
@@ -165,7 +166,7 @@ snap internal
 # Bias, stage 2 and output row above the bus
 # ------------------------------------------------------------------
 
-set row_bottom [expr {[track_y [lindex $tracks end]] + 2.0}]
+set row_bottom [expr {[track_y [lindex $tracks end]] + 1.2}]
 set x 0.0
 foreach {name kind width length} $devices {
     set bounds [place $name sg13_hv_$kind $x $row_bottom w $width l $length nf 1 guard 1]
@@ -187,8 +188,8 @@ set row_pitch   [expr {$finger_w + 2.4}]
 set rows        {{D A B B A D} {D B A A B D}}
 set column_nets {IPWM RAMP VC VDD}
 
-# the pair is centred under the stage-2 pair, so the stage-1 outputs
-# stay short
+# the pair sits under the stage-2 pair, shifted right towards the drain
+# ends of the loads, so the stage-1 outputs stay short
 set array_x0    [expr {([px M12 G] + [px M13 G]) / 2.0 - 2.5 * $unit_pitch - $pair_l - 1.0 + $pair_shift}]
 set column_x0   [expr {$array_x0 - 3.0 - [llength $column_nets] * $pitch}]
 set row_top     [expr {-4.0 - $row_pitch}]
