@@ -665,24 +665,30 @@ adds 35 ohm um of end resistance and two 58 um segments would run 0.2 % high. Th
 segments are placed in the order U U L U U L U U between two dummies, so the two
 VL-leg segments share the centroid of the six upper-leg ones. The comparator pair
 is eight two-finger units in ABBA over BAAB with a dummy at each row end, and each
-load is four interdigitated series segments (ABBA ABBA) between two dummies.
+load is four interdigitated series segments (ABBA ABBA) between two dummies. The load
+bank lies on its side under the pair with the drain ends of both loads facing right,
+and the stage-2 tail device M7, three times the height of the bias and stage-2 row,
+stands left of the pair under the bus (5.11).
 
 The figures of this section come from extracted layouts, unless a line names the
-schematic. The drawn cells gave the results below in signoff run signoff/core.toml -j 4.
+schematic. The drawn cells gave the results below in signoff run signoff/core.toml -j 3.
 
 =================  ==========  ============  ==================================  ========================================
 Cell               Area (um2)  DRC           LVS                                 Row
 =================  ==========  ============  ==================================  ========================================
 threshold_string   1550.6      no violation  10 devices and 3 ports match        core_string_span 0.052 % sigma/mean
                                                                                  at tt, 40 samples (limit 1 %)
-pwm_comparator     6848.4      no violation  34 devices and 7 ports match        core_pwm_delay 13.81 ns at slow_hot,
+pwm_comparator     4095.5      no violation  34 devices and 7 ports match        core_pwm_delay 13.96 ns at slow_hot,
                                                                                  vcm = 1.11 V (limit 20 ns)
 =================  ==========  ============  ==================================  ========================================
 
 With both cells extracted in the whole generator, signoff sim signoff/todramp_pwm.toml
-generator --corner tt gives 1.992 MHz, 52.20 % duty and 0.158 mA with the 25 um CR
-units of 4.5, and signoff sim signoff/todramp_pwm.toml delay gives 13.52 ns at slow_hot
-and vcm = 1.11 V as the worst of the ten points (3.11). The picture doc/layout_core.png
+generator --corner tt gave 1.992 MHz, 52.20 % duty and 0.158 mA with the former
+comparator floorplan and the 25 um CR units of 4.5. With the compact comparator, signoff
+sim signoff/todramp_pwm.toml delay --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 3
+(extracted comparator) gives 10.75 to 13.67 ns over the ten points, with the worst at
+slow_hot and vcm = 1.11 V, against 13.52 ns for the former floorplan (3.11). The core
+bench above gives 11.07 to 13.96 ns. The picture doc/layout_core.png
 (make plot) shows both cells at the same scale.
 
 5.1 Stale cell painted over
@@ -791,3 +797,44 @@ moved from 13.97 to 13.81 ns at slow_hot and VC = 1.11 V (signoff run signoff/co
 -j 4), and DRC passed at the first run. The small gain shows that most of what is left
 is the metal of the pair units and the capacitance to VSS along the path of about 50 um
 from the bank to the stage-2 gates, which only a shorter path would reduce.
+
+5.11 Compact floorplan and the stage-1 path
+-------------------------------------------
+
+In the former floorplan the load bank hung upright below the pair at the right, so the
+left half of the 6848.4 um2 cell below the bias and stage-2 row was empty. The bank was
+turned a quarter, so its ten segments run across the cell under the pair, and M7 moved
+from the row to the band left of the pair, where it reaches the tail, VSS and bias
+tracks on metal4 from below. Its body ring is tied to its source strip in metal1.
+
+The first such cell (4169.4 um2) passed DRC and LVS but took 14.35 ns at slow_hot and
+vcm = 1.11 V (signoff run signoff/core.toml -j 3), 0.54 ns more than before. The
+wiring of each step from signoff extract signoff/core.toml pwm_comparator and its
+delay from the same core bench are given below. The drain ends of the
+loads now lie at the right end of the bank, 12 to 16 um right of the gates of M12 and
+M13, so both stage-1 outputs run that far along the bank, and most of the added
+capacitance goes to VSS. The bias line, which now spans the cell to reach M7, still sat
+on the track between mirror and stage2.
+
+=================================  ==========  ===========  =========  ==========  ==========
+Layout                             ramp_drain  vc_drain     stage2     mirror      Delay (ns)
+                                   (fF)        (fF)         (fF)       (fF)
+=================================  ==========  ===========  =========  ==========  ==========
+Former floorplan                   10.43       10.31        8.81       9.53        13.81
+Bank turned, M7 moved              11.93       11.56        9.22       9.96        14.35
+Exits on the pads, bias moved      11.51       11.13        8.77       8.96        14.06
+Row 0.8 um closer to the bus       11.47       11.08        8.30       8.58        13.96
+=================================  ==========  ===========  =========  ==========  ==========
+
+The drain exits were first taken 2.4 um beyond the pads and are now placed on the pads
+themselves. The bank was moved 0.5 um closer to the pair well, and the bias track went
+down between VC and CMP, whose tracks are short. The row was then lowered to 1.2 um
+above the stage2 track, which shortens every drop and gives 4095.5 um2. DRC passed at
+every step. A run of ramp_drain on metal5 along the bank was tried and dropped, because
+its via stacks raised the net from 11.47 to 11.55 fF and the coupling between the two
+outputs from 0.80 to 0.83 fF (signoff extract signoff/core.toml pwm_comparator).
+
+The remaining 0.15 ns over the former cell is the run along the bank. It would shrink
+only if M12, M13 and the pair moved right towards the drain ends, which widens the cell
+and lengthens the cascode and tail tracks. The planted fault string_leg_off_by_one is
+still caught by lvs:threshold_string.
