@@ -269,6 +269,18 @@ reaches 1.32 V. At tt and fast_cold the generator starts with pulses of about th
 normal width once VDD passes 2 V. The circuit was left unchanged, and EN must stay low
 until VDD is within 3.0 to 3.6 V. A supply-OK gate on ARMED remains open.
 
+1.12 Reset step over 5 mV at fast_cold with the extracted core
+---------------------------------------------------------------
+
+With the final PWM comparator extracted and CR re-centred (3.12, 4.5), make corners gave
+a reset step of -1.6 mV at slow_hot and +5.9 mV at fast_cold, a charge step above the
+5 mV budget. RAMP no longer carries the first-cut comparator's gates and estimated wire
+load, so the charge that MKC returns at turn-on now overshoots at the highest supply.
+MKC was narrowed from 1.5 to 1.0 um, which gives -3.2 to +2.6 mV over the five corners
+and 1.769 to 2.200 MHz (signoff sim signoff/todramp_pwm.toml generator at the five
+corners and todramp.post ramp, core extracted). make corners records the final figures
+in runs/corners_ramp.txt.
+
 2 Hysteretic comparator
 =======================
 
@@ -483,9 +495,10 @@ fast_cold      0.155
 
 The final cell has eight 12/1 um pair units with four dummies, four 0.5/47.6 um rppd
 segments per load (about 97 kohm a side at typical) with two dummies, the 4:1 stage-2
-tail and the keeper M16. Entries 3.12 and 5.10 give the last two changes. The offset
-sigma from signoff sim signoff/todramp_pwm.toml offset --corner tt --samples 40 -j 4
-(extracted comparator) is given below.
+tail and the keeper M16. Entries 3.12, 5.10 and 5.11 give the last changes, and the
+tables below come from the floorplan before 5.11 (section 5 gives the compact one). The
+offset sigma from signoff sim signoff/todramp_pwm.toml offset --corner tt --samples 40
+-j 4 (extracted comparator) is given below.
 
 =============  ============
 VC (V)         Sigma (mV)

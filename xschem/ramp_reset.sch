@@ -113,7 +113,7 @@ C {lab_pin.sym} 40 230 0 0 {name=l67 lab=ngate}
 C {lab_pin.sym} 40 290 0 0 {name=l68 lab=ngate}
 C {lab_pin.sym} 0 260 0 0 {name=l69 lab=RESET}
 C {lab_pin.sym} 40 260 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MKC l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 260 0 0 {name=MKC l=0.45u w=1.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 230 0 0 {name=l71 lab=ncas}
 C {lab_pin.sym} 220 290 0 0 {name=l72 lab=ncas}
 C {lab_pin.sym} 180 260 0 0 {name=l73 lab=RESET}
