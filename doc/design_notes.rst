@@ -226,8 +226,8 @@ The powerup bench ramps VDD from 0 to the corner's supply in 10 us with EN fed f
 through 1 kohm. Its PWM load keeps its own supply at the settled value from the start,
 which stands for a gate driver that is powered first and acts on every pulse. IREF and
 VREF come from the fixture of the other whole-generator benches and are present from
-the start. The results are recorded in runs/powerup.md by make powerup (schematic), and
-the figures at VC = 0.75 V and 0.20 V are summarised below.
+the start. The first make powerup (schematic, with the first-cut PWM comparator) gave
+the figures at VC = 0.75 V and 0.20 V summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +266,11 @@ the figures at VC = 0.75 V and 0.20 V are summarised below.
 At slow_cold, slow_hot and fast_hot at VC = 0.75 V, the first pulse starts at VDD of
 1.09 to 1.15 V and lasts 1.0 to 2.1 us. At slow_cold it also starts at VC = 0.20 V and
 reaches 1.32 V. At tt and fast_cold the generator starts with pulses of about the
-normal width once VDD passes 2 V. The circuit was left unchanged, and EN must stay low
-until VDD is within 3.0 to 3.6 V. A supply-OK gate on ARMED remains open.
+normal width once VDD passes 2 V. With the final PWM comparator, the reset of 1.12 and
+the drawn core extracted, make powerup gives 6 to 14 pulses before settling at
+VC = 0.75 V, the longest 914 ns at slow_hot, and none at VC = 0.20 V (runs/powerup.md).
+The circuit was left unchanged for this case, and EN must stay low until VDD is within
+3.0 to 3.6 V. A supply-OK gate on ARMED remains open.
 
 1.12 Reset step over 5 mV at fast_cold with the extracted core
 ---------------------------------------------------------------
@@ -702,7 +705,11 @@ comparator floorplan and the 25 um CR units of 4.5. With the compact comparator,
 sim signoff/todramp_pwm.toml delay --corner tt,slow_cold,slow_hot,fast_hot,fast_cold -j 3
 (extracted comparator) gives 10.75 to 13.67 ns over the ten points, with the worst at
 slow_hot and vcm = 1.11 V, against 13.52 ns for the former floorplan (3.11). The core
-bench above gives 11.07 to 13.96 ns. The picture doc/layout_core.png
+bench above gives 11.07 to 13.96 ns. With the compact floorplan make mismatch gives an
+offset sigma of 1.233, 1.236 and 1.230 mV at VC = 0.75, 0.39 and 1.11 V (40 samples at
+typical, runs/mismatch.md), against 0.96 mV before. The devices of the new extraction come
+in another order, so the fixed seeds draw other values (3.11), and the spread between the
+two figures is about what a 40-sample estimate gives. The picture doc/layout_core.png
 (make plot) shows both cells at the same scale.
 
 5.1 Stale cell painted over

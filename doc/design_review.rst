@@ -131,22 +131,23 @@ comes from the drawn core extracted with the other cells as schematics.
      - serious
      - Eight 12/1 um pair units raise the stage-1 gain, which divides the stage-2 pair's
        share (design notes 3.6, 3.7 and 3.12). A 4:1 stage-2 tail and the keeper M16
-       hold the delay. Offset sigma 0.96 mV, delay at most 13.5 ns in the generator
-       bench and 13.8 ns in the core bench.
+       hold the delay. Offset sigma 1.23 mV (make mismatch), delay at most 13.7 ns in
+       the generator bench (make corners) and 14.0 ns in the core bench (make core).
      - row pwm_offset (40 samples), rows pwm_delay and core_pwm_delay
    * - V2
      - The offset was run at VC = 0.75 V only, while the pair has the least headroom at
        0.39 V.
      - serious
-     - The offset bench takes the common mode vcm. Offset sigma 0.96 mV at 0.39 V and
-       1.11 V.
+     - The offset bench takes the common mode vcm. Offset sigma 1.24 mV at 0.39 V and
+       1.23 mV at 1.11 V (make mismatch).
      - rows pwm_offset_low and pwm_offset_high (40 samples each)
    * - V3
      - The frequency window kept only 3.3 % at fast_cold, and the drawn core adds RAMP
        capacitance.
      - minor
-     - CR re-centred with the core extracted, four 25.2 um cmim units (design note
-       4.5). 1.770 to 2.203 MHz, so 4.1 % and 4.2 % are kept at the two ends.
+     - CR re-centred with the core extracted, four 25.2 um cmim units (design notes
+       4.5 and 1.12). 1.769 to 2.200 MHz (make corners), so 4.1 % and 4.3 % are kept
+       at the two ends.
      - row frequency at five corners, make crossings
    * - V4
      - With EN tied to VDD during a 10 us supply ramp, ARMED sets near VDD = 1 V and PWM
@@ -160,5 +161,6 @@ comes from the drawn core extracted with the other cells as schematics.
        turn-on of the sink after its source nodes float up while it is off.
      - minor
      - Sink cascodes and units shortened to L = 0.5 um with smaller cancelling devices
-       (design notes 1.7 to 1.10). The step is -3.5 to +2.8 mV over the five corners.
+       (design notes 1.7 to 1.10 and 1.12). The step is -3.2 to +2.6 mV over the five
+       corners (make corners).
      - ramp figures of make corners (runs/corners_ramp.txt)

@@ -87,14 +87,14 @@ proc square {layers x y} {
     }
 }
 
-proc vline {layer x y1 y2 {width 0.4}} {
+proc vline {layer x y1 y2 {width 0.4} {draw rect}} {
     set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    $draw $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
-proc hline {layer x1 x2 y {width 0.4}} {
+proc hline {layer x1 x2 y {width 0.4} {draw rect}} {
     set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    $draw $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc track_y {net} {
@@ -379,13 +379,11 @@ proc bank_rect {layer x1 y1 x2 y2} {
 }
 
 proc bank_vline {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    bank_rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    vline $layer $x $y1 $y2 $width bank_rect
 }
 
 proc bank_hline {layer x1 x2 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    bank_rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    hline $layer $x1 $x2 $y $width bank_rect
 }
 
 proc bank_square {layers x y} {

@@ -46,27 +46,51 @@ The ports of todramp_pwm are listed below.
 
 ## 2 Results
 
-The table gives the figures of the whole generator, every block as transistors, from
-schematic simulations (no layout is drawn yet). Corner figures come from make corners
-(runs/corners.md), mismatch figures from make mismatch (runs/mismatch.md, 40 fixed-seed
-samples at typical). The worst value over the five corners is given.
+The whole generator runs with every block as transistors. The PWM comparator and the
+threshold string are drawn and simulated from their extracted layouts (capacitance only),
+and the other cells are simulated as schematics with their estimated wire loads. The
+table gives the worst value over the five corners of signoff/todramp_pwm.limits.toml, or
+over the 40 fixed-seed mismatch samples at typical, from the runs that it names. Corner
+figures are recorded in runs/corners.md and runs/corners_ramp.txt, mismatch figures in
+runs/mismatch.md.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.79 to 2.22 MHz | slow_hot, fast_cold | make corners, schematic |
-| Duty at VC = 0.75 V | 45 to 55 % | 51.8 to 52.4 % | every corner | make corners, schematic |
-| Duty deviation from best-fit line | 1 % of period | 0.22 % | slow_hot | make corners, schematic |
-| PWM comparator offset sigma | 2 mV | 1.68 mV | tt, 40 samples | make mismatch, schematic |
-| Ramp amplitude sigma/mean | 1 % | 0.16 % | tt, 40 samples | make mismatch, schematic |
-| PWM comparator delay | 20 ns | 14.9 ns | fast_hot | make corners, schematic |
-| First full ramp after enable | 2 us | 1.08 us | slow_hot | make corners, schematic |
-| Supply current | 0.26 mA | 0.132 mA | tt | make corners, schematic |
+| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.769 to 2.200 MHz | slow_hot, fast_cold | make corners, extracted core |
+| Duty at VC = 0.75 V | 45 to 55 % | 51.81 to 52.36 % | fast_cold, fast_hot | make corners, extracted core |
+| Duty deviation from best-fit line | 1 % of period | 0.31 % | slow_hot | make corners, extracted core |
+| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.23 mV | tt, 40 samples | make mismatch, extracted comparator |
+| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.24 mV | tt, 40 samples | make mismatch, extracted comparator |
+| Ramp amplitude sigma/mean | 1 % | 0.27 % | tt, 40 samples | make mismatch, extracted string |
+| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make corners, extracted comparator |
+| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make core, extracted |
+| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make core, extracted |
+| First full ramp after enable | 2 us | 1.10 us | slow_hot | make corners, extracted core |
+| Supply current | 0.26 mA | 0.157 mA | tt | make corners, extracted core |
+
+The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
+step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
+Each block's shortest bench was also run at five crossings of the ranges beyond the
+corners (make crossings, runs/crossings.md), where every row holds.
+
+The drawn cells and their areas, from make core, are listed below. Both pass the kit's
+DRC with no violation and match their schematics in LVS. The picture doc/layout_core.png
+(make plot) shows them at the same scale.
+
+| Cell | Area | Matching structure |
+|---|---|---|
+| pwm_comparator | 4095.5 um2 | eight 12/1 um pair units in ABBA over BAAB with row-end dummies, loads as four interdigitated rppd segments a side with two dummies |
+| threshold_string | 1550.6 um2 | eight equal rppd segments in the order U U L U U L U U, so the 1:3 ratio is common centroid, with a dummy at each end |
 
 The measured transfer curve at typical is in runs/sweep_tt.txt (make sweep). A VC
 between a threshold and the ramp peak or valley (about 0.26 to 0.30 V and 1.20 to
-1.215 V at typical) gives runt pulses of a few ns and must be avoided. These rows still
-wait for the drawn core, the real-number model and the RTL flow, and are listed in
-signoff/pending.
+1.215 V at typical) gives runt pulses of a few ns and must be avoided.
+
+EN must stay low until VDD is within 3.0 to 3.6 V. With EN tied to VDD while VDD ramps
+up in 10 us, PWM gives 6 to 14 pulses before the supply settles at VC = 0.75 V, the
+longest about 0.9 us (make powerup, runs/powerup.md, extracted core). The rows of the
+model, the control logic in SystemVerilog and its flow wait for those parts and are
+listed in signoff/pending, with the power-up case.
 
 ## 3 Use
 
@@ -77,11 +101,24 @@ make typ      # whole generator at typical: frequency, duty and supply current
 make check    # measurement tests, then signoff run on every configuration
 ```
 
-Other targets are make duty VC=0.75 (period and duty at one control voltage), make
-sweep (transfer curve at typical with the runt cases), make corners and make mismatch
-(results in runs/). The leaf cells are xschem schematics in xschem/, the top level and
-bench fixtures are SPICE in spice/, and the benches are ngspice decks in benches/. The
-measurement code is the Python package todramp, tested by pytest in tests/.
+The other targets are listed below. Each writes its record in runs/, failures included.
+
+| Target | What it runs |
+|---|---|
+| make duty VC=0.75 | period and duty at one control voltage |
+| make sweep | transfer curve at typical, with the runt cases |
+| make corners | generator, transfer, offset, delay and startup benches at the five corners |
+| make mismatch | offset at three common modes and ramp amplitude, 40 samples at typical |
+| make crossings | each block's shortest bench at the five range crossings of benches/crossings.toml |
+| make powerup | supply ramp with EN tied to VDD, at every corner |
+| make layout | draws the PWM comparator and the threshold string with Magic into build/layout |
+| make core | layout, then signoff run signoff/core.toml (DRC, LVS, extraction, core rows), then make typ |
+| make plot | doc/layout_core.png from the drawn cells |
+
+The leaf cells are xschem schematics in xschem/, the top level and bench fixtures are
+SPICE in spice/, and the benches are ngspice decks in benches/. The layout scripts are
+in layout/. The measurement code is the Python package todramp, tested by pytest in
+tests/.
 
 ## 4 Tools
 
@@ -92,9 +129,11 @@ The project needs the tools below, which .ci/run checks for or installs.
 | IHP SG13G2 PDK under PDK_ROOT | device models and xschem symbols |
 | ngspice 45 | every simulation |
 | xschem 3.4 | netlists of the leaf cells |
-| Python 3.11 with numpy and pytest | measurement code and its tests |
+| Magic 8.3 | drawing of the core cells with the kit's device generators |
+| KLayout 0.30 with its Python module | EXTBlock over the rppd in the GDS, and the layout picture |
+| Python 3.11 with numpy, pytest and klayout | measurement code and its tests |
 | GNU make | build and run targets |
-| signoff | the sign-off command, which runs the benches over corners and mismatch and holds each figure to its limit |
+| signoff | the sign-off command, which runs DRC, LVS and extraction of the drawn cells and the benches over corners and mismatch, and holds each figure to its limit |
 
 Only a run of signoff whose last line reads SIGNOFF PASS is signed off. While rows or
 parts stand in signoff/pending the verdict is SIGNOFF OPEN.
