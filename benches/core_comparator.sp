@@ -4,7 +4,9 @@
 
 v_supply  vdd 0   dc {vdd}
 
-* tail and stage-2 bias, as ramp_mirror copies
+* tail and stage-2 bias, as ramp_mirror copies. An ac run of ramp_mirror gave
+* 0.4 to 4.1 Gohm and 16 to 26 fF on these outputs at tt, ss hot and ff cold,
+* so 50 Mohm and 50 fF are the weaker case.
 i_tail    vdd ipwm  dc 20u
 r_tail    vdd ipwm  50meg
 c_tail    vdd ipwm  50f
@@ -12,13 +14,7 @@ i_stage2  vdd ib2   dc 10u
 r_stage2  vdd ib2   50meg
 c_stage2  vdd ib2   50f
 
-* differential steps: -100 to +10 mV at 200 ns, +100 to -10 mV at 600 ns
-v_ramp    ramp_source 0  pwl(0 {vcm-0.050}  200n {vcm-0.050}  201n {vcm+0.005}
-+                            400n {vcm+0.005}  401n {vcm+0.050}  600n {vcm+0.050}  601n {vcm-0.005})
-v_vc      vc_source 0    pwl(0 {vcm+0.050}  200n {vcm+0.050}  201n {vcm-0.005}
-+                            400n {vcm-0.005}  401n {vcm-0.050}  600n {vcm-0.050}  601n {vcm+0.005})
-r_ramp    ramp_source ramp_gate 50
-r_vc      vc_source vc_gate 50
+.include $ROOT/spice/step_inputs.spice
 
 xdut      vdd ramp_gate vc_gate ipwm ib2 cmp 0  pwm_comparator
 
