@@ -795,15 +795,20 @@ bias line below it. This gave 18.84 ns at slow_hot, and drain lines moved from 0
 
 The final schematic (16/1 um pair units, a 16/1 um stage-2 tail and the keeper M16)
 was drawn by changing the size lines and adding M16 to the device and wiring tables.
-It passed DRC at the first run and takes 15.96 ns at slow_hot.
+It passed DRC at the first run and takes 15.96 ns at slow_hot and VC = 1.11 V, over the
+15 ns held for the comparator at every corner, against 13.29 ns on its schematic. The
+pair units were cut to 12/1 um, which lowers the stage-1 node capacitance and the gate
+charge on RAMP. The core bench then gave 14.88 ns worst and the offset sigma rose from
+0.90 to 1.09 mV (signoff run signoff/core.toml and signoff sim signoff/todramp_pwm.toml
+offset --samples 40, extracted), which 3.12 takes further.
 
 5.9 Estimated wire loads in the comparator schematic
 ----------------------------------------------------
 
-LVS refuses pwm_comparator because its schematic still holds the cparasitic wire loads
-XC1 to XC3 on RAMP, VC and CMP, which cannot be drawn. They must be removed from the
-schematic before the drawn comparator can match. With those three lines taken out of
-the netlist, LVS reports 34 devices and 7 ports matched.
+LVS refused pwm_comparator while its schematic still held the cparasitic wire loads
+XC1 to XC3 on RAMP, VC and CMP, which are not drawn. They were removed from the
+schematic, since the extracted layout now carries the wiring, and LVS reports 34
+devices and 7 ports matched.
 
 5.10 Stage-1 wiring after the load change
 -----------------------------------------
