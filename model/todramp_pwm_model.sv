@@ -1,0 +1,167 @@
+// ------------------------------------------------------------------
+// todramp_pwm_model.sv   real-number model of the PWM generator
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module todramp_pwm_model #(
+    parameter real RISE_PER_AMP = 2.6e11,   // V/s per A of IREF
+    parameter real SINK_RATIO   = 4.0,      // k
+    parameter real VH_PER_VREF  = 1.0,
+    parameter real VL_PER_VREF  = 0.25,
+    parameter real T1           = 10e-9,    // s, VH to ramp peak
+    parameter real T2           = 8e-9,     // s, VL to ramp valley
+    parameter real CMP_RISE     = 8e-9,     // s
+    parameter real CMP_FALL     = 8e-9,     // s
+    parameter real OUT_RISE     = 3e-9,     // s, CMP to PWM
+    parameter real OUT_FALL     = 3e-9      // s
+) (
+    input  real  VREF,
+    input  real  IREF,
+    input  real  VC,
+    input  logic EN,
+    output logic PWM
+);
+
+    // ------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------
+
+    localparam real NS      = 1e9;
+    localparam real STEP_NS = 1e-6;       // one time unit, 1 fs
+    localparam real NEVER   = 1e15;
+
+    real  ramp;           // V, at time marked
+    real  marked;         // ns
+    real  slope;          // V/ns, signed
+    real  vh, vl, vth;
+    logic hyst, cmp;
+    logic above_threshold, above_control;
+    logic hyst_next, cmp_next;
+    real  hyst_due, cmp_due;    // ns, NEVER when idle
+
+    wire reset, selh, sell, gate;
+
+    pwm_ctrl u_ctrl (
+        .en    (EN),
+        .hyst  (hyst),
+        .cmp   (cmp),
+        .reset (reset),
+        .selh  (selh),
+        .sell  (sell),
+        .gate  (gate)
+    );
+
+    // ------------------------------------------------------------------
+    // Ramp and comparators
+    // ------------------------------------------------------------------
+
+    // time from now until the ramp passes level, NEVER if it moves away
+    function automatic real time_to(input real level);
+        if (slope > 0.0 && ramp < level)
+            return (level - ramp) / slope + STEP_NS;
+        if (slope < 0.0 && ramp > level)
+            return (ramp - level) / -slope + STEP_NS;
+        return NEVER;
+    endfunction
+
+    function automatic real earliest(input real a, input real b);
+        return a < b ? a : b;
+    endfunction
+
+    initial begin
+        real now, rise, wait_ns;
+
+        ramp     = 0.0;
+        marked   = 0.0;
+        slope    = 0.0;
+        hyst     = 1'b0;
+        cmp      = 1'b0;
+        hyst_due = NEVER;
+        cmp_due  = NEVER;
+        above_threshold = 1'b0;
+        above_control   = 1'b0;
+
+        forever begin
+            now    = $realtime;
+            ramp   = ramp + slope * (now - marked);
+            marked = now;
+            if (ramp < 0.0)
+                ramp = 0.0;
+
+            // delayed comparator outputs that fall due now
+            if (hyst_due <= now) begin
+                hyst     = hyst_next;
+                hyst_due = NEVER;
+            end
+            if (cmp_due <= now) begin
+                cmp     = cmp_next;
+                cmp_due = NEVER;
+            end
+
+            // RESET turns the 1:k sink on, so the ramp falls at (k - 1) I/CR
+            rise = RISE_PER_AMP * IREF / NS;
+            if (!reset)
+                slope = rise;
+            else if (ramp > 0.0)
+                slope = -(SINK_RATIO - 1.0) * rise;
+            else
+                slope = 0.0;
+
+            vh  = VH_PER_VREF * VREF;
+            vl  = VL_PER_VREF * VREF;
+            vth = selh ? vh : vl;
+
+            // hysteretic comparator, RAMP against the selected tap
+            if ((ramp > vth) != above_threshold) begin
+                above_threshold = ramp > vth;
+                if (above_threshold == hyst) begin
+                    hyst_due = NEVER;
+                end else begin
+                    hyst_next = above_threshold;
+                    hyst_due  = now + (above_threshold ? T1 : T2) * NS;
+                end
+            end
+
+            // PWM comparator, RAMP against VC
+            if ((ramp > VC) != above_control) begin
+                above_control = ramp > VC;
+                if (above_control == cmp) begin
+                    cmp_due = NEVER;
+                end else begin
+                    cmp_next = above_control;
+                    cmp_due  = now + (above_control ? CMP_RISE : CMP_FALL) * NS;
+                end
+            end
+
+            wait_ns = earliest(time_to(vth), time_to(VC));
+            if (slope < 0.0)
+                wait_ns = earliest(wait_ns, ramp / -slope + STEP_NS);
+            wait_ns = earliest(wait_ns, earliest(hyst_due, cmp_due) - now);
+            if (wait_ns < STEP_NS)
+                wait_ns = STEP_NS;
+
+            // next crossing, due output or input change, whichever is first
+            fork
+                #(wait_ns);
+                @(VREF or IREF or VC or EN or reset or selh);
+            join_any
+            disable fork;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Output path
+    // ------------------------------------------------------------------
+
+    // pwm_ctrl gate and output_buffer, lumped
+    always @(gate) begin
+        if (gate === 1'b1)
+            PWM <= #(OUT_RISE * NS) 1'b1;
+        else if (gate === 1'b0)
+            PWM <= #(OUT_FALL * NS) 1'b0;
+        else
+            PWM <= 1'bx;
+    end
+
+endmodule
