@@ -81,19 +81,24 @@ typ: netlist layout
 	$(SIM) generator --corner tt --out $(BUILD)/typ | tee $(BUILD)/typ.log
 	python3 -m todramp.report figures $(BUILD)/typ.log freq_mhz duty_pct idd_ma
 
+# a VC beyond the ramp gives no period, and the record then shows the level PWM holds
 duty: netlist layout
 	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty | tee $(BUILD)/duty.log
-	python3 -m todramp.report figures $(BUILD)/duty.log period_ns duty_pct
+	python3 -m todramp.report cases $(BUILD)/duty.log period_ns duty_pct --out $(BUILD)/duty
 
-# runt cases at VC = 0.28 V and 1.205 V are kept, failures included
+# cases beyond both ends of the ramp and in the runt band, failures included in the record
+SWEEP_CASES := 0.2,0.28,1.205,1.3
+
 sweep: netlist layout
 	mkdir -p runs
 	$(SIM) transfer --corner tt --out $(BUILD)/sweep
 	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
-	-$(SIM) generator --corner tt --at vc=0.28,1.205 -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
-	{ echo "Runt band cases at tt, drawn core extracted (benches/generator.sp)"; \
-	  grep -E '^generator' $(BUILD)/runt.log | awk '!seen[$$0]++' || echo "  no figures: see $(BUILD)/runt.log"; \
-	} | tee -a runs/sweep_tt.txt
+	-$(SIM) generator --corner tt --at vc=$(SWEEP_CASES) -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
+	echo "Cases beyond the ramp and in the runt band at tt, drawn core extracted (benches/generator.sp)" \
+	  | tee -a runs/sweep_tt.txt
+	status=0; python3 -m todramp.report cases $(BUILD)/runt.log period_ns duty_pct shortest_high_ns \
+	  shortest_low_ns --out $(BUILD)/runt > $(BUILD)/cases.txt 2>&1 || status=1; \
+	sed 's/^/  /' $(BUILD)/cases.txt | tee -a runs/sweep_tt.txt; exit $$status
 
 corners: netlist layout
 	mkdir -p runs

@@ -291,3 +291,21 @@ def finite(value, name):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     return value
+
+
+# ------------------------------------------------------------------
+# Held output
+# ------------------------------------------------------------------
+
+def held_level(time, value, level, start):
+    """'high' or 'low' when value never leaves that side of level after start, else None."""
+    if start >= time[-1]:
+        raise MeasurementError("start lies after the record")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    final = value[-1] >= level
+    if final and not np.any(falls > start):
+        return "high"
+    if not final and not np.any(rises > start):
+        return "low"
+    return None
