@@ -24,7 +24,10 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 CORE_CONFIG  := signoff/core.toml
 
-.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup test check clean
+DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
+DELAY_RUN      := $(BUILD)/delay_vcm
+
+.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup test check clean
 
 all: netlist
 
@@ -159,6 +162,19 @@ powerup: netlist layout
 	    done; \
 	  done; } > runs/powerup.md
 	cat runs/powerup.md
+
+# ------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------
+
+# reads the tables that the runs of DATASHEET_RUNS left, make check's by default
+datasheet: netlist
+	python3 -m todramp.datasheet $(DATASHEET_RUNS) --out doc/datasheet.md
+
+plots: netlist layout
+	$(SIM) delay --corner tt,slow_hot,fast_cold --at vcm=0.39,0.57,0.75,0.93,1.11 --samples 0 \
+	  -j $(JOBS) --out $(DELAY_RUN) > $(BUILD)/delay_vcm.log 2>&1
+	python3 -m todramp.plots $(DATASHEET_RUNS) --delay $(DELAY_RUN) --out doc
 
 # ------------------------------------------------------------------
 # Tests and sign-off
