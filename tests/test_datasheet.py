@@ -1,0 +1,201 @@
+# ------------------------------------------------------------------
+# test_datasheet.py   datasheet tables against known answers
+# ------------------------------------------------------------------
+
+import pathlib
+import shutil
+import struct
+import zlib
+
+import pytest
+
+from todramp import datasheet
+from todramp.datasheet import DatasheetError
+from todramp.waveform import MeasurementError
+
+CASES = pathlib.Path(__file__).parent / "cases"
+ROOT = pathlib.Path(__file__).parent.parent
+GENERATOR_CELLS = ["threshold_string", "pwm_comparator", "ramp_mirror", "ramp_cap", "ramp_reset",
+                   "tap_select", "hyst_comparator", "pwm_ctrl", "output_buffer"]
+
+
+def run_folder(tmp_path, name="corners"):
+    folder = tmp_path / name
+    (folder / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values.csv", folder / "spec" / "values.csv")
+    shutil.copy(CASES / "datasheet_table.md", folder / "spec" / "table.md")
+    for bench, where, cells in (("generator", "tt", GENERATOR_CELLS),
+                                ("delay", "tt_vcm_0.39", ["pwm_comparator", "ramp_mirror", "pwm_ctrl"]),
+                                ("offset", "tt_sample_1", ["pwm_comparator", "ramp_mirror", "pwm_ctrl"])):
+        (folder / "spec" / bench / where).mkdir(parents=True)
+        (folder / "spec" / bench / where / "cells.spice").write_text(
+            "".join(f".subckt {cell} A B\n.ends\n" for cell in cells))
+    return folder
+
+
+def lines_of(tmp_path):
+    folder = str(run_folder(tmp_path))
+    configs, rows = datasheet.load_configs(str(ROOT))
+    lines, missing = datasheet.characteristics(datasheet.read_values(folder), rows, configs[0].corners,
+                                               {folder: "make corners"})
+    return {(line[0], line[2]): line for line in lines}, missing
+
+
+# ------------------------------------------------------------------
+# Characteristics
+# ------------------------------------------------------------------
+
+def test_corner_rows_give_min_typical_max(tmp_path):
+    lines, missing = lines_of(tmp_path)
+    frequency = lines[("frequency", "every corner")]
+    assert frequency[3:8] == ["1.769", "1.962", "2.2", "1.7 to 2.3", "MHz"]
+    assert frequency[8] == "extracted core (pwm_comparator, threshold_string)"
+    assert frequency[9] == "make corners"
+    assert "model_duty" in missing and "frequency" not in missing
+
+
+def test_rows_at_each_common_mode_stand_apart(tmp_path):
+    lines, _ = lines_of(tmp_path)
+    low = lines[("pwm_delay", "vcm = 0.39 V, tt, slow_hot")]
+    high = lines[("pwm_delay", "vcm = 1.11 V, tt, slow_hot")]
+    assert low[3:6] == ["11.81", "11.81", "12.9"]
+    assert high[3:6] == ["11.88", "11.88", "13.67"]
+    assert low[8] == "extracted core (pwm_comparator)"
+
+
+def test_sigma_rows_give_the_sigma(tmp_path):
+    lines, _ = lines_of(tmp_path)
+    offset = lines[("pwm_offset", "sigma of 40 samples at tt")]
+    assert offset[3:7] == ["-", "1.233", "-", "at most 2"]
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 1.7, "max": 2.3}) == "1.7 to 2.3"
+    assert datasheet.limit_text({"max": 0.5, "stretch": True}) == "at most 0.5 (stretch)"
+    assert datasheet.limit_text({"min": 0}) == "at least 0"
+
+
+def test_model_logic_and_flow_rows_are_marked_by_their_bench():
+    configs, rows = datasheet.load_configs(str(ROOT))
+    for name, mark in (("model_duty", "model"), ("logic_bench", "RTL"), ("flow_slack", "flow")):
+        spec, config = rows[name]
+        assert datasheet.netlist_mark(spec, config, "nowhere") == mark
+
+
+# ------------------------------------------------------------------
+# Missing and garbled tables
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", ["frequency,tt,1.96,MHz", "frequency,tt,abc,MHz,schematic",
+                                  "frequency,tt,nan,MHz,schematic", "frequency,tt;x,1.9,MHz,schematic",
+                                  ",tt,1.9,MHz,schematic"])
+def test_garbled_value_line_fails(tmp_path, line):
+    folder = run_folder(tmp_path)
+    with open(folder / "spec" / "values.csv", "a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(DatasheetError, match="values.csv:13"):
+        datasheet.read_values(str(folder))
+
+
+def test_wrong_header_or_empty_values_fail(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "spec" / "values.csv"
+    path.write_text("row,where,value,unit\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(str(folder))
+    path.write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(DatasheetError, match="no rows"):
+        datasheet.read_values(str(folder))
+
+
+@pytest.mark.parametrize("name", ["values.csv", "table.md"])
+def test_missing_table_fails(tmp_path, name):
+    folder = run_folder(tmp_path)
+    (folder / "spec" / name).unlink()
+    reader = {"values.csv": datasheet.read_values, "table.md": datasheet.read_table}[name]
+    with pytest.raises(DatasheetError, match="cannot read"):
+        reader(str(folder))
+
+
+def test_garbled_table_line_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    with open(folder / "spec" / "table.md", "a") as handle:
+        handle.write("| average supply current | at most 0.26 | 0.1574 |\n")
+    with pytest.raises(DatasheetError, match="table.md:7"):
+        datasheet.read_table(str(folder))
+
+
+@pytest.mark.parametrize("line, match", [("unknown_row,tt,1.0,,schematic", "in no configuration"),
+                                         ("frequency,ss_cold_bcs,1.8,MHz,schematic", "not one of")])
+def test_unknown_row_or_corner_fails(tmp_path, line, match):
+    folder = run_folder(tmp_path)
+    with open(folder / "spec" / "values.csv", "a") as handle:
+        handle.write(line + "\n")
+    configs, rows = datasheet.load_configs(str(ROOT))
+    with pytest.raises(DatasheetError, match=match):
+        datasheet.characteristics(datasheet.read_values(str(folder)), rows, configs[0].corners,
+                                  {str(folder): "make corners"})
+
+
+def test_missing_run_folder_writes_no_datasheet(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main([str(tmp_path / "absent"), "--root", str(ROOT), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "cannot read" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Transfer, area, records
+# ------------------------------------------------------------------
+
+def test_duty_controls_of_a_straight_line():
+    points = [(0.25 + 0.01 * step, float(step)) for step in range(101)]
+    assert datasheet.duty_controls(points) == pytest.approx([0.35, 0.75, 1.15])
+
+
+def test_duty_controls_short_of_the_ends_fail():
+    with pytest.raises(MeasurementError, match="short of"):
+        datasheet.duty_controls([(0.4, 15.0), (0.75, 50.0), (1.15, 90.0)])
+    with pytest.raises(MeasurementError, match="does not rise"):
+        datasheet.duty_controls([(0.3, 5.0), (0.75, 50.0), (0.8, 40.0), (1.2, 95.0)])
+
+
+def test_device_area_of_a_known_netlist():
+    areas = datasheet.device_area(str(CASES / "datasheet_netlist.spice"))
+    assert areas["mos"] == pytest.approx(14.0)
+    assert areas["rppd"] == pytest.approx(20.0)
+    assert areas["cap_cmim"] == pytest.approx(150.0)
+
+
+def test_device_without_a_factor_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("XQ1 C B E npn13G2 le=0.9u we=0.07u\n")
+    with pytest.raises(DatasheetError, match="no layout factor"):
+        datasheet.device_area(str(path))
+
+
+def png(chunks):
+    data = b"\x89PNG\r\n\x1a\n"
+    for kind, body in chunks + [(b"IEND", b"")]:
+        data += struct.pack(">I4s", len(body), kind) + body + struct.pack(">I", zlib.crc32(kind + body))
+    return data
+
+
+def test_plot_caption_from_the_png(tmp_path):
+    path = tmp_path / "plot.png"
+    path.write_bytes(png([(b"tEXt", b"Software\0matplotlib"), (b"tEXt", b"Description\0Duty, make corners")]))
+    assert datasheet.png_description(str(path)) == "Duty, make corners"
+    path.write_bytes(png([(b"tEXt", b"Software\0matplotlib")]))
+    with pytest.raises(DatasheetError, match="no Description"):
+        datasheet.png_description(str(path))
+
+
+def test_powerup_record(tmp_path):
+    path = tmp_path / "powerup.md"
+    path.write_text("| Corner | VC (V) | Pulses | Longest | Highest |\n|---|---|---|---|---|\n"
+                    "| tt | 0.75 | 9 | 268.93 | 3.2668 |\n| slow_hot | 0.75 | 8 | 914.5 | 2.9697 |\n")
+    assert datasheet.powerup_summary(str(path)) == {0.75: [("tt", 9, 268.93), ("slow_hot", 8, 914.5)]}
+    with open(path, "a") as handle:
+        handle.write("| fast_hot | 0.75 | failed: no record | | |\n")
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.powerup_summary(str(path))
