@@ -240,7 +240,7 @@ def characteristics(values, rows, corners, commands):
                                  f"which is not one of {', '.join(corners)}")
         key = (entry["row"], entry["at"], entry["statistic"])
         group = groups.setdefault(key, {})
-        # the first run folder named holds a figure, so a rerun elsewhere cannot mix in
+        # take each figure from the first folder that holds it, so two runs never share a line
         if group and entry["folder"] != next(iter(group.values()))["folder"]:
             continue
         group[entry["corner"]] = entry
@@ -580,8 +580,7 @@ def build(root, folders):
     # area
     factor_text = " and ".join(f"{ratio:.1f} ({cell})" for cell, ratio in ratios)
     out += ["## 6 Area", "",
-            f"The areas of the drawn cells are their layout bounding boxes, as the core run reports them. "
-            f"Every other leaf cell is an "
+            f"The areas of the drawn cells are their layout bounding boxes. Every other leaf cell is an "
             f"estimate, the summed device area (W x L of each MOS, the area of each cap_cmim and rppd) "
             f"times a layout factor of {FACTORS['mos']:g} for MOS, {FACTORS['rppd']:g} for rppd and "
             f"{FACTORS['cap_cmim']:g} for cap_cmim. For comparison, the drawn cells measure {factor_text} "

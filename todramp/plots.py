@@ -95,7 +95,7 @@ def transfer(plt, folders, corners, commands, drawn, path):
 # PWM comparator
 # ------------------------------------------------------------------
 
-def delay(plt, folder, commands, drawn, path):
+def delay(plt, folder, config, root, drawn, path):
     fig, axis = plt.subplots(figsize=SIZE)
     for corner in DELAY_CORNERS:
         runs = glob.glob(os.path.join(folder, "spec", "delay", f"{corner}_vcm_*", "delay.txt"))
@@ -110,8 +110,8 @@ def delay(plt, folder, commands, drawn, path):
     axis.set_xlabel("common mode vcm (V)")
     axis.set_ylabel("delay, slower edge (ns)")
     axis.set_ylim(bottom=0)
-    command = f"signoff sim delay over vcm into {os.path.basename(folder)}"
-    axis.set_title(f"PWM comparator delay, {command}, extracted", fontsize=9)
+    command = f"signoff sim {config.path} delay --out {os.path.relpath(folder, root)}"
+    axis.set_title(f"PWM comparator delay, {command}", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     save(plt, fig, path, f"PWM comparator delay against common mode, delay bench, {command} "
@@ -152,18 +152,18 @@ def main(argv=None):
     folders = [os.path.abspath(folder) for folder in arguments.folders]
     try:
         plt = pyplot()
-        configs, _ = load_configs(root)
-        main_config = next(config for config in configs if config.name == "todramp_pwm")
+        main_config = load_configs(root)[0][0]
         targets = make_targets(root)
         commands = {folder: run_command(root, folder, targets) for folder in folders}
         drawn = main_config.drawn
         waveform(plt, folders, commands, drawn, os.path.join(arguments.out, "waveform_typ.png"))
         transfer(plt, folders, main_config.corners, commands, drawn,
                  os.path.join(arguments.out, "transfer_corners.png"))
-        delay(plt, os.path.abspath(arguments.delay), commands, drawn, os.path.join(arguments.out, "delay_vcm.png"))
+        delay(plt, os.path.abspath(arguments.delay), main_config, root, drawn,
+              os.path.join(arguments.out, "delay_vcm.png"))
         offset(plt, folders, commands, drawn, os.path.join(arguments.out, "offset_histogram.png"))
-    except (DatasheetError, MeasurementError, StopIteration) as error:
-        print(f"plots: {error or 'no signoff/todramp_pwm.toml'}", file=sys.stderr)
+    except (DatasheetError, MeasurementError) as error:
+        print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
 

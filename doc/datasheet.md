@@ -97,7 +97,7 @@ The plots below show the generator at typical and the PWM comparator alone.
 
 ![PWM comparator delay](delay_vcm.png)
 
-*PWM comparator delay against common mode, delay bench, signoff sim delay over vcm into delay_vcm (extracted pwm_comparator)*
+*PWM comparator delay against common mode, delay bench, signoff sim signoff/todramp_pwm.toml delay --out build/delay_vcm (extracted pwm_comparator)*
 
 ![PWM comparator offset](offset_histogram.png)
 
@@ -105,7 +105,7 @@ The plots below show the generator at typical and the PWM comparator alone.
 
 ## 6 Area
 
-The areas of the drawn cells are their layout bounding boxes, as the core run reports them. Every other leaf cell is an estimate, the summed device area (W x L of each MOS, the area of each cap_cmim and rppd) times a layout factor of 10 for MOS, 3 for rppd and 1.2 for cap_cmim. For comparison, the drawn cells measure 2.7 (threshold_string) and 9.8 (pwm_comparator) times their own device area.
+The areas of the drawn cells are their layout bounding boxes. Every other leaf cell is an estimate, the summed device area (W x L of each MOS, the area of each cap_cmim and rppd) times a layout factor of 10 for MOS, 3 for rppd and 1.2 for cap_cmim. For comparison, the drawn cells measure 2.7 (threshold_string) and 9.8 (pwm_comparator) times their own device area.
 
 | Cell | Area (um2) | Source |
 |---|---|---|
