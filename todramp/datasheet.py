@@ -608,7 +608,7 @@ def build(root, folders):
             "A VC between a threshold and the ramp valley or peak gives runt pulses or drops the pulse, and "
             "must be avoided. The bands below come from the valley, peak and selected tap voltages of the "
             "generator runs at VC = 0.75 V. Beyond the ramp, PWM stays low (VC below the valley) or high "
-            "(VC above the peak). make sweep records a case in each band and beyond each end at tt "
+            "(VC above the peak). The sweep of make sweep records a case in each band and beyond each end at tt "
             "(runs/sweep_tt.txt).", "",
             table(["Corner", "Valley (V)", "VL (V)", "VH (V)", "Peak (V)", "Lower band (V)",
                    "Upper band (V)", "Run"], runt_lines), ""]

@@ -135,7 +135,7 @@ EN must stay low until VDD is within 3.0 to 3.6 V, because no supply-good gate i
 
 ## 8 Runt band
 
-A VC between a threshold and the ramp valley or peak gives runt pulses or drops the pulse, and must be avoided. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V. Beyond the ramp, PWM stays low (VC below the valley) or high (VC above the peak). make sweep records a case in each band and beyond each end at tt (runs/sweep_tt.txt).
+A VC between a threshold and the ramp valley or peak gives runt pulses or drops the pulse, and must be avoided. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V. Beyond the ramp, PWM stays low (VC below the valley) or high (VC above the peak). The sweep of make sweep records a case in each band and beyond each end at tt (runs/sweep_tt.txt).
 
 | Corner | Valley (V) | VL (V) | VH (V) | Peak (V) | Lower band (V) | Upper band (V) | Run |
 |---|---|---|---|---|---|---|---|
