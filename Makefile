@@ -24,7 +24,10 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 CORE_CONFIG  := signoff/core.toml
 
-.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup test check clean
+DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
+DELAY_RUN      := $(BUILD)/delay_vcm
+
+.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup test check clean
 
 all: netlist
 
@@ -81,19 +84,24 @@ typ: netlist layout
 	$(SIM) generator --corner tt --out $(BUILD)/typ | tee $(BUILD)/typ.log
 	python3 -m todramp.report figures $(BUILD)/typ.log freq_mhz duty_pct idd_ma
 
+# a VC beyond the ramp gives no period, and the record then shows the level PWM holds
 duty: netlist layout
 	$(SIM) generator --corner tt --at vc=$(VC) --out $(BUILD)/duty | tee $(BUILD)/duty.log
-	python3 -m todramp.report figures $(BUILD)/duty.log period_ns duty_pct
+	python3 -m todramp.report cases $(BUILD)/duty.log period_ns duty_pct --out $(BUILD)/duty
 
-# runt cases at VC = 0.28 V and 1.205 V are kept, failures included
+# cases beyond both ends of the ramp and in the runt band, failures included in the record
+SWEEP_CASES := 0.2,0.28,1.205,1.3
+
 sweep: netlist layout
 	mkdir -p runs
 	$(SIM) transfer --corner tt --out $(BUILD)/sweep
 	python3 -m todramp.report transfer $(BUILD)/sweep/spec/transfer/tt/transfer.txt | tee runs/sweep_tt.txt
-	-$(SIM) generator --corner tt --at vc=0.28,1.205 -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
-	{ echo "Runt band cases at tt, drawn core extracted (benches/generator.sp)"; \
-	  grep -E '^generator' $(BUILD)/runt.log | awk '!seen[$$0]++' || echo "  no figures: see $(BUILD)/runt.log"; \
-	} | tee -a runs/sweep_tt.txt
+	-$(SIM) generator --corner tt --at vc=$(SWEEP_CASES) -j 2 --out $(BUILD)/runt > $(BUILD)/runt.log 2>&1
+	echo "Cases beyond the ramp and in the runt band at tt, drawn core extracted (benches/generator.sp)" \
+	  | tee -a runs/sweep_tt.txt
+	status=0; python3 -m todramp.report cases $(BUILD)/runt.log period_ns duty_pct shortest_high_ns \
+	  shortest_low_ns --out $(BUILD)/runt > $(BUILD)/cases.txt 2>&1 || status=1; \
+	sed 's/^/  /' $(BUILD)/cases.txt | tee -a runs/sweep_tt.txt; exit $$status
 
 corners: netlist layout
 	mkdir -p runs
@@ -154,6 +162,19 @@ powerup: netlist layout
 	    done; \
 	  done; } > runs/powerup.md
 	cat runs/powerup.md
+
+# ------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------
+
+# reads the tables that the runs of DATASHEET_RUNS left, make check's by default
+datasheet: netlist
+	python3 -m todramp.datasheet $(DATASHEET_RUNS) --out doc/datasheet.md
+
+plots: netlist layout
+	$(SIM) delay --corner tt,slow_hot,fast_cold --at vcm=0.39,0.57,0.75,0.93,1.11 --samples 0 \
+	  -j $(JOBS) --out $(DELAY_RUN) > $(BUILD)/delay_vcm.log 2>&1
+	python3 -m todramp.plots $(DATASHEET_RUNS) --delay $(DELAY_RUN) --out doc
 
 # ------------------------------------------------------------------
 # Tests and sign-off
