@@ -154,14 +154,16 @@ module todramp_pwm_model #(
     // Output path
     // ------------------------------------------------------------------
 
-    // pwm_ctrl gate and output_buffer, lumped
-    always @(gate) begin
+    // pwm_ctrl gate and output_buffer, lumped; started by a loop rather
+    // than always @(gate), so the value of GATE at time zero is not missed
+    initial forever begin
         if (gate === 1'b1)
             PWM <= #(OUT_RISE * NS) 1'b1;
         else if (gate === 1'b0)
             PWM <= #(OUT_FALL * NS) 1'b0;
         else
             PWM <= 1'bx;
+        @(gate);
     end
 
 endmodule
