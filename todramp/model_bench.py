@@ -1,0 +1,430 @@
+# ------------------------------------------------------------------
+# model_bench.py   model parameters from block runs, model against transistors
+# ------------------------------------------------------------------
+
+import json
+import os
+import pathlib
+import shutil
+import string
+import subprocess
+import sys
+
+import numpy as np
+
+from todramp.waveform import (MeasurementError, average, crossings, cycle_duty, finite,
+                              load_table)
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+SOURCES = [MODEL / "todramp_pwm_model.sv", ROOT / "rtl" / "pwm_ctrl.sv", MODEL / "model_top.sv"]
+
+CORE_STOP = 2.8e-6
+CORE_CYCLES = 2
+PATH_CYCLES = 2
+PATH_HOLD = 150e-9
+EN_TIME = 52.5e-9
+SETTLE = 50e-9
+PLATEAU_PERIODS = 2.5
+STEP_EDGE = 10e-9
+LEVEL_FRACTIONS = (0.15, 0.325, 0.5, 0.675, 0.85)
+PARAMETERS = ("RISE_PER_AMP", "SINK_RATIO", "VH_PER_VREF", "VL_PER_VREF", "T1", "T2",
+              "CMP_RISE", "CMP_FALL", "OUT_RISE", "OUT_FALL")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# Oscillator core
+# ------------------------------------------------------------------
+
+def line_fit(time, value, start, stop):
+    """Slope and offset of a straight line through the middle half of [start, stop]."""
+    quarter = 0.25 * (stop - start)
+    inside = (time >= start + quarter) & (time <= stop - quarter)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few points for a ramp line")
+    gain, offset = np.polyfit(time[inside], value[inside], 1)
+    return float(gain), float(offset)
+
+
+def meet(first, second):
+    """Time at which two lines (slope, offset) cross."""
+    if first[0] == second[0]:
+        raise MeasurementError("parallel ramp lines")
+    return (second[1] - first[1]) / (first[0] - second[0])
+
+
+def core_parameters(table, count=CORE_CYCLES):
+    """Slopes, taps, t1 and t2 of the last count ramp cycles, with the pin values."""
+    time = table["scale"]
+    ramp, vth, hyst = table["v(ramp)"], table["v(vth)"], table["v(hyst)"]
+    level = 0.5 * float(np.mean(table["v(vdd)"]))
+    rises = crossings(time, hyst, level, "rise")
+    falls = crossings(time, hyst, level, "fall")
+
+    # one cycle: rise line, fall line from the peak, next rise line from the valley
+    cycles = []
+    for fall in falls:
+        peak = rises[rises > fall][:1]
+        if not len(peak):
+            break
+        valley = falls[falls > peak[0]][:1]
+        if not len(valley):
+            break
+        after = rises[rises > valley[0]][:1]
+        if not len(after):
+            break
+        cycles.append((fall, peak[0], valley[0], after[0]))
+    if len(cycles) < count:
+        raise MeasurementError(f"{len(cycles)} full ramp cycles, {count} needed")
+    cycles = cycles[-count:]
+
+    rise_slopes, fall_slopes, highs, lows, t1, t2 = [], [], [], [], [], []
+    for start, peak, valley, after in cycles:
+        rise = line_fit(time, ramp, start, peak)
+        fall = line_fit(time, ramp, peak, valley)
+        again = line_fit(time, ramp, valley, after)
+        if rise[0] <= 0 or again[0] <= 0 or fall[0] >= 0:
+            raise MeasurementError("ramp edges have the wrong sign")
+        high = average(time, vth, start + 0.25 * (peak - start), peak - 0.25 * (peak - start))
+        low = average(time, vth, peak + 0.25 * (valley - peak), valley - 0.25 * (valley - peak))
+        t1.append(meet(rise, fall) - (high - rise[1]) / rise[0])
+        t2.append(meet(fall, again) - (low - fall[1]) / fall[0])
+        rise_slopes.append(rise[0])
+        fall_slopes.append(fall[0])
+        highs.append(high)
+        lows.append(low)
+
+    begin, end = cycles[0][0], cycles[-1][3]
+    current = average(time, table["i(v_pin)"], begin, end)
+    reference = average(time, table["v(vref)"], begin, end)
+    if current <= 0 or reference <= 0:
+        raise MeasurementError("IREF pin current or VREF pin voltage is not positive")
+    high, low = float(np.mean(highs)), float(np.mean(lows))
+    if high <= low:
+        raise MeasurementError("upper tap is not above the lower tap")
+    rise_slope = float(np.mean(rise_slopes))
+    ratio = 1.0 - float(np.mean(fall_slopes)) / rise_slope
+    return {"rise_slope": rise_slope, "sink_ratio": ratio, "vh": high, "vl": low,
+            "t1": float(np.mean(t1)), "t2": float(np.mean(t2)),
+            "iref": current, "vref": reference}
+
+
+def ramp_extremes(core):
+    """Peak and valley of the ramp as the model draws it."""
+    peak = core["vh"] + core["rise_slope"] * core["t1"]
+    valley = core["vl"] - (core["sink_ratio"] - 1) * core["rise_slope"] * core["t2"]
+    return peak, valley
+
+
+def predicted_period(core):
+    peak, valley = ramp_extremes(core)
+    rise = (peak - valley) / core["rise_slope"]
+    return rise * core["sink_ratio"] / (core["sink_ratio"] - 1)
+
+
+def check_levels(core, fractions=LEVEL_FRACTIONS):
+    """VC levels at the given fractions of the valley-to-peak span."""
+    peak, valley = ramp_extremes(core)
+    if peak <= valley:
+        raise MeasurementError("predicted peak is not above the valley")
+    return [valley + fraction * (peak - valley) for fraction in fractions]
+
+
+# ------------------------------------------------------------------
+# PWM path
+# ------------------------------------------------------------------
+
+def triangle(core, cycles=PATH_CYCLES, hold=PATH_HOLD):
+    """PWL points of a ramp between valley and peak at the measured slopes."""
+    peak, valley = ramp_extremes(core)
+    rise = (peak - valley) / core["rise_slope"]
+    fall = rise / (core["sink_ratio"] - 1)
+    points = [(0.0, valley), (hold, valley)]
+    now = hold
+    for _ in range(cycles):
+        now += rise
+        points.append((now, peak))
+        now += fall
+        points.append((now, valley))
+    points.append((now + hold, valley))
+    return points
+
+
+def path_delays(table):
+    """Comparator and output delays of the last ramp cycle."""
+    time = table["scale"]
+    level = 0.5 * float(np.mean(table["v(vdd)"]))
+    difference = table["v(ramp)"] - table["v(vc)"]
+    ups = crossings(time, difference, 0.0, "rise")
+    downs = crossings(time, difference, 0.0, "fall")
+    if not len(ups) or not len(downs):
+        raise MeasurementError("the ramp never crosses VC both ways")
+    cmp, pwm = table["v(cmp)"], table["v(pwm)"]
+
+    def follow(start, value, edge, what):
+        later = crossings(time, value, level, edge)
+        later = later[later > start]
+        if not len(later):
+            raise MeasurementError(f"no {what} edge ({edge}) after {start * 1e9:.1f} ns")
+        return float(later[0])
+
+    cmp_high = follow(ups[-1], cmp, "rise", "CMP")
+    cmp_low = follow(downs[-1], cmp, "fall", "CMP")
+    pwm_low = follow(cmp_high, pwm, "fall", "PWM")
+    pwm_high = follow(cmp_low, pwm, "rise", "PWM")
+    return {"cmp_rise": cmp_high - ups[-1], "cmp_fall": cmp_low - downs[-1],
+            "out_fall": pwm_low - cmp_high, "out_rise": pwm_high - cmp_low}
+
+
+# ------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------
+
+def schedule(core, levels):
+    """Plateaus (start, stop, vc) long enough for a full cycle after settling."""
+    period = predicted_period(core)
+    peak, _ = ramp_extremes(core)
+    span = SETTLE + PLATEAU_PERIODS * period
+    plateaus = []
+    start = 0.0
+    stop = EN_TIME + peak / core["rise_slope"] + span
+    for level in levels:
+        plateaus.append((start, stop, level))
+        start = stop + STEP_EDGE
+        stop = start + span
+    return plateaus
+
+
+def vc_pwl(plateaus):
+    points = []
+    for start, stop, level in plateaus:
+        points += [(start, level), (stop, level)]
+    return points
+
+
+def level_duties(time, pwm, hyst, level, plateaus):
+    """Duty (%) and period of the last full ramp cycle on each plateau."""
+    starts = crossings(time, hyst, level, "rise")
+    return plateau_duties(starts, time, pwm, level, plateaus)
+
+
+def plateau_duties(starts, time, pwm, level, plateaus):
+    results = []
+    for begin, end, _ in plateaus:
+        inside = starts[(starts >= begin + SETTLE) & (starts <= end)]
+        if len(inside) < 2:
+            raise MeasurementError(f"no full ramp cycle on the plateau at {begin * 1e6:.3f} us")
+        results.append((cycle_duty(time, pwm, level, inside[-2], inside[-1]),
+                        float(inside[-1] - inside[-2])))
+    return results
+
+
+def worst_difference(first, second):
+    """Largest |a - b| over two equal-length lists."""
+    if len(first) != len(second) or not len(first):
+        raise MeasurementError("duty lists differ in length or are empty")
+    return float(max(abs(a - b) for a, b in zip(first, second)))
+
+
+# ------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------
+
+def model_events(lines):
+    """Step waveforms of PWM and HYST from the model's edge log (times in s)."""
+    events = {"pwm": [], "hyst": []}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[0] not in events:
+            raise MeasurementError(f"model log line {number}: {line.strip()!r}")
+        try:
+            moment = float(fields[1]) * 1e-9
+        except ValueError as error:
+            raise MeasurementError(f"model log line {number}: {error}") from error
+        if fields[2] not in ("0", "1"):
+            if moment > 0:
+                raise MeasurementError(f"model log line {number}: {fields[0]} is {fields[2]}")
+            continue
+        events[fields[0]].append((moment, float(fields[2])))
+    for name, steps in events.items():
+        if not steps:
+            raise MeasurementError(f"model log has no {name} edge")
+    return events
+
+
+def step_table(steps, stop):
+    """Time and value arrays of a step waveform, each edge as two points."""
+    time, value = [0.0], [steps[0][1] if steps[0][0] <= 0 else 0.0]
+    for moment, level in steps:
+        time += [moment, moment]
+        value += [value[-1], level]
+    time.append(max(stop, time[-1]))
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def model_duties(lines, plateaus):
+    events = model_events(lines)
+    stop = plateaus[-1][1]
+    time, pwm = step_table(events["pwm"], stop)
+    starts = crossings(*step_table(events["hyst"], stop), 0.5, "rise")
+    return plateau_duties(starts, time, pwm, 0.5, plateaus)
+
+
+def model_defines(parameters, pins):
+    values = {name: parameters[name] for name in PARAMETERS}
+    values["VREF_PIN"] = pins["vref"]
+    values["IREF_PIN"] = pins["iref"]
+    return [f"-Pmodel_top.{name}={value:.9g}" for name, value in values.items()]
+
+
+def run_model(folder, parameters, pins, plateaus, name="model"):
+    """Compile and run the model over the plateaus, return its edge log."""
+    folder = pathlib.Path(folder)
+    entries = [("en", EN_TIME * 1e9, 1.0)]
+    entries += [("vc", start * 1e9, level) for start, _, level in plateaus]
+    entries.append(("stop", plateaus[-1][1] * 1e9, 0.0))
+    entries.sort(key=lambda entry: entry[1])
+    schedule_path = folder / f"{name}_schedule.txt"
+    schedule_path.write_text("".join(f"{kind} {moment:.6f} {value:.9g}\n"
+                                     for kind, moment, value in entries))
+
+    binary = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    compile_command = (["iverilog", "-g2012", "-o", str(binary)] +
+                       model_defines(parameters, pins) + [str(path) for path in SOURCES])
+    run_command = ["vvp", "-n", str(binary), f"+schedule={schedule_path}"]
+    with open(log, "w") as handle:
+        for command in (compile_command, run_command):
+            handle.write(" ".join(command) + "\n")
+            handle.flush()
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+            handle.write(result.stdout + result.stderr)
+            if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+                raise SimulationError(f"{command[0]} failed, see {log}")
+    return result.stdout.splitlines()
+
+
+# ------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------
+
+def pwl_text(points):
+    return "\n+ ".join(f"{moment:.6e} {value:.6f}" for moment, value in points)
+
+
+def render(deck, folder, **values):
+    text = string.Template((MODEL / deck).read_text()).substitute(ROOT=ROOT, **values)
+    target = pathlib.Path(folder) / deck
+    target.write_text(text)
+    return target
+
+
+def simulate(folder, deck, record):
+    """Run one deck in batch, fail on any error or missing record."""
+    folder = pathlib.Path(folder)
+    log = folder / (pathlib.Path(deck).stem + ".log")
+    (folder / record).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), pathlib.Path(deck).name],
+                            cwd=folder, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    for sign in ("timestep too small", "simulation(s) aborted", "Error:", "fatal"):
+        if sign.lower() in text.lower():
+            raise SimulationError(f"{deck}: '{sign}' in {log}")
+    if result.returncode != 0 or not (folder / record).exists():
+        raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
+    return folder / record
+
+
+def bench(folder, header, netlist):
+    folder = pathlib.Path(folder)
+    shutil.copy(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
+                "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    common = {"HEADER": header, "NETLIST": netlist}
+
+    # oscillator core
+    deck = render("core.sp", folder, STOP=f"{CORE_STOP:.3e}", CYCLES=CORE_CYCLES, **common)
+    table = load_table(simulate(folder, deck, "core.txt"),
+                       ["v(ramp)", "v(vth)", "v(hyst)", "v(vref)", "v(vdd)", "i(v_pin)"])
+    core = core_parameters(table)
+    levels = check_levels(core)
+
+    # PWM path at the middle level
+    points = triangle(core)
+    deck = render("path.sp", folder, LEVEL=f"{levels[len(levels) // 2]:.6f}",
+                  RAMP_PWL=pwl_text(points), STOP=f"{points[-1][0]:.4e}", **common)
+    table = load_table(simulate(folder, deck, "path.txt"),
+                       ["v(ramp)", "v(vc)", "v(cmp)", "v(pwm)", "v(vdd)"])
+    delays = path_delays(table)
+
+    parameters = {"RISE_PER_AMP": core["rise_slope"] / core["iref"],
+                  "SINK_RATIO": core["sink_ratio"],
+                  "VH_PER_VREF": core["vh"] / core["vref"],
+                  "VL_PER_VREF": core["vl"] / core["vref"],
+                  "T1": core["t1"], "T2": core["t2"],
+                  "CMP_RISE": delays["cmp_rise"], "CMP_FALL": delays["cmp_fall"],
+                  "OUT_RISE": delays["out_rise"], "OUT_FALL": delays["out_fall"]}
+    pins = {"vref": core["vref"], "iref": core["iref"]}
+
+    # whole generator at the five levels
+    plateaus = schedule(core, levels)
+    deck = render("levels.sp", folder, VC_PWL=pwl_text(vc_pwl(plateaus)),
+                  STOP=f"{plateaus[-1][1]:.4e}", **common)
+    table = load_table(simulate(folder, deck, "levels.txt"),
+                       ["v(pwm)", "v(xdut.hyst)", "v(vc)", "v(vdd)"])
+    level = 0.5 * float(np.mean(table["v(vdd)"]))
+    transistor = level_duties(table["scale"], table["v(pwm)"], table["v(xdut.hyst)"],
+                              level, plateaus)
+
+    # model at the same levels
+    model = model_duties(run_model(folder, parameters, pins, plateaus), plateaus)
+
+    middle = len(levels) // 2
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "parameters": parameters, "pins": pins,
+              "peak_v": ramp_extremes(core)[0], "valley_v": ramp_extremes(core)[1],
+              "levels": [{"vc_v": vc, "transistor_duty_pct": t[0], "model_duty_pct": m[0],
+                          "transistor_period_ns": t[1] * 1e9, "model_period_ns": m[1] * 1e9}
+                         for vc, t, m in zip(levels, transistor, model)]}
+    figures = {"duty_error_pct": worst_difference([t[0] for t in transistor], [m[0] for m in model]),
+               "freq_mhz": 1e-6 / model[middle][1],
+               "transistor_freq_mhz": 1e-6 / transistor[middle][1],
+               "rise_per_amp_v_per_us_ua": parameters["RISE_PER_AMP"] * 1e-12,
+               "rise_slope_v_per_us": core["rise_slope"] * 1e-6,
+               "sink_ratio": core["sink_ratio"],
+               "vh_per_vref": parameters["VH_PER_VREF"],
+               "vl_per_vref": parameters["VL_PER_VREF"],
+               "t1_ns": core["t1"] * 1e9, "t2_ns": core["t2"] * 1e9,
+               "cmp_rise_ns": delays["cmp_rise"] * 1e9, "cmp_fall_ns": delays["cmp_fall"] * 1e9,
+               "out_rise_ns": delays["out_rise"] * 1e9, "out_fall_ns": delays["out_fall"] * 1e9,
+               "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"]}
+    record["figures"] = figures
+    (folder / "model.json").write_text(json.dumps(record, indent=2) + "\n")
+    return figures
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = bench(folder, header, netlist)
+        lines = [f"{name} = {finite(float(value), name):.6g}" for name, value in figures.items()]
+    except (MeasurementError, SimulationError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
