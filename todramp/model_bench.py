@@ -28,6 +28,9 @@ SETTLE = 50e-9
 PLATEAU_PERIODS = 2.5
 STEP_EDGE = 10e-9
 LEVEL_FRACTIONS = (0.15, 0.325, 0.5, 0.675, 0.85)
+CORE_COLUMNS = ["v(ramp)", "v(vth)", "v(hyst)", "v(vref)", "v(vdd)", "i(v_pin)"]
+PATH_COLUMNS = ["v(ramp)", "v(vc)", "v(cmp)", "v(pwm)", "v(vdd)"]
+LEVEL_COLUMNS = ["v(pwm)", "v(xdut.hyst)", "v(vc)", "v(vdd)"]
 PARAMETERS = ("RISE_PER_AMP", "SINK_RATIO", "VH_PER_VREF", "VL_PER_VREF", "T1", "T2",
               "CMP_RISE", "CMP_FALL", "OUT_RISE", "OUT_FALL")
 
@@ -286,7 +289,7 @@ def model_defines(parameters, pins):
 
 def run_model(folder, parameters, pins, plateaus, name="model"):
     """Compile and run the model over the plateaus, return its edge log."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     entries = [("en", EN_TIME * 1e9, 1.0)]
     entries += [("vc", start * 1e9, level) for start, _, level in plateaus]
     entries.append(("stop", plateaus[-1][1] * 1e9, 0.0))
@@ -350,8 +353,7 @@ def bench(folder, header, netlist):
 
     # oscillator core
     deck = render("core.sp", folder, STOP=f"{CORE_STOP:.3e}", CYCLES=CORE_CYCLES, **common)
-    table = load_table(simulate(folder, deck, "core.txt"),
-                       ["v(ramp)", "v(vth)", "v(hyst)", "v(vref)", "v(vdd)", "i(v_pin)"])
+    table = load_table(simulate(folder, deck, "core.txt"), CORE_COLUMNS)
     core = core_parameters(table)
     levels = check_levels(core)
 
@@ -359,8 +361,7 @@ def bench(folder, header, netlist):
     points = triangle(core)
     deck = render("path.sp", folder, LEVEL=f"{levels[len(levels) // 2]:.6f}",
                   RAMP_PWL=pwl_text(points), STOP=f"{points[-1][0]:.4e}", **common)
-    table = load_table(simulate(folder, deck, "path.txt"),
-                       ["v(ramp)", "v(vc)", "v(cmp)", "v(pwm)", "v(vdd)"])
+    table = load_table(simulate(folder, deck, "path.txt"), PATH_COLUMNS)
     delays = path_delays(table)
 
     parameters = {"RISE_PER_AMP": core["rise_slope"] / core["iref"],
@@ -376,8 +377,7 @@ def bench(folder, header, netlist):
     plateaus = schedule(core, levels)
     deck = render("levels.sp", folder, VC_PWL=pwl_text(vc_pwl(plateaus)),
                   STOP=f"{plateaus[-1][1]:.4e}", **common)
-    table = load_table(simulate(folder, deck, "levels.txt"),
-                       ["v(pwm)", "v(xdut.hyst)", "v(vc)", "v(vdd)"])
+    table = load_table(simulate(folder, deck, "levels.txt"), LEVEL_COLUMNS)
     level = 0.5 * float(np.mean(table["v(vdd)"]))
     transistor = level_duties(table["scale"], table["v(pwm)"], table["v(xdut.hyst)"],
                               level, plateaus)
