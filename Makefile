@@ -24,7 +24,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 CORE_CONFIG  := signoff/core.toml
 
-.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup test check clean
+.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup model test check clean
 
 all: netlist
 
@@ -154,6 +154,14 @@ powerup: netlist layout
 	    done; \
 	  done; } > runs/powerup.md
 	cat runs/powerup.md
+
+# model bench at every corner, then the model's transfer curves, failures kept
+model: netlist layout
+	mkdir -p runs
+	set -o pipefail; status=0; \
+	$(SIM) model --samples 0 -j $(JOBS) --out $(BUILD)/model | tee $(BUILD)/model.log || status=1; \
+	python3 -m todramp.model_record $(BUILD)/model --record runs || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -80,7 +80,7 @@ def write_curve(path, corner, record, rows):
     peak, valley = ramp_extremes(core_from_record(record))
     with open(path, "w") as handle:
         handle.write(f"# Transfer curve at {corner} from the real-number model (make model)\n")
-        handle.write("# Parameters from block runs of the extracted core at the same corner\n")
+        handle.write("# Parameters from block runs of the core at the same corner, drawn cells extracted\n")
         handle.write(f"# Model ramp valley {valley:.4f} V, peak {peak:.4f} V\n")
         handle.write(f"# {'vc_v':>8} {'duty_pct':>9} {'period_ns':>10}  note\n")
         for vc, duty, period, note in rows:
@@ -106,7 +106,7 @@ def main(argv=None):
     work = pathlib.Path(arguments.runs) / "record"
     work.mkdir(parents=True, exist_ok=True)
 
-    table, notes, failed = [], [], 0
+    table, failed = [], 0
     for corner in corner_names():
         corner_folder = bench / corner
         source = corner_folder / "model.json"
@@ -140,13 +140,15 @@ def main(argv=None):
         f"VC is stepped by {STEP * 1e3:.0f} mV from {MARGIN * 1e3:.0f} mV below the valley to "
         f"{MARGIN * 1e3:.0f} mV above the peak, and the duty is that of the last full cycle on each step.",
         "Below the valley PWM stays low and above the peak it stays high, and both are counted in the table.",
+        "A step within a comparator delay of a turn also leaves PWM stuck, because the ramp then stays",
+        "beyond VC for less than CMP_RISE or CMP_FALL.",
         "",
         "The figures of each corner are listed below. Each curve is in model_transfer_CORNER.txt.",
         "",
         "| Corner | duty_error_pct (% of period) | freq_mhz, model | freq_mhz, transistors | "
         "VC with PWM switching | Steps with PWM stuck | Failure |",
         "|---|---|---|---|---|---|---|",
-    ] + table + notes
+    ] + table
     (record_folder / "model_transfer.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 1 if failed else 0
