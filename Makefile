@@ -27,7 +27,7 @@ CORE_CONFIG  := signoff/core.toml
 DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
 DELAY_RUN      := $(BUILD)/delay_vcm
 
-.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup test check clean
+.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup model test check clean
 
 all: netlist
 
@@ -162,6 +162,14 @@ powerup: netlist layout
 	    done; \
 	  done; } > runs/powerup.md
 	cat runs/powerup.md
+
+# model bench at every corner, then the model's transfer curves, failures kept
+model: netlist layout
+	mkdir -p runs
+	set -o pipefail; status=0; \
+	$(SIM) model --samples 0 -j $(JOBS) --out $(BUILD)/model | tee $(BUILD)/model.log || status=1; \
+	python3 -m todramp.model_record $(BUILD)/model --record runs || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Datasheet
