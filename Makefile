@@ -24,7 +24,7 @@ MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 CORE_CONFIG  := signoff/core.toml
 
-.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup test check clean
+.PHONY: all netlist layout core plot typ duty sweep corners mismatch crossings powerup reset_test flow jitter test check clean
 
 all: netlist
 
@@ -154,6 +154,20 @@ powerup: netlist layout
 	    done; \
 	  done; } > runs/powerup.md
 	cat runs/powerup.md
+
+# ------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------
+
+LOGIC_DIR := $(BUILD)/logic
+
+reset_test:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/pwm_ctrl_reset rtl/pwm_ctrl.sv tb/pwm_ctrl_reset.sv
+	vvp -n $(LOGIC_DIR)/pwm_ctrl_reset +log=$(LOGIC_DIR)/pwm_ctrl_reset.log
+
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -44,6 +44,28 @@ The ports of todramp_pwm are listed below.
 | EN | input | CMOS at VDD, active high |
 | PWM | output | rail to rail, high turns the external switch on |
 
+### 1.1 Control logic
+
+The control logic pwm_ctrl is combinational apart from ARMED, which is set by the
+first rising edge of HYST after enable and cleared while EN is low. Its outputs for
+each input state are listed below (x means either level).
+
+| EN | HYST | CMP | ARMED | RESET | SELH | SELL | GATE |
+|---|---|---|---|---|---|---|---|
+| 0 | x | x | cleared to 0 | 1 | 1 | 0 | 0 |
+| 1 | 0 | x | 0, before the first HYST rise | 0 | 1 | 0 | 0 |
+| 1 | 0 | 0 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 0 | 1 | 0 | 0 |
+| 1 | 1 | 0 | set to 1 by the HYST rise | 1 | 0 | 1 | 1 |
+| 1 | 1 | 1 | set to 1 by the HYST rise | 1 | 0 | 1 | 0 |
+
+In the transistor cell ARMED is a set-reset latch set while HYST is high, whereas the
+RTL (rtl/pwm_ctrl.sv) sets a flop on the rising edge of HYST. The two agree in every
+sequence in which HYST is low at enable, and it always is, because the ramp is held at
+ground while EN is low. The stock OpenROAD flow (make flow) proves the RTL and its
+timing with the kit's 1.2 V standard cells, while the IP itself uses the sg13_hv gates
+of the pwm_ctrl leaf cell.
+
 ## 2 Results
 
 The whole generator runs with every block as transistors. The PWM comparator and the
