@@ -169,6 +169,15 @@ reset_test:
 flow:
 	bash flow/run.sh
 
+# .noise estimates at typical, each converted to time through the ramp slope
+NOISE_BENCHES := noise_rppd noise_pwm noise_hyst noise_ramp
+
+jitter: netlist layout
+	mkdir -p runs
+	set -o pipefail; signoff sim benches/jitter.toml $(NOISE_BENCHES) --corner tt -j 2 \
+	  --out $(BUILD)/jitter | tee $(BUILD)/jitter.log
+	python3 benches/jitter.py $(BUILD)/jitter/spec runs/jitter.md
+
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
