@@ -27,7 +27,8 @@ CORE_CONFIG  := signoff/core.toml
 DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
 DELAY_RUN      := $(BUILD)/delay_vcm
 
-.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup model test check clean
+.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup model \
+        logic reset_test flow jitter test check clean
 
 all: netlist
 
@@ -183,6 +184,32 @@ plots: netlist layout
 	$(SIM) delay --corner tt,slow_hot,fast_cold --at vcm=0.39,0.57,0.75,0.93,1.11 --samples 0 \
 	  -j $(JOBS) --out $(DELAY_RUN) > $(BUILD)/delay_vcm.log 2>&1
 	python3 -m todramp.plots $(DATASHEET_RUNS) --delay $(DELAY_RUN) --out doc
+
+# ------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------
+
+LOGIC_DIR := $(BUILD)/logic
+
+logic:
+	bash tb/run_logic.sh
+
+reset_test:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/pwm_ctrl_reset rtl/pwm_ctrl.sv tb/pwm_ctrl_reset.sv
+	vvp -n $(LOGIC_DIR)/pwm_ctrl_reset +log=$(LOGIC_DIR)/pwm_ctrl_reset.log
+
+flow:
+	bash flow/run.sh
+
+# .noise estimates at typical, each converted to time through the ramp slope
+NOISE_BENCHES := noise_rppd noise_pwm noise_hyst noise_ramp
+
+jitter: netlist layout
+	mkdir -p runs
+	set -o pipefail; signoff sim benches/jitter.toml $(NOISE_BENCHES) --corner tt -j 2 \
+	  --out $(BUILD)/jitter | tee $(BUILD)/jitter.log
+	python3 benches/jitter.py $(BUILD)/jitter/spec runs/jitter.md
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -26,7 +26,7 @@ vvp -n "$out/check.vvp" > "$out/check.log" 2>&1
 
 # reset with unknown inputs
 iverilog -g2012 -o "$out/reset.vvp" tb/pwm_ctrl_reset.sv rtl/pwm_ctrl.sv > "$out/reset_build.log" 2>&1
-vvp -n "$out/reset.vvp" > "$out/reset.log" 2>&1
+vvp -n "$out/reset.vvp" +log="$out/reset_states.log" > "$out/reset.log" 2>&1
 
 figure failures "$out/check.log"
 figure unknown_outputs "$out/reset.log"
