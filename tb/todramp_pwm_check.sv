@@ -166,19 +166,22 @@ module todramp_pwm_check;
         stop = $realtime;
         rise = first_after(HYST_RISE, enabled);
         check(rise > 0.0, "no HYST edge after enable");
-        check(first_after(PWM_RISE, enabled) > rise, "PWM rose before the first HYST edge");
         pulses = count_after(PWM_RISE, enabled, stop);
         check(pulses >= 5 && pulses <= 6, $sformatf("%0d PWM pulses in six periods", pulses));
+        if (pulses > 0)
+            check(first_after(PWM_RISE, enabled) > rise, "PWM rose before the first HYST edge");
 
         // last full pulse against the equations
-        start = last_edge(PWM_RISE, 1);
-        fall  = first_after(PWM_FALL, start);
-        check(fall > start, "last PWM pulse never ends");
-        check((last_edge(PWM_RISE, 0) - start) > 0.98 * period_ns
-               && (last_edge(PWM_RISE, 0) - start) < 1.02 * period_ns,
-               $sformatf("period %0.1f ns against %0.1f ns", last_edge(PWM_RISE, 0) - start, period_ns));
-        check((fall - start) / period_ns > duty_expected - 0.03 && (fall - start) / period_ns < duty_expected + 0.03,
-               $sformatf("duty %0.3f against %0.3f", (fall - start) / period_ns, duty_expected));
+        if (pulses >= 2) begin
+            start = last_edge(PWM_RISE, 1);
+            fall  = first_after(PWM_FALL, start);
+            check(fall > start, "last PWM pulse never ends");
+            check((last_edge(PWM_RISE, 0) - start) > 0.98 * period_ns
+                   && (last_edge(PWM_RISE, 0) - start) < 1.02 * period_ns,
+                   $sformatf("period %0.1f ns against %0.1f ns", last_edge(PWM_RISE, 0) - start, period_ns));
+            check((fall - start) / period_ns > duty_expected - 0.03 && (fall - start) / period_ns < duty_expected + 0.03,
+                   $sformatf("duty %0.3f against %0.3f", (fall - start) / period_ns, duty_expected));
+        end
 
         // disable in the middle of a pulse
         fork
@@ -224,8 +227,10 @@ module todramp_pwm_check;
         en = 1'b1;
         #(5 * period_ns);
         rise = first_after(HYST_RISE, start);
-        check(count_after(PWM_RISE, start, $realtime) == 1, "PWM not a single rise with VC above the peak");
-        check(first_after(PWM_RISE, start) > rise, "PWM rose before arming with VC above the peak");
+        pulses = count_after(PWM_RISE, start, $realtime);
+        check(pulses == 1, $sformatf("%0d PWM rises with VC above the peak, one expected", pulses));
+        if (pulses > 0)
+            check(first_after(PWM_RISE, start) > rise, "PWM rose before arming with VC above the peak");
         check(count_after(PWM_FALL, start, $realtime) == 0, "PWM fell with VC above the peak");
         check(pwm === 1'b1, "PWM not high with VC above the peak");
         en = 1'b0;
