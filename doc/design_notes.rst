@@ -864,3 +864,43 @@ The remaining 0.15 ns over the former cell is the run along the bank. It would s
 only if M12, M13 and the pair moved right towards the drain ends, which widens the cell
 and lengthens the cascode and tail tracks. The planted fault string_leg_off_by_one is
 still caught by lvs:threshold_string.
+
+6 Model, control logic and flow
+===============================
+
+6.1 Model output unknown at time zero
+-------------------------------------
+
+The first model drove PWM from ``always @(gate)``. Icarus evaluates the continuous
+assignment of GATE before that block waits on it, so the change from x to 0 at time
+zero was missed and PWM stayed unknown until the first enable. The output path is now a
+loop that sets PWM from the present value of GATE before it waits for the next change.
+The logic bench (make logic) checks PWM low while EN is low at 500 ns.
+
+6.2 Logic bench hung on a planted fault
+---------------------------------------
+
+With the arming flop cleared while EN is high (tests/faults/armed_cleared_while_enabled.patch)
+PWM never rises, and the bench waited for a PWM edge for ever. The wait is now bounded
+by two periods, the whole sequence by 100 us of simulated time, and a missing pulse is
+reported as such. The fault gives four failures (make logic on a patched copy).
+
+6.3 Density rules of the kit's DRC on the flow's block
+------------------------------------------------------
+
+With every rule of the kit's KLayout deck, the routed pwm_ctrl block (140.64 by
+147.42 um) gave 14 markers, all of them global density rules (AFil, M1 to M5 .j/k and
+the filler coverage rules). The flow's metal fill (USE_FILL = 1) still left 12, because
+these rules judge density over the whole chip or windows of up to 800 um. flow/run.sh
+runs the deck with its density rules switched off, and the README states it. The
+routing, antenna and remaining DRC counts are zero.
+
+6.4 Flow runs queued on one work folder
+---------------------------------------
+
+signoff starts a command bench once for each of the five corners, even with
+no_corners. The first flow script shared build/flow and made the runs wait on a lock,
+which held up to four of the eight job slots of a signoff run for about four minutes.
+Each run now has a work folder under its own run folder and one core, and two corners
+at once took 44 s (signoff sim signoff/todramp_pwm.toml flow logic --corner
+tt,fast_cold).

@@ -38,8 +38,9 @@ and the bench, test or run that covers it.
      - serious
      - Arming latch ARMED in pwm_ctrl, set by HYST and cleared while EN is low, with
        GATE = EN and ARMED and not CMP.
-     - startup bench (rows glitch_pulses, low_vc_pulses, first_ramp), and the synthetic
-       cases of test_startup_without_arming_latch_pulses
+     - startup bench (rows glitch_pulses, low_vc_pulses, first_ramp), the synthetic
+       cases of test_startup_without_arming_latch_pulses, the logic bench around the
+       model (row logic_bench) and the Icarus reset test (row logic_reset)
    * - R3
      - The frequency window was not checked at ss, 3.0 V, 125 C or at ff, 3.6 V, -40 C,
        and the period budget left out the 10 Mohm bench leak, the VREF source drop and
@@ -72,8 +73,9 @@ and the bench, test or run that covers it.
    * - R7
      - VC between a threshold and the peak or valley gives runt pulses.
      - minor
-     - Band stated in the datasheet.
-     - make sweep, listed cases at VC = 0.28 V and 1.205 V
+     - Band stated at each corner in the datasheet (doc/datasheet.md, section 8).
+     - make sweep, listed cases at VC = 0.28 V and 1.205 V, and at 0.2 V and 1.3 V
+       beyond the ramp
    * - R8
      - The hysteretic input pair is close to triode at VL with its wells at its sources.
      - minor

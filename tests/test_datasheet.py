@@ -77,9 +77,9 @@ def test_limit_text():
 
 def test_model_logic_and_flow_rows_are_marked_by_their_bench():
     configs, rows = datasheet.load_configs(str(ROOT))
-    for name, mark in (("model_duty", "model"), ("logic_bench", "RTL"), ("flow_slack", "flow")):
+    for name, mark in (("model_duty", "model,"), ("logic_bench", "RTL"), ("flow_slack", "flow")):
         spec, config = rows[name]
-        assert datasheet.netlist_mark(spec, config, "nowhere") == mark
+        assert datasheet.netlist_mark(spec, config, "nowhere").split()[0] == mark
 
 
 # ------------------------------------------------------------------
@@ -199,3 +199,13 @@ def test_powerup_record(tmp_path):
         handle.write("| fast_hot | 0.75 | failed: no record | | |\n")
     with pytest.raises(DatasheetError, match="cannot read"):
         datasheet.powerup_summary(str(path))
+
+
+def test_jitter_table_is_taken_from_the_record():
+    text = "# Jitter\n\n| Figure | Value |\n|---|---|\n| slope | 2.6 |\n\n| Source | sigma_t (ps) |\n|---|---|\n| PWM | 41.3 |\n| Sum | 111.1 |\n"
+    assert datasheet.jitter_table(text) == ["| Source | sigma_t (ps) |", "|---|---|", "| PWM | 41.3 |", "| Sum | 111.1 |"]
+
+
+def test_jitter_record_without_its_table_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.jitter_table("# Jitter\n\nno figures\n")

@@ -25,7 +25,11 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 TYPICAL = "tt"
 MAIN = "todramp_pwm"
 DUTY_POINTS = (10.0, 50.0, 90.0)
-COMMAND_MARKS = {"model": "model", "logic": "RTL", "flow": "flow"}
+COMMAND_MARKS = {"model": "model, parameters from block runs with the extracted core",
+                 "logic": "RTL", "flow": "flow"}
+# benches that run the same at every analog corner, so their rows have one figure
+SINGLE_RUN = {"logic": "Icarus, no analog corner",
+              "flow": "the kit's slow and fast Liberty, no analog corner"}
 PLOTS = [("waveform_typ.png", "Ramp, HYST and PWM"),
          ("transfer_corners.png", "Transfer curve"),
          ("delay_vcm.png", "PWM comparator delay"),
@@ -260,6 +264,9 @@ def characteristics(values, rows, corners, commands):
                 reached = [corner for corner in corners if corner in group]
                 condition = "every corner" if len(reached) == len(corners) else ", ".join(reached)
                 low, high = min(figures), max(figures)
+                bench = spec["figure"].split(".")[0]
+                if bench in SINGLE_RUN and low == high:
+                    condition, typical = SINGLE_RUN[bench], low
             if at:
                 condition = f"{at.replace('=', ' = ')} V, {condition}"
             lines.append([name, spec.get("about", ""), condition, number(low), number(typical),
@@ -269,6 +276,20 @@ def characteristics(values, rows, corners, commands):
     if not lines:
         raise DatasheetError("the tables hold no row of any configuration")
     return lines, missing
+
+
+def jitter_table(text):
+    """The table of the section that holds sigma_t in its header."""
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        if line.startswith("|") and "sigma_t" in line:
+            end = index
+            while end < len(lines) and lines[end].startswith("|"):
+                end += 1
+            if end - index < 3:
+                break
+            return lines[index:end]
+    raise DatasheetError("runs/jitter.md has no table of sigma_t")
 
 
 # ------------------------------------------------------------------
@@ -617,9 +638,11 @@ def build(root, folders):
     out += ["## 9 Duty jitter", ""]
     if os.path.exists(jitter_path):
         with open(jitter_path) as handle:
-            body = [line.rstrip() for line in handle if not line.startswith("#")]
-        out += ["The duty jitter below is an estimate from .noise analysis (runs/jitter.md), not a "
-                "transient noise simulation.", ""] + body + [""]
+            figures = jitter_table(handle.read())
+        out += ["The edge jitter below is an estimate at typical from .noise runs of both comparators "
+                "and the ramp current, each turned into time through the ramp slope (make jitter, "
+                "runs/jitter.md, which gives the method and the bands). ngspice has no periodic noise "
+                "analysis, so no transient noise run stands behind it.", ""] + figures + [""]
     else:
         out += ["No duty jitter run has been made (runs/jitter.md is absent).", ""]
 

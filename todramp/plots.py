@@ -133,7 +133,7 @@ def offset(plt, folders, commands, drawn, path):
     axis.set_xlabel("input offset vos (mV)")
     axis.set_ylabel("samples")
     axis.set_title(f"PWM comparator offset, {len(offsets)} samples at tt, {commands[folder]}, extracted",
-                   fontsize=9)
+                   fontsize=8)
     axis.grid(alpha=0.3)
     save(plt, fig, path, f"PWM comparator offset at VC = 0.75 V, {len(offsets)} fixed-seed mismatch samples "
                          f"at tt, sigma {sigma:.2f} mV, offset bench, {commands[folder]} "

@@ -40,35 +40,38 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | make corners |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1595 | 0.2817 | 0.306 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | make corners |
-| pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.233 | - | at most 2 | mV | extracted core (pwm_comparator) | make mismatch |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002696 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | make mismatch |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.9 | 11.81 | 12.9 | at most 20 | ns | extracted core (pwm_comparator) | make corners |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.75 | 11.88 | 13.67 | at most 20 | ns | extracted core (pwm_comparator) | make corners |
-| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9949 | 1.097 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | make corners |
-| supply_current | average supply current, output loaded, transistors | tt | 0.1574 | 0.1574 | 0.1574 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | make corners |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1595 | 0.2817 | 0.306 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | make corners |
-| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.14 | 52.14 | 52.14 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | make corners |
-| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.81 | 52.14 | 52.36 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | make corners |
-| enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | make corners |
-| low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | make corners |
-| glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | make corners |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3182 | 0.4087 | 0.5792 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | make corners |
-| pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.236 | - | at most 2 | mV | extracted core (pwm_comparator) | make mismatch |
-| pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.23 | - | at most 2 | mV | extracted core (pwm_comparator) | make mismatch |
+| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1595 | 0.2817 | 0.306 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.233 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002696 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.9 | 11.81 | 12.9 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.75 | 11.88 | 13.67 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9949 | 1.097 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_current | average supply current, output loaded, transistors | tt | 0.1574 | 0.1574 | 0.1574 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1595 | 0.2817 | 0.306 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.14 | 52.14 | 52.14 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.81 | 52.14 | 52.36 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.321 | 0.3685 | 0.4026 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
+| logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
+| flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
+| flow_slack | worst setup and hold slack of the control logic at slow and fast corners with a 5 % derate | the kit's slow and fast Liberty, no analog corner | 0.1212 | 0.1212 | 0.1212 | at least 0 | ns | flow | signoff run signoff/todramp_pwm.toml |
+| enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3182 | 0.4087 | 0.5792 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.236 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.23 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_string_span | drawn and extracted threshold string, span from VREF to VL, sigma over mean of 40 fixed-seed mismatch runs at typical | sigma/mean of 40 samples at tt | - | 0.0005157 | - | at most 0.01 |  | extracted (threshold_string) | signoff run signoff/core.toml |
-
-The runs named here hold no figure for the rows model_duty, logic_bench, logic_reset, flow_violations, flow_slack, so they are not listed.
 
 The runs are listed below with their configurations.
 
 | Run | Configuration | Folder |
 |---|---|---|
-| make corners | signoff/todramp_pwm.toml | build/corners |
-| make mismatch | signoff/todramp_pwm.toml | build/mismatch |
+| signoff run signoff/todramp_pwm.toml | signoff/todramp_pwm.toml | build/signoff/todramp_pwm |
 | signoff run signoff/core.toml | signoff/core.toml | build/signoff/core |
 
 ## 4 Control voltage to duty
@@ -77,15 +80,15 @@ The control voltages for 10, 50 and 90 % duty are interpolated between the measu
 
 | Corner | VC at 10 % (V) | VC at 50 % (V) | VC at 90 % (V) | Gain (%/V) | Deviation (% of period) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.351 | 0.730 | 1.116 | 104.4 | 0.28 | make corners |
-| slow_cold | 0.355 | 0.731 | 1.115 | 105.3 | 0.29 | make corners |
-| slow_hot | 0.347 | 0.728 | 1.117 | 103.9 | 0.31 | make corners |
-| fast_hot | 0.343 | 0.727 | 1.118 | 103.1 | 0.26 | make corners |
-| fast_cold | 0.353 | 0.733 | 1.116 | 104.6 | 0.16 | make corners |
+| tt | 0.351 | 0.730 | 1.116 | 104.4 | 0.28 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.355 | 0.731 | 1.115 | 105.3 | 0.29 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.347 | 0.728 | 1.117 | 103.9 | 0.31 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.343 | 0.727 | 1.118 | 103.1 | 0.26 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.353 | 0.733 | 1.116 | 104.6 | 0.16 | signoff run signoff/todramp_pwm.toml |
 
 ![Transfer curve at the five corners](transfer_corners.png)
 
-*Duty against VC at the five corners, transfer bench, make corners (extracted pwm_comparator, threshold_string)*
+*Duty against VC at the five corners, transfer bench, signoff run signoff/todramp_pwm.toml (extracted pwm_comparator, threshold_string)*
 
 ## 5 Typical waveforms and comparator
 
@@ -93,7 +96,7 @@ The plots below show the generator at typical and the PWM comparator alone.
 
 ![Ramp, HYST and PWM](waveform_typ.png)
 
-*Ramp, HYST and PWM at tt, VC = 0.75 V, generator bench, make corners (extracted pwm_comparator, threshold_string)*
+*Ramp, HYST and PWM at tt, VC = 0.75 V, generator bench, signoff run signoff/todramp_pwm.toml (extracted pwm_comparator, threshold_string)*
 
 ![PWM comparator delay](delay_vcm.png)
 
@@ -101,7 +104,7 @@ The plots below show the generator at typical and the PWM comparator alone.
 
 ![PWM comparator offset](offset_histogram.png)
 
-*PWM comparator offset at VC = 0.75 V, 40 fixed-seed mismatch samples at tt, sigma 1.23 mV, offset bench, make mismatch (extracted pwm_comparator)*
+*PWM comparator offset at VC = 0.75 V, 40 fixed-seed mismatch samples at tt, sigma 1.23 mV, offset bench, signoff run signoff/todramp_pwm.toml (extracted pwm_comparator)*
 
 ## 6 Area
 
@@ -139,15 +142,22 @@ A VC between a threshold and the ramp valley or peak gives runt pulses or drops 
 
 | Corner | Valley (V) | VL (V) | VH (V) | Peak (V) | Lower band (V) | Upper band (V) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 0.263 | 0.299 | 1.198 | 1.213 | 0.263 to 0.299 | 1.198 to 1.213 | make corners |
-| slow_cold | 0.267 | 0.300 | 1.198 | 1.211 | 0.267 to 0.300 | 1.198 to 1.211 | make corners |
-| slow_hot | 0.260 | 0.300 | 1.198 | 1.215 | 0.260 to 0.300 | 1.198 to 1.215 | make corners |
-| fast_hot | 0.256 | 0.299 | 1.198 | 1.217 | 0.256 to 0.299 | 1.198 to 1.217 | make corners |
-| fast_cold | 0.265 | 0.299 | 1.198 | 1.213 | 0.265 to 0.299 | 1.198 to 1.213 | make corners |
+| tt | 0.263 | 0.299 | 1.198 | 1.213 | 0.263 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.267 | 0.300 | 1.198 | 1.211 | 0.267 to 0.300 | 1.198 to 1.211 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.260 | 0.300 | 1.198 | 1.215 | 0.260 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.256 | 0.299 | 1.198 | 1.217 | 0.256 to 0.299 | 1.198 to 1.217 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.265 | 0.299 | 1.198 | 1.213 | 0.265 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
 
 ## 9 Duty jitter
 
-No duty jitter run has been made (runs/jitter.md is absent).
+The edge jitter below is an estimate at typical from .noise runs of both comparators and the ramp current, each turned into time through the ramp slope (make jitter, runs/jitter.md, which gives the method and the bands). ngspice has no periodic noise analysis, so no transient noise run stands behind it.
+
+| Source | Simulated as | Noise | Band | sigma_t (ps) |
+|---|---|---|---|---|
+| PWM comparator | extracted comparator, schematic mirror | 108.2 uV rms at the input | 1 kHz to 47.5 MHz | 41.3 |
+| Hysteretic comparator at VH | schematic comparator and tap switch, extracted string | 255.7 uV rms at the input | 1 kHz to 124.2 MHz | 97.6 |
+| Ramp current into CR | schematic mirror and sink | 341.3 aC rms over 172 ns | 1 kHz to 10 GHz | 33.4 |
+| Root sum of squares | | | | 111.1 |
 
 ## 10 Stability and start-up
 
