@@ -16,10 +16,13 @@ c_vc      vc 0           2p
 v_vc      vc_source 0    dc $LEVEL
 
 * HYST pulses once to set ARMED, then stays low
-v_hyst    hyst 0         pulse(0 {vdd} 60n 2n 2n 40n 10u)
+v_hyst    hyst_source 0  pulse(0 {vdd} 60n 2n 2n 40n 10u)
+r_hyst    hyst_source hyst  1k
 
-* triangle from the valley to the peak at the rise and fall slopes
-v_ramp    ramp 0         pwl($RAMP_PWL)
+* triangle from the valley to the peak at the rise and fall slopes, through
+* 50 ohm as in the delay bench
+v_ramp    ramp_source 0  pwl($RAMP_PWL)
+r_ramp    ramp_source ramp  50
 
 * ------------------------------------------------------------------
 * Mirror for the comparator bias, its other outputs into their own cells
