@@ -39,10 +39,8 @@ module pwm_ctrl_reset;
     endtask
 
     initial begin
-        logic [1:0] levels [4];
         string log_name;
 
-        levels = '{2'b00, 2'b01, 2'b10, 2'b11};
         if (!$value$plusargs("log=%s", log_name))
             log_name = "pwm_ctrl_reset.log";
         log_file = $fopen(log_name, "w");
@@ -58,13 +56,7 @@ module pwm_ctrl_reset;
         #10 check("start");
 
         // every level of HYST and CMP while disabled
-        foreach (levels[i]) begin
-            foreach (levels[j]) begin
-                hyst = level(levels[i]);
-                cmp  = level(levels[j]);
-                #10 check("walk");
-            end
-        end
+        walk("walk");
 
         // armed, then disabled with the other inputs unknown
         hyst = 1'b0;
@@ -76,20 +68,26 @@ module pwm_ctrl_reset;
         hyst = 1'bx;
         cmp  = 1'bx;
         #10 check("after disable");
-
-        foreach (levels[i]) begin
-            foreach (levels[j]) begin
-                hyst = level(levels[i]);
-                cmp  = level(levels[j]);
-                #10 check("walk after disable");
-            end
-        end
+        walk("walk after disable");
 
         $fdisplay(log_file, "%0d checks, %0d unknown outputs", checks, unknown_outputs);
         $fclose(log_file);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
+
+    // HYST and CMP through 0, 1, x and z each, EN as it stands
+    task automatic walk(input string label);
+        logic [1:0] levels [4];
+        levels = '{2'b00, 2'b01, 2'b10, 2'b11};
+        foreach (levels[i]) begin
+            foreach (levels[j]) begin
+                hyst = level(levels[i]);
+                cmp  = level(levels[j]);
+                #10 check(label);
+            end
+        end
+    endtask
 
     // 0, 1, x and z from a two-bit code
     function automatic logic level(input logic [1:0] code);
