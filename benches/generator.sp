@@ -12,7 +12,8 @@ x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
 v_vc      vc_source 0  dc {vc}
 v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 10u 20u)
 
-xdut      vdd iref vref vc en pwm 0  todramp_pwm
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
 x_load    pwm 0  pwm_load
 
 * ------------------------------------------------------------------

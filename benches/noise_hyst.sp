@@ -24,7 +24,7 @@ x_tap     vref vl selh sell vth 0  tap_select
 
 v_ramp    ramp 0     dc 1.2 ac 1
 xdut      vdd ramp vth ith hyst 0  hyst_comparator
-x_ctrl    vdd vdd hyst 0 reset select_high select_low gate 0  pwm_ctrl
+x_ctrl    vdd vdd vdd hyst 0 reset select_high select_low gate en_int 0  pwm_ctrl
 
 .control
 set num_threads=1

@@ -1,17 +1,29 @@
-* powerup.sp   supply ramp with EN tied to VDD
+* powerup.sp   supply ramp from 0 V with EN tied to VDD
 
-.param vc=0.75
+.param vc=0.75 ramp_us=10 vref_rise=0
+.param ramp_end={ramp_us*1u}
+.param vref_end={vref_rise > 0.5 ? 2.0/vdd*ramp_end : 1n}
+.csparam stop={ramp_end + 2.5u}
 .include $ROOT/spice/todramp_pwm.spice
 .include $ROOT/spice/bench_fixture.spice
 
 * ------------------------------------------------------------------
 * Supply, references and inputs
 * ------------------------------------------------------------------
-v_supply  vdd 0     pwl(0 0  10u {vdd})
-x_inputs  iref vref vc_source vc vdd en 0  generator_inputs
+v_supply  vdd 0     pwl(0 0  {ramp_end} {vdd})
+x_iref    iref 0    iref_bench
+r_en      vdd en    1k
+r_vc      vc_source vc  2k
+c_vc      vc 0      2p
 v_vc      vc_source 0  dc {vc}
 
-xdut      vdd iref vref vc en pwm 0  todramp_pwm
+* VREF settled from the start, or rising with VDD to reach 1.2 V at VDD = 2.0 V
+v_ref     vref_source 0  pwl(0 {vref_rise > 0.5 ? 0 : 1.2}  {vref_end} 1.2)
+r_ref     vref_source vref  200
+c_ref     vref 0    2p
+
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
 
 * The load inverter keeps its own supply at the settled {vdd} from the start.
 * This stands for a gate driver powered before the controller, which acts on
@@ -23,10 +35,10 @@ x_load    pwm 0  pwm_load
 * ------------------------------------------------------------------
 .control
 set num_threads=1
-save v(pwm) v(vdd)
-tran 0.2n 12.5u 0 0.5n
+save v(pwm) v(vdd) v(sok)
+tran 0.5n $&stop 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata powerup.txt v(pwm) v(vdd)
+wrdata powerup.txt v(pwm) v(vdd) v(sok)
 .endc
 .end

@@ -8,7 +8,8 @@
 * ------------------------------------------------------------------
 v_supply  vdd 0     dc {vdd}
 x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
-xdut      vdd iref vref vc en pwm 0  todramp_pwm
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
 x_load    pwm 0  pwm_load
 
 * schedule

@@ -31,7 +31,8 @@ v_vc      vc_source 0  pwl(
 + 19.01u  1.160  20.25u  1.160
 + 20.26u  1.200  21.50u  1.200 )
 
-xdut      vdd iref vref vc en pwm 0  todramp_pwm
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
 x_load    pwm 0  pwm_load
 
 .control

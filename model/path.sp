@@ -36,8 +36,9 @@ x_hyst    vdd ramp_out ramp_out ith hyst_out 0   hyst_comparator
 * PWM path into the gate-driver load
 * ------------------------------------------------------------------
 x_compare vdd ramp vc ipwm ib2 cmp 0             pwm_comparator
-x_ctrl    vdd en hyst cmp reset selh sell gate 0 pwm_ctrl
-x_buffer  vdd gate pwm 0                         output_buffer
+x_ctrl    vdd en vdd hyst cmp reset selh sell gate en_int 0  pwm_ctrl
+x_limit   vdd iref gate hyst en_int limited 0    pulse_limit
+x_buffer  vdd limited en_int pwm 0               output_buffer
 x_load    pwm 0                                  pwm_load
 
 .control

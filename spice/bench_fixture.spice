@@ -24,6 +24,12 @@ x_nmos    OUT PWM VSS VSS       sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 c_load    PWM VSS 1p
 .ends pwm_load
 
+* SOK pin into a small logic gate on the IP's own supply
+.subckt sok_load SOK VDD VSS
+x_pmos    OUT SOK VDD VDD  sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+x_nmos    OUT SOK VSS VSS  sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+.ends sok_load
+
 * references and input networks of the whole-generator benches
 .subckt generator_inputs IREF VREF VC_SOURCE VC EN_SOURCE EN VSS
 x_iref    IREF VSS          iref_bench

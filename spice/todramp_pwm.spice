@@ -2,7 +2,7 @@
 * todramp_pwm.spice   top level of the ramp PWM generator
 * ------------------------------------------------------------------
 
-.subckt todramp_pwm VDD IREF VREF VC EN PWM VSS
+.subckt todramp_pwm VDD IREF VREF VC EN PWM SOK VSS
 
 * ramp path
 x_mirror   VDD IREF RAMP ITH IPWM IB2 ISNK VSS  ramp_mirror
@@ -14,9 +14,13 @@ x_string   VREF VL VSS                          threshold_string
 x_tap      VREF VL SELH SELL VTH VSS            tap_select
 x_hyst     VDD RAMP VTH ITH HYST VSS            hyst_comparator
 
+* supervision
+x_supply   VDD IREF VREF SOK VSS                supply_ok
+
 * PWM path
 x_compare  VDD RAMP VC IPWM IB2 CMP VSS         pwm_comparator
-x_ctrl     VDD EN HYST CMP RESET SELH SELL GATE VSS  pwm_ctrl
-x_buffer   VDD GATE PWM VSS                     output_buffer
+x_ctrl     VDD EN SOK HYST CMP RESET SELH SELL GATE EN_INT VSS  pwm_ctrl
+x_limit    VDD IREF GATE HYST EN_INT LIMITED VSS  pulse_limit
+x_buffer   VDD LIMITED EN_INT PWM VSS           output_buffer
 
 .ends todramp_pwm

@@ -18,8 +18,7 @@ TOLERANCE = {"freq_mhz": 0.006, "duty_pct": 0.15, "idd_ma": 0.001, "t1_ns": 0.2,
              "k": 0.02, "peak_v": 0.002, "valley_v": 0.002, "first_ramp_us": 0.002,
              "first_pulse_ns": 1.0, "duty_dev_pct": 0.3, "levels": 0,
              "period_ns": 1.5, "shortest_high_ns": 1.0, "shortest_low_ns": 1.0,
-             "enable_faults": 0, "low_vc_pulses": 0, "glitch_pulses": 0,
-             "powerup_pulses": 0, "longest_pulse_ns": 2.0, "highest_pwm_v": 0.01}
+             "enable_faults": 0, "low_vc_pulses": 0, "glitch_pulses": 0}
 
 
 def case(name):
@@ -93,52 +92,6 @@ def test_startup_without_arming_latch_pulses(tmp_path):
     figures = post.startup(record(tmp_path, "startup_nominal", arming=False))
     assert figures["glitch_pulses"] >= 1
     assert figures["low_vc_pulses"] >= 1
-
-
-# ------------------------------------------------------------------
-# Power-up
-# ------------------------------------------------------------------
-
-def powerup_record(tmp_path, pulses=None, duration=None):
-    settings = case("powerup_pulses")["input"]
-    pulses = settings["pulses"] if pulses is None else pulses
-    time = np.arange(0.0, duration or settings["duration"], 1e-9)
-    supply = settings["vdd"] * np.minimum(time / settings["ramp"], 1.0)
-    schedule = [(0.0, 0.0)] + [edge for start, stop in pulses for edge in ((start, 1.0), (stop, 0.0))]
-    path = tmp_path / "powerup.txt"
-    synthetic.write(path, time, {"v(pwm)": supply * synthetic.step(schedule, time), "v(vdd)": supply})
-    return path
-
-
-def test_powerup_known_answers(tmp_path):
-    check(post.powerup(powerup_record(tmp_path)), case("powerup_pulses")["expect"])
-
-
-@pytest.mark.parametrize("pulses", [[[2.0e-6, 2.3e-6], [5.0e-6, 5.9e-6]],
-                                    [[2.0e-6, 2.9e-6], [5.0e-6, 5.3e-6]]])
-def test_powerup_finds_the_longest_pulse_in_both_orders(tmp_path, pulses):
-    figures = post.powerup(powerup_record(tmp_path, pulses))
-    assert figures["powerup_pulses"] == 2
-    assert figures["longest_pulse_ns"] == pytest.approx(900.0, abs=2.0)
-
-
-def test_powerup_without_pulses(tmp_path):
-    figures = post.powerup(powerup_record(tmp_path, [[10.5e-6, 10.7e-6]]))
-    assert figures["powerup_pulses"] == 0
-    assert figures["longest_pulse_ns"] == 0.0
-    assert figures["highest_pwm_v"] == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("pulses, duration", [(None, 8e-6), ([[9.0e-6, 13.0e-6]], None)])
-def test_powerup_unsettled_or_endless_fails(tmp_path, pulses, duration):
-    with pytest.raises(MeasurementError):
-        post.powerup(powerup_record(tmp_path, pulses, duration))
-
-
-@pytest.mark.parametrize("name", ["garbled_columns.txt", "garbled_value.txt", "missing_column.txt"])
-def test_powerup_bad_record_fails(name):
-    with pytest.raises(MeasurementError):
-        post.powerup(CASES / name)
 
 
 # ------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from todramp.waveform import (MeasurementError, average, comparator_delays, count_pulses,
-                              crossings, cycle_duty, finite, fit_deviation, load_table,
+                              crossings, cycle_duty, finite, fit_deviation, high_time, load_table,
                               period_and_duty, plateaus, pulse_extremes, ramp_turns, sink_ratio, slower,
                               step_delay, trip_point)
 
@@ -24,6 +24,8 @@ EN = "v(en)"
 VDD = "v(vdd)"
 PAIR_DRAIN = "v(xdut.x_hyst.stage1_n)"
 IDD = "i(v_supply)"
+SOK = "v(sok)"
+MARK = "v(mark)"
 
 MEASURED_PERIODS = 3
 SETTLE = 50e-9
@@ -36,6 +38,11 @@ LOW_CONTROL = 0.25
 SETTLED = 0.01
 SETTLED_SPAN = 1e-6
 SUPPLY_FLOOR = 0.2
+UVLO_LIMIT = 2.6
+LONG_PULSE = 1.2
+BROWNOUT_LOW = 2.4
+BROWNOUT_GRACE = 0.5e-6
+LATE_WINDOW = (2e-6, 5e-6)
 
 
 def half_supply(table):
@@ -190,36 +197,132 @@ def startup(path):
             "glitch_pulses": glitch}
 
 
+def high_intervals(time, pwm, level):
+    """(start, end) of every PWM high interval; end is None while still high at the record end."""
+    rises = crossings(time, pwm - level, 0.0, "rise")
+    falls = crossings(time, pwm - level, 0.0, "fall")
+    starts = list(rises)
+    if pwm[0] >= level[0]:
+        starts.insert(0, time[0])
+    intervals = []
+    for start in starts:
+        ends = falls[falls > start]
+        intervals.append((start, float(ends[0]) if len(ends) else None))
+    return intervals
+
+
+def rising_level(table, floor):
+    """Half the supply as it moves, with a floor to keep out noise near 0 V."""
+    supply = table[VDD]
+    return 0.5 * np.maximum(supply, floor * float(np.max(supply)))
+
+
+def supply_at(time, supply, moments):
+    return [float(np.interp(moment, time, supply)) for moment in moments]
+
+
+def first_crossing(time, value, level, edge, after, what):
+    found = crossings(time, value, level, edge)
+    found = found[found > after]
+    if len(found) == 0:
+        raise MeasurementError(f"{what} never happens")
+    return float(found[0])
+
+
+def mean_width(intervals, start, stop):
+    """Mean width of the whole high intervals that lie in [start, stop], 0 with none."""
+    widths = [end - begin for begin, end in intervals
+              if end is not None and begin >= start and end <= stop]
+    return float(np.mean(widths)) if widths else 0.0
+
+
 def powerup(path):
-    table = load_table(path, [PWM, VDD])
+    table = load_table(path, [PWM, VDD, SOK])
     time, pwm, supply = table["scale"], table[PWM], table[VDD]
     final = float(supply[-1])
-    if final <= 0:
-        raise MeasurementError("VDD ends at or below zero")
+    if final <= UVLO_LIMIT:
+        raise MeasurementError(f"VDD ends at {final:.3f} V, below {UVLO_LIMIT} V")
 
     away = np.nonzero(np.abs(supply - final) > SETTLED * final)[0]
     settled = time[away[-1] + 1] if len(away) else time[0]
     if settled + SETTLED_SPAN > time[-1]:
         raise MeasurementError("VDD settles less than 1 us before the record ends")
 
-    # high against half the rising supply, with a floor to keep out noise near 0 V
-    level = 0.5 * np.maximum(supply, SUPPLY_FLOOR * final)
-    rises = crossings(time, pwm - level, 0.0, "rise")
-    falls = crossings(time, pwm - level, 0.0, "fall")
-    early = rises[rises < settled]
-    if pwm[0] >= level[0]:
-        early = np.concatenate(([time[0]], early))
+    level = rising_level(table, SUPPLY_FLOOR)
+    intervals = high_intervals(time, pwm, level)
+    on_time = mean_width(intervals, settled, time[-1])
 
-    widths = []
-    for rise in early:
-        ends = falls[falls > rise]
-        if len(ends) == 0:
-            raise MeasurementError(f"PWM pulse from {rise * 1e6:.3f} us never ends")
-        widths.append(ends[0] - rise)
+    # pulses before settling, judged by the supply at their start and their width
+    early, widths = 0, []
+    for begin, end in intervals:
+        if begin >= settled:
+            continue
+        width = (end if end is not None else time[-1]) - begin
+        widths.append(width)
+        if np.interp(begin, time, supply) < UVLO_LIMIT or width > LONG_PULSE * on_time:
+            early += 1
 
-    return {"powerup_pulses": len(early),
+    below = supply < UVLO_LIMIT
+    sok_rise = first_crossing(time, table[SOK] - level, 0.0, "rise", time[0], "SOK rising")
+    return {"powerup_pulses": early,
             "longest_pulse_ns": max(widths, default=0.0) * 1e9,
-            "highest_pwm_v": float(np.max(pwm[time < settled]))}
+            "settled_on_ns": on_time * 1e9,
+            "highest_pwm_v": float(np.max(pwm[below])) if np.any(below) else 0.0,
+            "sok_rise_v": supply_at(time, supply, [sok_rise])[0]}
+
+
+def brownout(path):
+    table = load_table(path, [PWM, VDD, SOK])
+    time, pwm, supply = table["scale"], table[PWM], table[VDD]
+    nominal = float(supply[0])
+    level = rising_level(table, SUPPLY_FLOOR)
+    intervals = high_intervals(time, pwm, level)
+
+    dip = first_crossing(time, supply, (1 - SETTLED) * nominal, "fall", time[0], "the supply dip")
+    below = first_crossing(time, supply, BROWNOUT_LOW, "fall", time[0], f"VDD under {BROWNOUT_LOW} V")
+    back = first_crossing(time, supply, UVLO_LIMIT, "rise", below, f"VDD back above {UVLO_LIMIT} V")
+    on_time = mean_width(intervals, time[0], dip)
+    if on_time <= 0:
+        raise MeasurementError("no whole PWM pulse before the supply dip")
+
+    # any PWM high that reaches into the window counts
+    window = (below + BROWNOUT_GRACE, back)
+    caught = sum(1 for begin, end in intervals
+                 if begin < window[1] and (end is None or end > window[0]))
+
+    after = [(begin, end) for begin, end in intervals if begin > back]
+    if not after or after[0][1] is None:
+        raise MeasurementError("no whole PWM pulse after the supply is back")
+    first = after[0][1] - after[0][0]
+
+    sok_fall = first_crossing(time, table[SOK] - level, 0.0, "fall", dip, "SOK falling in the dip")
+    sok_rise = first_crossing(time, table[SOK] - level, 0.0, "rise", sok_fall, "SOK rising after the dip")
+    fall_v, rise_v = supply_at(time, supply, [sok_fall, sok_rise])
+    return {"brownout_pulses": caught,
+            "recovery_pulse_ns": first * 1e9,
+            "recovery_pulse_ratio": first / on_time,
+            "settled_on_ns": on_time * 1e9,
+            "sok_fall_v": fall_v,
+            "sok_rise_v": rise_v}
+
+
+def ref_loss(path):
+    table = load_table(path, [PWM, VDD, SOK, MARK])
+    time, pwm = table["scale"], table[PWM]
+    lost = first_crossing(time, table[MARK], 0.5, "rise", time[0], "the loss mark")
+    if lost + LATE_WINDOW[1] > time[-1]:
+        raise MeasurementError("record ends less than 5 us after the loss")
+
+    level = rising_level(table, SUPPLY_FLOOR)
+    intervals = high_intervals(time, pwm, level)
+    longest = max(((end if end is not None else time[-1]) - begin
+                   for begin, end in intervals if end is None or end > lost), default=0.0)
+    late = high_time(time, pwm - level, 0.0, lost + LATE_WINDOW[0], lost + LATE_WINDOW[1])
+
+    sok_fall = first_crossing(time, table[SOK] - level, 0.0, "fall", lost, "SOK falling after the loss")
+    return {"ref_loss_high_ns": longest * 1e9,
+            "ref_loss_late_high_ns": late * 1e9,
+            "sok_fall_ns": (sok_fall - lost) * 1e9}
 
 
 # ------------------------------------------------------------------
@@ -245,7 +348,7 @@ def delay(path):
 
 
 BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
-           "startup": startup, "powerup": powerup, "offset": offset, "delay": delay}
+           "startup": startup, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "offset": offset, "delay": delay}
 
 
 def main(argv=None):

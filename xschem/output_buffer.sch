@@ -9,9 +9,10 @@ T {* ------------------------------------------------------------
 * ------------------------------------------------------------} -400 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=GATE}
+C {iopin.sym} -400 -370 0 0 {name=p5 lab=EN_INT}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=PWM}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=VSS}
-T {Inverter chain, taper 4} -200 -400 0 0 0.3 0.3 {}
+T {NAND with EN_INT, then inverters, taper 4} -200 -400 0 0 0.3 0.3 {}
 T {Even stage count keeps PWM in phase with GATE} -200 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -180 -280 0 0 {name=M1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 -250 0 0 {name=l1 lab=drive1}
@@ -19,10 +20,14 @@ C {lab_pin.sym} -200 -280 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} -160 -310 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -160 -280 0 0 {name=l4 lab=VDD}
 T {light load on GATE} -120 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -180 -160 0 0 {name=M2 l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {series pair 0.3 um, so the pull-down
+equals the former 0.15 um inverter} -420 -40 0 0 0.2 0.2 {}
+T {EN_INT low forces PWM low here,
+after pulse_limit, so no timer can hold it high} -420 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -180 -160 0 0 {name=M2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -160 -190 0 0 {name=l5 lab=drive1}
 C {lab_pin.sym} -200 -160 0 0 {name=l6 lab=GATE}
-C {lab_pin.sym} -160 -130 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} -160 -130 0 0 {name=l7 lab=nand1}
 C {lab_pin.sym} -160 -160 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 80 -280 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 100 -250 0 0 {name=l9 lab=drive2}
@@ -59,3 +64,13 @@ T {Estimated wire load} 860 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 880 -280 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 880 -310 0 0 {name=l33 lab=PWM}
 C {lab_pin.sym} 880 -250 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -280 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -360 -250 0 0 {name=l40 lab=drive1}
+C {lab_pin.sym} -400 -280 0 0 {name=l41 lab=EN_INT}
+C {lab_pin.sym} -360 -310 0 0 {name=l42 lab=VDD}
+C {lab_pin.sym} -360 -280 0 0 {name=l43 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -380 -100 0 0 {name=M10 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -360 -130 0 0 {name=l44 lab=nand1}
+C {lab_pin.sym} -400 -100 0 0 {name=l45 lab=EN_INT}
+C {lab_pin.sym} -360 -70 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} -360 -100 0 0 {name=l47 lab=VSS}

@@ -7,7 +7,8 @@ E {}
 T {* ------------------------------------------------------------
 * pwm_ctrl.sch   enable, reset, tap select and gate logic
 * ------------------------------------------------------------} -200 -560 0 0 0.4 0.4 {}
-T {enable inverter} -40 -420 0 0 0.3 0.3 {}
+T {ENB = not (EN and SOK)} -40 -420 0 0 0.3 0.3 {}
+T {EN_INT inverter} -440 -420 0 0 0.3 0.3 {}
 T {HYST inverter} 160 -420 0 0 0.3 0.3 {}
 T {RESET = HYST or not EN} 360 -420 0 0 0.3 0.3 {}
 T {SELH = not HYST or not EN} 760 -420 0 0 0.3 0.3 {}
@@ -27,10 +28,10 @@ C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=ENB}
 C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN_EN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN_EN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=NEN}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MP_HY l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=VDD}
@@ -54,12 +55,12 @@ C {lab_pin.sym} 420 230 0 0 {name=l23 lab=NRS}
 C {lab_pin.sym} 420 200 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP_RS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=EN}
+C {lab_pin.sym} 580 -200 0 0 {name=l26 lab=EN_INT}
 C {lab_pin.sym} 620 -170 0 0 {name=l27 lab=RESET}
 C {lab_pin.sym} 620 -200 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MN_RS2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l29 lab=NRS}
-C {lab_pin.sym} 580 200 0 0 {name=l30 lab=EN}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=EN_INT}
 C {lab_pin.sym} 620 230 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 620 200 0 0 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MP_SH1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -74,12 +75,12 @@ C {lab_pin.sym} 820 230 0 0 {name=l39 lab=NSH}
 C {lab_pin.sym} 820 200 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP_SH2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=EN}
+C {lab_pin.sym} 980 -200 0 0 {name=l42 lab=EN_INT}
 C {lab_pin.sym} 1020 -170 0 0 {name=l43 lab=SELH}
 C {lab_pin.sym} 1020 -200 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MN_SH2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=NSH}
-C {lab_pin.sym} 980 200 0 0 {name=l46 lab=EN}
+C {lab_pin.sym} 980 200 0 0 {name=l46 lab=EN_INT}
 C {lab_pin.sym} 1020 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -200 0 0 {name=MP_SL l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -184,12 +185,41 @@ C {lab_pin.sym} 3200 -170 0 0 {name=l126 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 -200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3300 -230 0 0 {name=l127 lab=GATE}
 C {lab_pin.sym} 3300 -170 0 0 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -200 0 0 {name=MP_SOK l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 -230 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} -220 -200 0 0 {name=l201 lab=SOK}
+C {lab_pin.sym} -180 -170 0 0 {name=l202 lab=ENB}
+C {lab_pin.sym} -180 -200 0 0 {name=l203 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -200 200 0 0 {name=MN_SOK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 0 {name=l204 lab=NEN}
+C {lab_pin.sym} -220 200 0 0 {name=l205 lab=SOK}
+C {lab_pin.sym} -180 230 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} -180 200 0 0 {name=l207 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -200 0 0 {name=MP_EI l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -230 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} -420 -200 0 0 {name=l209 lab=ENB}
+C {lab_pin.sym} -380 -170 0 0 {name=l210 lab=EN_INT}
+C {lab_pin.sym} -380 -200 0 0 {name=l211 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 200 0 0 {name=MN_EI l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 170 0 0 {name=l212 lab=EN_INT}
+C {lab_pin.sym} -420 200 0 0 {name=l213 lab=ENB}
+C {lab_pin.sym} -380 230 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} -380 200 0 0 {name=l215 lab=VSS}
+T {series NMOS 2 um, so the
+NAND pulls down like a 1 um inverter} -240 260 0 0 0.3 0.3 {}
+T {EN_INT also drives pulse_limit
+and the output buffer NAND} -460 260 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 -200 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3400 -230 0 0 {name=l216 lab=EN_INT}
+C {lab_pin.sym} 3400 -170 0 0 {name=l217 lab=VSS}
 C {iopin.sym} 3500 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 3500 -280 0 0 {name=p2 lab=EN}
+C {iopin.sym} 3500 -270 0 0 {name=p10 lab=SOK}
 C {iopin.sym} 3500 -260 0 0 {name=p3 lab=HYST}
 C {iopin.sym} 3500 -240 0 0 {name=p4 lab=CMP}
 C {iopin.sym} 3500 -220 0 0 {name=p5 lab=RESET}
 C {iopin.sym} 3500 -200 0 0 {name=p6 lab=SELH}
 C {iopin.sym} 3500 -180 0 0 {name=p7 lab=SELL}
 C {iopin.sym} 3500 -160 0 0 {name=p8 lab=GATE}
+C {iopin.sym} 3500 -150 0 0 {name=p11 lab=EN_INT}
 C {iopin.sym} 3500 -140 0 0 {name=p9 lab=VSS}

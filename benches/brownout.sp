@@ -1,0 +1,36 @@
+* brownout.sp   supply dip to 2.2 V while running
+
+.param vc=0.75
+.param dip_start=3u dip_low=2.2 dip_hold=5u
+.param slew_time={(vdd - dip_low)*1u}
+.csparam stop={dip_start + 2*slew_time + dip_hold + 3u}
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply, references and inputs
+* ------------------------------------------------------------------
+* down and up at 1 V/us
+v_supply  vdd 0     pwl(0 {vdd}  {dip_start} {vdd}  {dip_start + slew_time} {dip_low}
++                       {dip_start + slew_time + dip_hold} {dip_low}
++                       {dip_start + 2*slew_time + dip_hold} {vdd})
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
+v_vc      vc_source 0  dc {vc}
+v_en      en_source 0  pwl(0 0  50n 0  55n {vdd})
+
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
+x_load    pwm 0  pwm_load
+
+* ------------------------------------------------------------------
+* Run: settled periods, the dip, then periods after recovery
+* ------------------------------------------------------------------
+.control
+set num_threads=1
+save v(pwm) v(vdd) v(sok)
+tran 0.5n $&stop 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata brownout.txt v(pwm) v(vdd) v(sok)
+.endc
+.end
