@@ -209,3 +209,14 @@ def test_short_ref_loss_record_fails(tmp_path):
                                               "v(mark)": (time > settings["lost_at"]).astype(float)})
     with pytest.raises(MeasurementError):
         post.ref_loss(path)
+
+
+def test_ref_loss_without_sok_fall_keeps_the_rows(tmp_path):
+    settings = case("ref_loss_high")["input"]
+    time = np.arange(0.0, settings["duration"], STEP)
+    supply = np.full_like(time, 3.3)
+    path = write(tmp_path, "ref_loss", time, {"v(pwm)": supply * (time > 2.0e-6), "v(vdd)": supply,
+                                              "v(sok)": supply, "v(mark)": (time > settings["lost_at"]) * 1.0})
+    figures = post.ref_loss(path)
+    assert "sok_fall_ns" not in figures
+    assert figures["ref_loss_high_ns"] == pytest.approx(6000.0, abs=2.0)

@@ -319,10 +319,15 @@ def ref_loss(path):
                    for begin, end in intervals if end is None or end > lost), default=0.0)
     late = high_time(time, pwm - level, 0.0, lost + LATE_WINDOW[0], lost + LATE_WINDOW[1])
 
-    sok_fall = first_crossing(time, table[SOK] - level, 0.0, "fall", lost, "SOK falling after the loss")
-    return {"ref_loss_high_ns": longest * 1e9,
-            "ref_loss_late_high_ns": late * 1e9,
-            "sok_fall_ns": (sok_fall - lost) * 1e9}
+    figures = {"ref_loss_high_ns": longest * 1e9, "ref_loss_late_high_ns": late * 1e9}
+
+    # the SOK delay is a record figure, left out where SOK never falls so that
+    # the rows above still show how long PWM stayed high
+    sok_falls = crossings(time, table[SOK] - level, 0.0, "fall")
+    sok_falls = sok_falls[sok_falls > lost]
+    if len(sok_falls):
+        figures["sok_fall_ns"] = (sok_falls[0] - lost) * 1e9
+    return figures
 
 
 # ------------------------------------------------------------------
