@@ -25,7 +25,7 @@ create_clock -name hyst -period $clk_period [get_ports hyst]
 # A fifth of the period on each side of the logic. The ramp comparator and
 # the tap switches around pwm_ctrl take tens of nanoseconds (the PWM
 # comparator alone is allowed 20 ns), well inside 100 ns.
-set inputs  [get_ports {en cmp}]
+set inputs  [get_ports {en sok cmp}]
 set outputs [all_outputs]
 
 set_input_delay  -clock hyst -max [expr {$clk_period * $io_share}] $inputs
@@ -33,9 +33,12 @@ set_input_delay  -clock hyst -min 0 $inputs
 set_output_delay -clock hyst -max [expr {$clk_period * $io_share}] $outputs
 set_output_delay -clock hyst -min 0 $outputs
 
-# EN clears the arming flop asynchronously. It is timed here through the
-# recovery and removal checks of the flop against HYST, which is valid
-# because EN only changes while HYST is held low with the ramp at ground.
+# EN and SOK clear the arming flop asynchronously through EN_INT, timed
+# here by the flop's recovery and removal checks against HYST. EN only
+# changes while HYST is held low with the ramp at ground. SOK can rise near
+# a HYST edge, and then the flop arms on that edge or on the next one, both
+# of which start the first pulse on a falling ramp. EN_INT as an output is
+# timed from EN and SOK within the port budgets below.
 
 # ------------------------------------------------------------------
 # Drive, load and derate
