@@ -16,11 +16,19 @@ module model_top;
     parameter real CMP_FALL     = 8e-9;
     parameter real OUT_RISE     = 3e-9;
     parameter real OUT_FALL     = 3e-9;
+    parameter real UVLO_RISE    = 2.75;
+    parameter real UVLO_FALL    = 2.55;
+    parameter real VREF_OK      = 0.9;
+    parameter real IREF_OK      = 5e-6;
+    parameter real SOK_DELAY    = 0.0;
+    parameter real T_ON_MIN     = 25e-9;
+    parameter real T_OFF_MIN    = 25e-9;
+    parameter real VDD_PIN      = 3.3;      // V
     parameter real VREF_PIN     = 1.2;      // V
     parameter real IREF_PIN     = 10.2e-6;  // A
 
-    real  vref, iref, vc;
-    logic en, pwm;
+    real  vdd, vref, iref, vc;
+    logic en, pwm, sok;
 
     todramp_pwm_model #(
         .RISE_PER_AMP (RISE_PER_AMP),
@@ -32,13 +40,22 @@ module model_top;
         .CMP_RISE     (CMP_RISE),
         .CMP_FALL     (CMP_FALL),
         .OUT_RISE     (OUT_RISE),
-        .OUT_FALL     (OUT_FALL)
+        .OUT_FALL     (OUT_FALL),
+        .UVLO_RISE    (UVLO_RISE),
+        .UVLO_FALL    (UVLO_FALL),
+        .VREF_OK      (VREF_OK),
+        .IREF_OK      (IREF_OK),
+        .SOK_DELAY    (SOK_DELAY),
+        .T_ON_MIN     (T_ON_MIN),
+        .T_OFF_MIN    (T_OFF_MIN)
     ) u_model (
+        .VDD  (vdd),
         .VREF (vref),
         .IREF (iref),
         .VC   (vc),
         .EN   (en),
-        .PWM  (pwm)
+        .PWM  (pwm),
+        .SOK  (sok)
     );
 
     // ------------------------------------------------------------------
@@ -51,8 +68,12 @@ module model_top;
     always @(u_model.hyst)
         $display("hyst %.6f %b", $realtime, u_model.hyst);
 
+    always @(sok)
+        $display("sok %.6f %b", $realtime, sok);
+
     // ------------------------------------------------------------------
-    // Schedule: lines of "vc|en|stop TIME_NS VALUE", in time order
+    // Schedule: lines of "vdd|vref|iref|vc|en|stop TIME_NS VALUE", in
+    // time order, VREF in V and IREF in A
     // ------------------------------------------------------------------
 
     initial begin : schedule
@@ -61,6 +82,7 @@ module model_top;
         integer file, count;
         real moment, value;
 
+        vdd  = VDD_PIN;
         vref = VREF_PIN;
         iref = IREF_PIN;
         vc   = 0.0;
@@ -80,6 +102,9 @@ module model_top;
                 $fatal(1, "schedule out of time order at %f ns", moment);
             #(moment - $realtime);
             case (kind)
+                "vdd":   vdd = value;
+                "vref":  vref = value;
+                "iref":  iref = value;
                 "vc":    vc = value;
                 "en":    en = value > 0.5;
                 "stop":  $finish(0);

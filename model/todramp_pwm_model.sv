@@ -14,13 +14,22 @@ module todramp_pwm_model #(
     parameter real CMP_RISE     = 8e-9,     // s
     parameter real CMP_FALL     = 8e-9,     // s
     parameter real OUT_RISE     = 3e-9,     // s, CMP to PWM
-    parameter real OUT_FALL     = 3e-9      // s
+    parameter real OUT_FALL     = 3e-9,     // s
+    parameter real UVLO_RISE    = 2.75,     // V
+    parameter real UVLO_FALL    = 2.55,     // V
+    parameter real VREF_OK      = 0.9,      // V
+    parameter real IREF_OK      = 5e-6,     // A
+    parameter real SOK_DELAY    = 0.0,      // s
+    parameter real T_ON_MIN     = 25e-9,    // s
+    parameter real T_OFF_MIN    = 25e-9     // s
 ) (
+    input  real  VDD,
     input  real  VREF,
     input  real  IREF,
     input  real  VC,
     input  logic EN,
-    output logic PWM
+    output logic PWM,
+    output logic SOK
 );
 
     // ------------------------------------------------------------------
@@ -40,17 +49,56 @@ module todramp_pwm_model #(
     logic hyst_next, cmp_next;
     real  hyst_due, cmp_due;    // ns, NEVER when idle
 
-    wire reset, selh, sell, gate;
+    logic supply_high;
+    logic good = 1'b0;
+    logic limited;
+
+    wire reset, selh, sell, gate, en_int;
 
     pwm_ctrl u_ctrl (
-        .en    (EN),
-        .hyst  (hyst),
-        .cmp   (cmp),
-        .reset (reset),
-        .selh  (selh),
-        .sell  (sell),
-        .gate  (gate)
+        .en     (EN),
+        .sok    (SOK),
+        .hyst   (hyst),
+        .cmp    (cmp),
+        .reset  (reset),
+        .selh   (selh),
+        .sell   (sell),
+        .gate   (gate),
+        .en_int (en_int)
     );
+
+    // ------------------------------------------------------------------
+    // Supervision
+    // ------------------------------------------------------------------
+
+    // undervoltage comparator with hysteresis, reference and bias checks
+    initial begin
+        supply_high = 1'b0;
+        forever begin
+            if (VDD > UVLO_RISE)
+                supply_high = 1'b1;
+            else if (VDD < UVLO_FALL)
+                supply_high = 1'b0;
+            good = supply_high && VREF > VREF_OK && IREF > IREF_OK;
+            @(VDD or VREF or IREF);
+        end
+    end
+
+    // SOK follows a condition only once it has held for SOK_DELAY
+    initial begin
+        SOK = 1'b0;
+        forever begin
+            if (good !== SOK) begin
+                fork
+                    #(SOK_DELAY * NS) SOK = good;
+                    @(good);
+                join_any
+                disable fork;
+            end else begin
+                @(good);
+            end
+        end
+    end
 
     // ------------------------------------------------------------------
     // Ramp and comparators
@@ -99,8 +147,9 @@ module todramp_pwm_model #(
                 cmp_due = NEVER;
             end
 
-            // RESET turns the 1:k sink on, so the ramp falls at (k - 1) I/CR
-            rise = RISE_PER_AMP * IREF / NS;
+            // RESET turns the 1:k sink on, so the ramp falls at (k - 1) I/CR.
+            // Both currents are copies of IREF, so both slopes follow it.
+            rise = IREF > 0.0 ? RISE_PER_AMP * IREF / NS : 0.0;
             if (!reset)
                 slope = rise;
             else if (ramp > 0.0)
@@ -108,8 +157,8 @@ module todramp_pwm_model #(
             else
                 slope = 0.0;
 
-            vh  = VH_PER_VREF * VREF;
-            vl  = VL_PER_VREF * VREF;
+            vh  = VREF > 0.0 ? VH_PER_VREF * VREF : 0.0;
+            vl  = VREF > 0.0 ? VL_PER_VREF * VREF : 0.0;
             vth = selh ? vh : vl;
 
             // hysteretic comparator, RAMP against the selected tap
@@ -144,9 +193,66 @@ module todramp_pwm_model #(
             // next crossing, due output or input change, whichever is first
             fork
                 #(wait_ns);
-                @(VREF or IREF or VC or EN or reset or selh);
+                @(VREF or IREF or VC or en_int or reset or selh);
             join_any
             disable fork;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Pulse limiter
+    // ------------------------------------------------------------------
+
+    // LIMITED follows GATE, but holds each of its own levels for at least
+    // T_ON_MIN or T_OFF_MIN, and a HYST rise while it is high forces a gap.
+    // EN_INT low clears both timers.
+    initial begin
+        real now, on_until, off_until, wait_ns;
+        bit  gap_due, hyst_rose;
+
+        limited   = 1'b0;
+        on_until  = 0.0;
+        off_until = 0.0;
+        gap_due   = 1'b0;
+        hyst_rose = 1'b0;
+
+        forever begin
+            now = $realtime;
+            if (hyst_rose && limited)
+                gap_due = 1'b1;
+
+            if (en_int !== 1'b1) begin
+                limited   = 1'b0;
+                gap_due   = 1'b0;
+                on_until  = now;
+                off_until = now;
+            end else if (limited) begin
+                if ((gate !== 1'b1 || gap_due) && now >= on_until) begin
+                    limited   = 1'b0;
+                    gap_due   = 1'b0;
+                    off_until = now + T_OFF_MIN * NS;
+                end
+            end else if (gate === 1'b1 && now >= off_until) begin
+                limited  = 1'b1;
+                on_until = now + T_ON_MIN * NS;
+            end
+
+            wait_ns   = (limited ? on_until : off_until) - now;
+            hyst_rose = 1'b0;
+            if (wait_ns > 0.0) begin
+                fork
+                    #(wait_ns);
+                    @(gate or en_int);
+                    @(posedge hyst) hyst_rose = 1'b1;
+                join_any
+                disable fork;
+            end else begin
+                fork
+                    @(gate or en_int);
+                    @(posedge hyst) hyst_rose = 1'b1;
+                join_any
+                disable fork;
+            end
         end
     end
 
@@ -154,16 +260,17 @@ module todramp_pwm_model #(
     // Output path
     // ------------------------------------------------------------------
 
-    // pwm_ctrl gate and output_buffer, lumped; started by a loop rather
-    // than always @(gate), so the value of GATE at time zero is not missed
+    // pwm_ctrl, pulse limiter and output_buffer delays lumped at the output,
+    // with EN_INT gating the buffer input. Started by a loop rather than
+    // always @, so the levels at time zero are not missed.
     initial forever begin
-        if (gate === 1'b1)
-            PWM <= #(OUT_RISE * NS) 1'b1;
-        else if (gate === 1'b0)
+        if (en_int === 1'b0 || limited === 1'b0)
             PWM <= #(OUT_FALL * NS) 1'b0;
+        else if (en_int === 1'b1 && limited === 1'b1)
+            PWM <= #(OUT_RISE * NS) 1'b1;
         else
             PWM <= 1'bx;
-        @(gate);
+        @(limited or en_int);
     end
 
 endmodule
