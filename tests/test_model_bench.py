@@ -10,9 +10,10 @@ import pytest
 
 from tests import synthetic
 from todramp import model_bench
-from todramp.model_bench import (CORE_COLUMNS, check_levels, core_parameters, model_duties,
-                                 model_events, path_delays, predicted_period, ramp_extremes,
-                                 triangle, worst_difference)
+from todramp.model_bench import (CORE_COLUMNS, check_levels, core_parameters, model_defines,
+                                 model_duties, model_events, path_delays, predicted_period,
+                                 pulse_parameters, ramp_extremes, read_figures,
+                                 supervision_parameters, triangle, worst_difference)
 from todramp.waveform import MeasurementError, load_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -58,6 +59,7 @@ def test_core_known_answers():
     assert figures["t2"] == pytest.approx(3e-9, abs=0.2e-9)
     assert figures["iref"] == pytest.approx(10.2e-6, rel=0.01)
     assert figures["vref"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["vdd"] == pytest.approx(VDD, abs=1e-6)
 
 
 def test_core_tells_t1_from_t2():
@@ -161,6 +163,8 @@ def test_model_log_that_is_garbled_or_incomplete_fails():
     with pytest.raises(MeasurementError):
         model_events([line for line in events("model_events.txt") if line.startswith("pwm")])
     with pytest.raises(MeasurementError):
+        model_events([line for line in events("model_events.txt") if not line.startswith("sok")])
+    with pytest.raises(MeasurementError):
         model_events(["hyst 0.0 0", "pwm 3.0 0", "pwm 700.0 x"])
 
 
@@ -181,19 +185,179 @@ def test_worst_difference_of_unequal_lists_fails():
 
 
 # ------------------------------------------------------------------
+# Supervision and pulse limit figures
+# ------------------------------------------------------------------
+
+def lines(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_supervision_known_answers():
+    parameters = supervision_parameters(lines("model_supply_ok.txt"), vdd=3.0)
+    assert parameters["UVLO_RISE"] == pytest.approx(2.781, abs=1e-9)
+    assert parameters["UVLO_FALL"] == pytest.approx(2.563, abs=1e-9)
+    assert parameters["VREF_OK"] == pytest.approx(0.912, abs=1e-9)
+    assert parameters["IREF_OK"] == pytest.approx(5.2e-6, rel=1e-9)
+    assert parameters["SOK_DELAY"] == 0.0
+
+
+def test_supervision_with_swapped_thresholds_fails():
+    with pytest.raises(MeasurementError):
+        supervision_parameters(lines("model_supply_ok_swapped.txt"), vdd=3.0)
+
+
+def test_supervision_threshold_above_the_supply_fails():
+    with pytest.raises(MeasurementError):
+        supervision_parameters(lines("model_supply_ok.txt"), vdd=2.7)
+
+
+def test_supervision_record_garbled_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        supervision_parameters(lines("model_supply_ok_garbled.txt"), vdd=3.0)
+    for dropped in ("uvlo_fall_v", "iref_ok_ua"):
+        record = [line for line in lines("model_supply_ok.txt") if not line.startswith(dropped)]
+        with pytest.raises(MeasurementError):
+            supervision_parameters(record, vdd=3.0)
+    with pytest.raises(MeasurementError):
+        supervision_parameters([], vdd=3.0)
+
+
+def test_pulse_known_answers():
+    parameters = pulse_parameters(lines("model_pulse_limit.txt"))
+    assert parameters["T_ON_MIN"] == pytest.approx(24.0e-9, rel=1e-9)
+    assert parameters["T_OFF_MIN"] == pytest.approx(27.5e-9, rel=1e-9)
+
+
+def test_pulse_record_garbled_or_missing_fails():
+    with pytest.raises(MeasurementError):
+        pulse_parameters(["min_on_ns = 24.0"])
+    with pytest.raises(MeasurementError):
+        pulse_parameters(["min_on_ns = 24.0", "min_off_ns = nan"])
+    with pytest.raises(MeasurementError):
+        pulse_parameters(["min_on_ns = 24.0", "min_off_ns = -3.0"])
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(MeasurementError):
+        read_figures(["min_on_ns = 24.0", "min_on_ns = 26.0", "min_off_ns = 27.5"],
+                     ("min_on_ns", "min_off_ns"))
+
+
+# ------------------------------------------------------------------
 # Model in Icarus
 # ------------------------------------------------------------------
 
-def test_model_runs_at_the_predicted_duty(tmp_path):
+STAGES = {"UVLO_RISE": 2.75, "UVLO_FALL": 2.55, "VREF_OK": 0.9, "IREF_OK": 5e-6,
+          "SOK_DELAY": 0.0, "T_ON_MIN": 30e-9, "T_OFF_MIN": 20e-9}
+PINS = {"vdd": 3.3, "vref": 1.2, "iref": 10.2e-6}
+
+
+def ideal_core():
     settings = case("model_core")["input"]
-    core = {name: settings[name] for name in settings if name != "cycles"}
+    return {name: settings[name] for name in settings if name != "cycles"}
+
+
+def ideal_parameters(**changes):
     parameters = {"RISE_PER_AMP": 2.4e6 / 10.2e-6, "SINK_RATIO": 4.0, "VH_PER_VREF": 1.0,
                   "VL_PER_VREF": 0.25, "T1": 5e-9, "T2": 3e-9, "CMP_RISE": 0.0, "CMP_FALL": 0.0,
-                  "OUT_RISE": 0.0, "OUT_FALL": 0.0}
+                  "OUT_RISE": 0.0, "OUT_FALL": 0.0, **STAGES}
+    parameters.update(changes)
+    return parameters
+
+
+def intervals(steps, level, start, stop):
+    """Lengths of the runs at level that begin and end inside [start, stop] (s)."""
+    runs, began = [], None
+    for moment, value in steps:
+        if value == level and began is None:
+            began = moment
+        elif value != level and began is not None:
+            if start <= began and moment <= stop and moment > began:
+                runs.append(moment - began)
+            began = None
+    return runs
+
+
+def test_model_runs_at_the_predicted_duty(tmp_path):
+    core = ideal_core()
     levels = check_levels(core, fractions=(0.2, 0.7))
     plateaus = model_bench.schedule(core, levels)
-    lines = model_bench.run_model(tmp_path, parameters, {"vref": 1.2, "iref": 10.2e-6}, plateaus)
+    lines = model_bench.run_model(tmp_path, ideal_parameters(), PINS, plateaus)
     results = model_duties(lines, plateaus)
     assert results[0][0] == pytest.approx(20.0, abs=0.05)
     assert results[1][0] == pytest.approx(70.0, abs=0.05)
     assert results[0][1] * 1e9 == pytest.approx(518.67, abs=0.1)
+
+
+def test_model_without_a_parameter_or_pin_fails(tmp_path):
+    parameters = ideal_parameters()
+    del parameters["T_OFF_MIN"]
+    with pytest.raises(MeasurementError):
+        model_defines(parameters)
+    plateaus = [(0.0, 2e-6, 0.75)]
+    with pytest.raises(MeasurementError):
+        model_bench.run_model(tmp_path, ideal_parameters(), {"vref": 1.2, "iref": 10.2e-6}, plateaus)
+
+
+def test_model_supply_dip_follows_both_thresholds(tmp_path):
+    # VDD steps 3.3, 2.65, 2.2, 2.65, 3.3 V: SOK falls only below UVLO_FALL
+    # and rises only above UVLO_RISE
+    changes = [("vdd", 2.0e-6, 2.65), ("vdd", 2.5e-6, 2.2), ("vdd", 3.5e-6, 2.65),
+               ("vdd", 4.0e-6, 3.3)]
+    lines = model_bench.run_model(tmp_path, ideal_parameters(), PINS, [(0.0, 6e-6, 0.75)],
+                                  changes=changes)
+    found = model_events(lines)
+    sok = [(moment, level) for moment, level in found["sok"] if moment > 0]
+    assert [level for _, level in sok] == [0.0, 1.0]
+    assert sok[0][0] == pytest.approx(2.5e-6, abs=1e-12)
+    assert sok[1][0] == pytest.approx(4.0e-6, abs=1e-12)
+    pwm = found["pwm"]
+    assert not [moment for moment, level in pwm if level == 1.0 and 2.5e-6 <= moment <= 4.0e-6]
+    assert [level for moment, level in pwm if moment <= 2.5e-6][-1] == 0.0
+    first = min(moment for moment, level in pwm if level == 1.0 and moment > 4.0e-6)
+    assert first > min(moment for moment, level in found["hyst"] if level == 1.0 and moment > 4.0e-6)
+
+
+@pytest.mark.parametrize("kind", ["vref", "iref"])
+def test_model_reference_loss_holds_pwm_low(tmp_path, kind):
+    lines = model_bench.run_model(tmp_path, ideal_parameters(), PINS, [(0.0, 4e-6, 1.3)],
+                                  changes=[(kind, 2.0e-6, 0.0)])
+    found = model_events(lines)
+    assert found["sok"][-1] == (pytest.approx(2.0e-6, abs=1e-12), 0.0)
+    assert found["pwm"][-1] == (pytest.approx(2.0e-6, abs=1e-12), 0.0)
+
+
+def test_model_stretches_a_runt_pulse_to_the_minimum_on_time(tmp_path):
+    core = ideal_core()
+    level = core["vl"] - 0.7 * (core["vl"] - ramp_extremes(core)[1])
+    lines = model_bench.run_model(tmp_path, ideal_parameters(), PINS, [(0.0, 4e-6, level)])
+    highs = intervals(model_events(lines)["pwm"], 1.0, 1e-6, 4e-6)
+    assert len(highs) >= 5
+    assert min(highs) == pytest.approx(30e-9, abs=1e-12)
+    assert max(highs) == pytest.approx(30e-9, abs=1e-12)
+
+
+def test_model_forces_the_minimum_gap_above_the_peak(tmp_path):
+    lines = model_bench.run_model(tmp_path, ideal_parameters(), PINS, [(0.0, 4e-6, 1.3)])
+    found = model_events(lines)
+    lows = intervals(found["pwm"], 0.0, 1e-6, 4e-6)
+    assert len(lows) >= 5
+    assert min(lows) == pytest.approx(20e-9, abs=1e-12)
+    assert max(lows) == pytest.approx(20e-9, abs=1e-12)
+    duty = model_duties(lines, [(0.0, 4e-6, 1.3)])[0][0]
+    assert duty == pytest.approx(100 * (1 - 20 / 518.67), abs=0.05)
+
+
+# ------------------------------------------------------------------
+# Transfer record
+# ------------------------------------------------------------------
+
+def test_transfer_rows_tell_the_minimum_gap_from_switching():
+    from todramp.model_record import describe, summary
+    rows = [(vc, duty, 500e-9, describe(duty, vc, peak=1.212, valley=0.278))
+            for vc, duty in ((0.25, 0.0), (0.75, 50.0), (1.25, 96.1), (1.30, 100.0))]
+    assert [row[3] for row in rows] == ["PWM stays low", "", "minimum gap only", "PWM stays high"]
+    inside, low, high = summary(rows)
+    assert inside == [(0.75, 50.0)]
+    assert low == [0.25]
+    assert high == [1.25, 1.30]

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import json
+import math
 import os
 import pathlib
 import shutil
@@ -32,7 +33,17 @@ CORE_COLUMNS = ["v(ramp)", "v(vth)", "v(hyst)", "v(vref)", "v(vdd)", "i(v_pin)"]
 PATH_COLUMNS = ["v(ramp)", "v(vc)", "v(cmp)", "v(pwm)", "v(vdd)"]
 LEVEL_COLUMNS = ["v(pwm)", "v(xdut.hyst)", "v(vc)", "v(vdd)"]
 PARAMETERS = ("RISE_PER_AMP", "SINK_RATIO", "VH_PER_VREF", "VL_PER_VREF", "T1", "T2",
-              "CMP_RISE", "CMP_FALL", "OUT_RISE", "OUT_FALL")
+              "CMP_RISE", "CMP_FALL", "OUT_RISE", "OUT_FALL",
+              "UVLO_RISE", "UVLO_FALL", "VREF_OK", "IREF_OK", "SOK_DELAY", "T_ON_MIN", "T_OFF_MIN")
+PINS = ("vdd", "vref", "iref")
+SUPERVISION_FIGURES = ("uvlo_rise_v", "uvlo_fall_v", "vref_ok_v", "iref_ok_ua")
+PULSE_FIGURES = ("min_on_ns", "min_off_ns")
+EVENT_KINDS = ("pwm", "hyst", "sok")
+
+# The generator has no supply_ok or pulse_limit cell yet, so the model runs
+# with both stages transparent to match it.
+TRANSPARENT_STAGES = {"UVLO_RISE": 0.0, "UVLO_FALL": 0.0, "VREF_OK": 0.0, "IREF_OK": 0.0,
+                      "SOK_DELAY": 0.0, "T_ON_MIN": 0.0, "T_OFF_MIN": 0.0}
 
 
 class SimulationError(RuntimeError):
@@ -104,8 +115,9 @@ def core_parameters(table, count=CORE_CYCLES):
     begin, end = cycles[0][0], cycles[-1][3]
     current = average(time, table["i(v_pin)"], begin, end)
     reference = average(time, table["v(vref)"], begin, end)
-    if current <= 0 or reference <= 0:
-        raise MeasurementError("IREF pin current or VREF pin voltage is not positive")
+    supply = average(time, table["v(vdd)"], begin, end)
+    if current <= 0 or reference <= 0 or supply <= 0:
+        raise MeasurementError("IREF pin current, VREF pin voltage or VDD is not positive")
     high, low = float(np.mean(highs)), float(np.mean(lows))
     if high <= low:
         raise MeasurementError("upper tap is not above the lower tap")
@@ -113,7 +125,7 @@ def core_parameters(table, count=CORE_CYCLES):
     ratio = 1.0 - float(np.mean(fall_slopes)) / rise_slope
     return {"rise_slope": rise_slope, "sink_ratio": ratio, "vh": high, "vl": low,
             "t1": float(np.mean(t1)), "t2": float(np.mean(t2)),
-            "iref": current, "vref": reference}
+            "iref": current, "vref": reference, "vdd": supply}
 
 
 def ramp_extremes(core):
@@ -184,6 +196,57 @@ def path_delays(table):
 
 
 # ------------------------------------------------------------------
+# Supervision and pulse limit
+# ------------------------------------------------------------------
+
+def read_figures(lines, names):
+    """Figures printed as 'name = number', each of names exactly once and finite."""
+    found = {}
+    for line in lines:
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise MeasurementError(f"figure {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise MeasurementError(f"figure {name}: {value.strip()!r} is not a number") from error
+        if not math.isfinite(found[name]):
+            raise MeasurementError(f"figure {name} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no figure {', '.join(missing)}")
+    return found
+
+
+def supervision_parameters(lines, vdd):
+    """UVLO thresholds and reference checks of supply_ok, in V and A."""
+    figures = read_figures(lines, SUPERVISION_FIGURES)
+    rise, fall = figures["uvlo_rise_v"], figures["uvlo_fall_v"]
+    if not 0 < fall < rise:
+        raise MeasurementError(f"UVLO thresholds {rise} V rising and {fall} V falling "
+                               "are not positive with the rising one above")
+    if rise >= vdd:
+        raise MeasurementError(f"UVLO rising threshold {rise} V is not below VDD {vdd} V")
+    if figures["vref_ok_v"] <= 0 or figures["iref_ok_ua"] <= 0:
+        raise MeasurementError("VREF or IREF threshold is not positive")
+    # SOK_DELAY stays zero, because the thresholds come from ramps slow
+    # enough that they already hold the comparator's delay
+    return {"UVLO_RISE": rise, "UVLO_FALL": fall, "VREF_OK": figures["vref_ok_v"],
+            "IREF_OK": figures["iref_ok_ua"] * 1e-6, "SOK_DELAY": 0.0}
+
+
+def pulse_parameters(lines):
+    """Minimum on and off times of pulse_limit, in s."""
+    figures = read_figures(lines, PULSE_FIGURES)
+    if figures["min_on_ns"] <= 0 or figures["min_off_ns"] <= 0:
+        raise MeasurementError("minimum on or off time is not positive")
+    return {"T_ON_MIN": figures["min_on_ns"] * 1e-9, "T_OFF_MIN": figures["min_off_ns"] * 1e-9}
+
+
+# ------------------------------------------------------------------
 # Levels
 # ------------------------------------------------------------------
 
@@ -238,8 +301,8 @@ def worst_difference(first, second):
 # ------------------------------------------------------------------
 
 def model_events(lines):
-    """Step waveforms of PWM and HYST from the model's edge log (times in s)."""
-    events = {"pwm": [], "hyst": []}
+    """Step waveforms of PWM, HYST and SOK from the model's edge log (times in s)."""
+    events = {kind: [] for kind in EVENT_KINDS}
     for number, line in enumerate(lines, start=1):
         fields = line.split()
         if not fields:
@@ -280,18 +343,23 @@ def model_duties(lines, plateaus):
     return plateau_duties(starts, time, pwm, 0.5, plateaus)
 
 
-def model_defines(parameters, pins):
-    values = {name: parameters[name] for name in PARAMETERS}
-    values["VREF_PIN"] = pins["vref"]
-    values["IREF_PIN"] = pins["iref"]
-    return [f"-Pmodel_top.{name}={value:.9g}" for name, value in values.items()]
+def model_defines(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise MeasurementError(f"no model parameter {', '.join(missing)}")
+    return [f"-Pmodel_top.{name}={parameters[name]:.9g}" for name in PARAMETERS]
 
 
-def run_model(folder, parameters, pins, plateaus, name="model"):
-    """Compile and run the model over the plateaus, return its edge log."""
+def run_model(folder, parameters, pins, plateaus, name="model", changes=()):
+    """Compile and run the model over the plateaus and changes (kind, s, value), return its edge log."""
     folder = pathlib.Path(folder).resolve()
-    entries = [("en", EN_TIME * 1e9, 1.0)]
+    missing = [pin for pin in PINS if pin not in pins]
+    if missing:
+        raise MeasurementError(f"no pin value {', '.join(missing)}")
+    entries = [(pin, 0.0, pins[pin]) for pin in PINS]
+    entries.append(("en", EN_TIME * 1e9, 1.0))
     entries += [("vc", start * 1e9, level) for start, _, level in plateaus]
+    entries += [(kind, moment * 1e9, value) for kind, moment, value in changes]
     entries.append(("stop", plateaus[-1][1] * 1e9, 0.0))
     entries.sort(key=lambda entry: entry[1])
     schedule_path = folder / f"{name}_schedule.txt"
@@ -301,7 +369,7 @@ def run_model(folder, parameters, pins, plateaus, name="model"):
     binary = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     compile_command = (["iverilog", "-g2012", "-o", str(binary)] +
-                       model_defines(parameters, pins) + [str(path) for path in SOURCES])
+                       model_defines(parameters) + [str(path) for path in SOURCES])
     run_command = ["vvp", "-n", str(binary), f"+schedule={schedule_path}"]
     with open(log, "w") as handle:
         for command in (compile_command, run_command):
@@ -370,8 +438,9 @@ def bench(folder, header, netlist):
                   "VL_PER_VREF": core["vl"] / core["vref"],
                   "T1": core["t1"], "T2": core["t2"],
                   "CMP_RISE": delays["cmp_rise"], "CMP_FALL": delays["cmp_fall"],
-                  "OUT_RISE": delays["out_rise"], "OUT_FALL": delays["out_fall"]}
-    pins = {"vref": core["vref"], "iref": core["iref"]}
+                  "OUT_RISE": delays["out_rise"], "OUT_FALL": delays["out_fall"],
+                  **TRANSPARENT_STAGES}
+    pins = {"vdd": core["vdd"], "vref": core["vref"], "iref": core["iref"]}
 
     # whole generator at the five levels
     plateaus = schedule(core, levels)
@@ -403,7 +472,7 @@ def bench(folder, header, netlist):
                "t1_ns": core["t1"] * 1e9, "t2_ns": core["t2"] * 1e9,
                "cmp_rise_ns": delays["cmp_rise"] * 1e9, "cmp_fall_ns": delays["cmp_fall"] * 1e9,
                "out_rise_ns": delays["out_rise"] * 1e9, "out_fall_ns": delays["out_fall"] * 1e9,
-               "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"]}
+               "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"], "vdd_v": core["vdd"]}
     record["figures"] = figures
     (folder / "model.json").write_text(json.dumps(record, indent=2) + "\n")
     return figures

@@ -49,7 +49,9 @@ def describe(duty, vc, peak, valley):
         return "PWM stays low"
     if duty == 100.0:
         return "PWM stays high"
-    if vc < valley or vc > peak:
+    if vc > peak:
+        return "minimum gap only"
+    if vc < valley:
         return "outside the ramp"
     return ""
 
@@ -88,9 +90,9 @@ def write_curve(path, corner, record, rows):
 
 
 def summary(rows):
-    inside = [(vc, duty) for vc, duty, _, _ in rows if 0.0 < duty < 100.0]
+    inside = [(vc, duty) for vc, duty, _, note in rows if 0.0 < duty < 100.0 and not note]
     low = [vc for vc, duty, _, _ in rows if duty == 0.0]
-    high = [vc for vc, duty, _, _ in rows if duty == 100.0]
+    high = [vc for vc, duty, _, note in rows if duty == 100.0 or note == "minimum gap only"]
     return inside, low, high
 
 
@@ -128,7 +130,7 @@ def main(argv=None):
         span = (f"{inside[0][0]:.3f} to {inside[-1][0]:.3f} V" if inside else "none")
         table.append(f"| {corner} | {figures['duty_error_pct']:.3f} | {figures['freq_mhz']:.3f} | "
                      f"{figures['transistor_freq_mhz']:.3f} | {span} | "
-                     f"{len(low)} low, {len(high)} high | |")
+                     f"{len(low)} low, {len(high)} high or at the minimum gap | |")
 
     lines = [
         "# Model transfer curves",
@@ -139,7 +141,8 @@ def main(argv=None):
         "the model with the whole generator as transistors at five VC levels of the same bench.",
         f"VC is stepped by {STEP * 1e3:.0f} mV from {MARGIN * 1e3:.0f} mV below the valley to "
         f"{MARGIN * 1e3:.0f} mV above the peak, and the duty is that of the last full cycle on each step.",
-        "Below the valley PWM stays low and above the peak it stays high, and both are counted in the table.",
+        "Below the valley PWM stays low. Above the peak it stays high, apart from the minimum gap",
+        "forced from each HYST rise when T_OFF_MIN is not zero. Both are counted in the table.",
         "A step within a comparator delay of a turn also leaves PWM stuck, because the ramp then stays",
         "beyond VC for less than CMP_RISE or CMP_FALL.",
         "",
