@@ -205,10 +205,12 @@ module todramp_pwm_model #(
 
     // LIMITED follows GATE, but holds each of its own levels for at least
     // T_ON_MIN or T_OFF_MIN, and a HYST rise while it is high forces a gap.
-    // EN_INT low clears both timers.
+    // EN_INT low clears both timers. A forced gap of zero length is none,
+    // so the stage is transparent with both times at zero.
     initial begin
         real now, on_until, off_until, wait_ns;
         bit  gap_due, hyst_rose;
+        logic was_limited;
 
         limited   = 1'b0;
         on_until  = 0.0;
@@ -217,8 +219,9 @@ module todramp_pwm_model #(
         hyst_rose = 1'b0;
 
         forever begin
-            now = $realtime;
-            if (hyst_rose && limited)
+            now         = $realtime;
+            was_limited = limited;
+            if (hyst_rose && limited && T_OFF_MIN > 0.0)
                 gap_due = 1'b1;
 
             if (en_int !== 1'b1) begin
@@ -237,9 +240,12 @@ module todramp_pwm_model #(
                 on_until = now + T_ON_MIN * NS;
             end
 
+            // a level that changed is evaluated again before any wait
             wait_ns   = (limited ? on_until : off_until) - now;
             hyst_rose = 1'b0;
-            if (wait_ns > 0.0) begin
+            if (limited !== was_limited) begin
+                continue;
+            end else if (wait_ns > 0.0) begin
                 fork
                     #(wait_ns);
                     @(gate or en_int);

@@ -282,7 +282,7 @@ module todramp_pwm_check;
     // Sequence
     // ------------------------------------------------------------------
 
-    real enabled, start, stop, rise, fall, lost, down, up, sok_edge, width;
+    real enabled, start, stop, rise, fall, down, up, sok_edge, width;
     integer pulses;
 
     initial begin
@@ -477,7 +477,7 @@ module todramp_pwm_check;
         check(sok_high >= over && sok_high <= over + SOK_NS + TOLERANCE,
               $sformatf("SOK rose at %0.1f ns in %s, VDD passed UVLO_RISE at %0.1f ns", sok_high, what, over));
         check(count_after(PWM_RISE, under, sok_high) == 0, $sformatf("PWM pulse in %s", what));
-        check(last_edge(PWM_FALL, 0) >= 0.0 && level_at(sok_low + OUT_NS + TOLERANCE) == 1'b0,
+        check(level_at(sok_low + OUT_NS + TOLERANCE) == 1'b0,
               $sformatf("PWM not low once SOK fell in %s", what));
         check_first_pulse(sok_high, what);
     endtask

@@ -361,3 +361,10 @@ def test_transfer_rows_tell_the_minimum_gap_from_switching():
     assert inside == [(0.75, 50.0)]
     assert low == [0.25]
     assert high == [1.25, 1.30]
+
+
+def test_model_with_transparent_stages_holds_pwm_high_above_the_peak(tmp_path):
+    parameters = ideal_parameters(**model_bench.TRANSPARENT_STAGES)
+    lines = model_bench.run_model(tmp_path, parameters, PINS, [(0.0, 4e-6, 1.3)])
+    assert model_duties(lines, [(0.0, 4e-6, 1.3)])[0][0] == 100.0
+    assert [level for _, level in model_events(lines)["pwm"]] == [0.0, 1.0]
