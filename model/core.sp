@@ -31,7 +31,8 @@ x_string  vref vl 0                              threshold_string
 x_tap     vref vl selh sell vth 0                tap_select
 x_hyst    vdd ramp vth ith hyst 0                hyst_comparator
 x_compare vdd ramp vc ipwm ib2 cmp_load 0        pwm_comparator
-x_ctrl    vdd en vdd hyst cmp reset selh sell gate en_int 0  pwm_ctrl
+r_sok     vdd sok        1k
+x_ctrl    vdd en sok hyst cmp reset selh sell gate en_int 0  pwm_ctrl
 
 * pwm_ctrl's CMP input gates
 x_load_p  vdd cmp_load vdd vdd  sg13_hv_pmos w=6u l=0.45u ng=1 m=1
