@@ -27,7 +27,7 @@ CORE_CONFIG  := signoff/core.toml
 DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
 DELAY_RUN      := $(BUILD)/delay_vcm
 
-.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings powerup model \
+.PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings supervision model \
         logic reset_test flow jitter test check clean
 
 all: netlist
@@ -135,34 +135,21 @@ crossings: netlist layout
 	} > runs/crossings.md
 	cat runs/crossings.md
 
-# EN tied to VDD while VDD ramps is a listed case with no row, failures included
-powerup: netlist layout
+# supervision and pulse rules at every corner, failures kept in the record
+SUPERVISION_BENCHES := supply_ok pulse_limit powerup brownout ref_loss runt
+
+supervision: netlist layout
 	mkdir -p runs
-	-$(SIM) powerup -j $(JOBS) --at vc=0.2,0.75 --out $(BUILD)/powerup > $(BUILD)/powerup.log 2>&1
-	{ echo "# Power-up with EN tied to VDD"; \
-	  echo; \
-	  echo "Simulation of the powerup bench (benches/powerup.sp) with the drawn core extracted, written by make powerup."; \
-	  echo "VDD ramps from 0 to the corner's supply in 10 us with EN fed from VDD through 1 kohm."; \
-	  echo "A pulse counts when PWM rises above half the rising VDD before VDD is within 1 % of its final value."; \
-	  echo; \
-	  echo "The figures of each corner and control voltage are listed below."; \
-	  echo; \
-	  echo "| Corner | VC (V) | Pulses before VDD settles | Longest of them (ns) | Highest PWM before settling (V) |"; \
-	  echo "|---|---|---|---|---|"; \
-	  for corner in tt slow_cold slow_hot fast_hot fast_cold; do \
-	    for vc in 0.2 0.75; do \
-	      line=$$(grep -E "^powerup $$corner vc=$$vc:" $(BUILD)/powerup.log | head -1); \
-	      pulses=$$(echo "$$line" | sed -n 's/.*powerup_pulses=\([^,]*\).*/\1/p'); \
-	      longest=$$(echo "$$line" | sed -n 's/.*longest_pulse_ns=\([^,]*\).*/\1/p'); \
-	      highest=$$(echo "$$line" | sed -n 's/.*highest_pwm_v=\([^,]*\).*/\1/p'); \
-	      if [ -n "$$pulses" ]; then \
-	        echo "| $$corner | $$vc | $$pulses | $$longest | $$highest |"; \
-	      else \
-	        echo "| $$corner | $$vc | failed: $${line#*: } | | |"; \
-	      fi; \
-	    done; \
-	  done; } > runs/powerup.md
-	cat runs/powerup.md
+	-$(SIM) $(SUPERVISION_BENCHES) --samples 0 -j $(JOBS) --out $(BUILD)/supervision \
+	  > $(BUILD)/supervision.log 2>&1
+	{ echo "# Supervision and pulse rules"; echo; \
+	  echo "Rows of the $(SUPERVISION_BENCHES) benches at the five corners (make supervision),"; \
+	  echo "with the drawn core extracted and the other cells simulated as schematics."; echo; \
+	  cat $(BUILD)/supervision/spec/table.md 2>/dev/null || echo "no table: the run stopped, see the lines below"; \
+	  echo; echo "Every line that the benches printed:"; echo; echo '```'; \
+	  grep -vE '^\s*$$' $(BUILD)/supervision.log; echo '```'; \
+	} > runs/supervision.md
+	cat runs/supervision.md
 
 # model bench at every corner, then the model's transfer curves, failures kept
 model: netlist layout

@@ -140,6 +140,36 @@ def offset(plt, folders, commands, drawn, path):
                          f"({netlist(folder, 'offset', drawn)})")
 
 
+# ------------------------------------------------------------------
+# Supervision
+# ------------------------------------------------------------------
+
+POWERUP_CASE = "tt_ramp_us_10_vc_0.75_vref_rise_1"
+
+
+def supervision(plt, folders, commands, drawn, path):
+    folder, powerup_record = find_record(folders, "powerup", POWERUP_CASE, "powerup.txt")
+    brownout_folder, brownout_record = find_record(folders, "brownout", "tt", "brownout.txt")
+    fig, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
+    for axis, record, title in ((axes[0], powerup_record, "power-up, VREF rising with VDD"),
+                                (axes[1], brownout_record, "brown-out to 2.2 V")):
+        table = load_table(record, [post.PWM, post.VDD, post.SOK])
+        time = table["scale"] * 1e6
+        axis.plot(time, table[post.VDD], color="tab:blue", linewidth=1, label="VDD")
+        axis.plot(time, table[post.SOK], color="tab:orange", linewidth=1, label="SOK")
+        axis.plot(time, table[post.PWM], color="tab:green", linewidth=0.6, label="PWM")
+        axis.axhline(post.UVLO_LIMIT, color="0.5", linewidth=0.6, linestyle="--")
+        axis.set_title(f"{title}, tt, VC = 0.75 V", fontsize=8)
+        axis.set_xlabel("time (us)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper left", fontsize=7)
+    runs = ", ".join(sorted({commands[folder], commands[brownout_folder]}))
+    save(plt, fig, path, f"VDD, SOK and PWM at tt with EN tied to VDD during a 10 us supply ramp (powerup "
+                         f"bench) and in a dip to 2.2 V while running (brownout bench), {runs} "
+                         f"({netlist(folder, 'powerup', drawn)})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet plots")
     parser.add_argument("folders", nargs="+", help="run folders of signoff run or signoff sim")
@@ -162,6 +192,7 @@ def main(argv=None):
         delay(plt, os.path.abspath(arguments.delay), main_config, root, drawn,
               os.path.join(arguments.out, "delay_vcm.png"))
         offset(plt, folders, commands, drawn, os.path.join(arguments.out, "offset_histogram.png"))
+        supervision(plt, folders, commands, drawn, os.path.join(arguments.out, "supervision.png"))
     except (DatasheetError, MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
