@@ -1,0 +1,33 @@
+* runt.sp   whole generator with VC in the runt bands
+
+.param vc=0.28
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply, references and inputs
+* ------------------------------------------------------------------
+v_supply  vdd 0     dc {vdd}
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
+v_vc      vc_source 0  dc {vc}
+v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 10u 20u)
+
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_load    pwm 0  pwm_load
+
+* SOK into a kit inverter
+x_sok_p   sok_n sok vdd vdd  sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+x_sok_n   sok_n sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* ------------------------------------------------------------------
+* Run: start-up, then four ramp cycles
+* ------------------------------------------------------------------
+.control
+set num_threads=1
+save v(pwm) v(xdut.hyst) v(en) v(vdd)
+tran 0.2n 3.4u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata runt.txt v(pwm) v(xdut.hyst) v(en) v(vdd)
+.endc
+.end
