@@ -76,9 +76,9 @@ C {lab_pin.sym} 1220 200 0 0 {name=l48 lab=VSS}
 T {On timer, runs while Q is high} 1600 -600 0 0 0.3 0.3 {}
 T {4/2 um copy of the 8/2 um
 reference unit: 5 uA.
-7 um square cmim, the kit's
-smallest (74 fF), crosses the
-sense inverter in about 26 ns.
+7.3 um square cmim (81 fF)
+crosses the sense inverter
+in about 28 ns.
 Sense inverters at L = 1 um
 limit the crossing current.} 1600 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP_ONC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=CON}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=QB}
 C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=C_ON model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=C_ON model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 0 {name=l61 lab=CON}
 C {lab_pin.sym} 2000 -170 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP_ONI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -110,9 +110,8 @@ C {lab_pin.sym} 1780 200 0 0 {name=l68 lab=CON}
 C {lab_pin.sym} 1820 230 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l70 lab=VSS}
 T {Off timer, runs while Q is low} 2600 -600 0 0 0.3 0.3 {}
-T {As the on timer. R clears it too,
-so the forced gap is timed
-from the end of the edge pulse.} 2600 400 0 0 0.25 0.25 {}
+T {As the on timer, and held
+cleared while EN_INT is low} 2600 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=MP_OFC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 0 {name=l71 lab=VDD}
 C {lab_pin.sym} 2580 -200 0 0 {name=l72 lab=IREF}
@@ -130,10 +129,10 @@ C {lab_pin.sym} 2620 230 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 2620 200 0 0 {name=l82 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 200 0 0 {name=MN_OFC2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 170 0 0 {name=l83 lab=COF}
-C {lab_pin.sym} 2780 200 0 0 {name=l84 lab=R}
+C {lab_pin.sym} 2780 200 0 0 {name=l84 lab=ENB}
 C {lab_pin.sym} 2820 230 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C_OF model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C_OF model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -230 0 0 {name=l87 lab=COF}
 C {lab_pin.sym} 3000 -170 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -200 0 0 {name=MP_OFI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
