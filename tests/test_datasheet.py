@@ -190,15 +190,39 @@ def test_plot_caption_from_the_png(tmp_path):
         datasheet.png_description(str(path))
 
 
-def test_powerup_record(tmp_path):
-    path = tmp_path / "powerup.md"
-    path.write_text("| Corner | VC (V) | Pulses | Longest | Highest |\n|---|---|---|---|---|\n"
-                    "| tt | 0.75 | 9 | 268.93 | 3.2668 |\n| slow_hot | 0.75 | 8 | 914.5 | 2.9697 |\n")
-    assert datasheet.powerup_summary(str(path)) == {0.75: [("tt", 9, 268.93), ("slow_hot", 8, 914.5)]}
-    with open(path, "a") as handle:
-        handle.write("| fast_hot | 0.75 | failed: no record | | |\n")
-    with pytest.raises(DatasheetError, match="cannot read"):
-        datasheet.powerup_summary(str(path))
+def supervision_rows():
+    return {"powerup_pulses": ({"max": 0}, None), "brownout_recovery_pulse": ({"min": 20}, None)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_corner_takes_the_binding_side_in_both_orders(order):
+    entries = [{"row": name, "corner": "tt", "statistic": "", "value": value, "folder": "run"}
+               for name, value in (("powerup_pulses", 0), ("powerup_pulses", 2),
+                                   ("brownout_recovery_pulse", 180.0), ("brownout_recovery_pulse", 90.0))]
+    entries = entries[::order]
+    assert datasheet.worst_by_corner(entries, supervision_rows(), "powerup_pulses") == {"tt": (2, "run")}
+    assert datasheet.worst_by_corner(entries, supervision_rows(), "brownout_recovery_pulse") == {"tt": (90.0, "run")}
+
+
+def test_row_columns_need_every_corner():
+    entries = [{"row": "powerup_pulses", "corner": "tt", "statistic": "", "value": 0, "folder": "run"}]
+    lines = datasheet.row_columns(entries, supervision_rows(), ["tt"], {"run": "make check"},
+                                  ["powerup_pulses"], ["g"])
+    assert lines == [["tt", "0", "make check"]]
+    with pytest.raises(DatasheetError, match="slow_hot"):
+        datasheet.row_columns(entries, supervision_rows(), ["tt", "slow_hot"], {"run": "make check"},
+                              ["powerup_pulses"], ["g"])
+
+
+def test_post_figures(tmp_path):
+    folder = tmp_path / "run" / "spec" / "supply_ok" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("vref_ok_v = 0.912\niref_ok_ua = 4.85\n")
+    _, figures = datasheet.post_figures([str(tmp_path / "run")], "supply_ok", "tt")
+    assert figures == {"vref_ok_v": 0.912, "iref_ok_ua": 4.85}
+    (folder / "post.log").write_text("vref_ok_v = 0.912\npost supply_ok: no record\n")
+    with pytest.raises(DatasheetError, match="not a figure line"):
+        datasheet.post_figures([str(tmp_path / "run")], "supply_ok", "tt")
 
 
 def test_jitter_table_is_taken_from_the_record():

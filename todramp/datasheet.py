@@ -32,6 +32,7 @@ SINGLE_RUN = {"logic": "Icarus, no analog corner",
               "flow": "the kit's slow and fast Liberty, no analog corner"}
 PLOTS = [("waveform_typ.png", "Ramp, HYST and PWM"),
          ("transfer_corners.png", "Transfer curve"),
+         ("supervision.png", "Power-up and brown-out"),
          ("delay_vcm.png", "PWM comparator delay"),
          ("offset_histogram.png", "PWM comparator offset")]
 
@@ -358,6 +359,59 @@ def runt_table(folders, corners, commands):
     return lines
 
 
+def post_figures(folders, bench, where):
+    """The figures that a bench's post script printed for one run."""
+    folder, path = find_record(folders, bench, where, "post.log")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())
+            if not match:
+                raise DatasheetError(f"{path}:{number}: not a figure line")
+            figures[match[1]] = float(match[2])
+    return folder, figures
+
+
+def worst_by_corner(values, rows, name):
+    """Worst value of a row at each corner over its conditions, by the side its limit binds."""
+    if name not in rows:
+        raise DatasheetError(f"no row {name} in the configurations")
+    spec = rows[name][0]
+    pick = max if "max" in spec else min
+    found = {}
+    for entry in values:
+        if entry["row"] == name and not entry["statistic"]:
+            found.setdefault(entry["corner"], []).append(entry)
+    return {corner: (pick(e["value"] for e in entries), entries[0]["folder"])
+            for corner, entries in found.items()}
+
+
+def row_columns(values, rows, corners, commands, names, formats):
+    """One line per corner with the worst value of each named row and the runs used."""
+    columns = [worst_by_corner(values, rows, name) for name in names]
+    lines = []
+    for corner in corners:
+        if not all(corner in column for column in columns):
+            missing = [name for name, column in zip(names, columns) if corner not in column]
+            raise DatasheetError(f"no figure of {', '.join(missing)} at {corner}")
+        runs = sorted({commands[column[corner][1]] for column in columns})
+        lines.append([corner] + [format(column[corner][0], spec) for column, spec in zip(columns, formats)]
+                     + [", ".join(runs)])
+    return lines
+
+
+def threshold_table(folders, values, rows, corners, commands):
+    lines = row_columns(values, rows, corners, commands, ["uvlo_rise", "uvlo_fall", "uvlo_hysteresis"],
+                        [".3f", ".3f", ".3f"])
+    for line in lines:
+        folder, figures = post_figures(folders, "supply_ok", line[0])
+        for name in ("vref_ok_v", "iref_ok_ua"):
+            if name not in figures:
+                raise DatasheetError(f"{folder}: the supply_ok run at {line[0]} printed no {name}")
+        line[4:4] = [f"{figures['vref_ok_v']:.3f}", f"{figures['iref_ok_ua']:.2f}"]
+    return lines
+
+
 # ------------------------------------------------------------------
 # Area
 # ------------------------------------------------------------------
@@ -448,25 +502,6 @@ def area_table(root, folders, config, commands):
 # Records in runs/ and the README
 # ------------------------------------------------------------------
 
-def powerup_summary(path):
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.startswith("|")]
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from error
-    cases = {}
-    for line in lines[2:]:
-        fields = [cell.strip() for cell in line.strip("|").split("|")]
-        try:
-            corner, control, pulses, longest = fields[0], float(fields[1]), int(fields[2]), float(fields[3])
-        except (IndexError, ValueError) as error:
-            raise DatasheetError(f"{path}: cannot read {line!r}") from error
-        cases.setdefault(control, []).append((corner, pulses, longest))
-    if not cases:
-        raise DatasheetError(f"{path}: no power-up case")
-    return cases
-
-
 def readme_parts(root):
     path = os.path.join(root, "README.md")
     try:
@@ -543,7 +578,6 @@ def build(root, folders):
     transfer_lines = transfer_table(folders, corners, commands)
     runt_lines = runt_table(folders, corners, commands)
     area_lines, ratios = area_table(root, folders, main, commands)
-    powerup = powerup_summary(os.path.join(root, "runs", "powerup.md"))
     diagram, ports = readme_parts(root)
     jitter_path = os.path.join(root, "runs", "jitter.md")
     drawn = " and ".join(main.drawn)
@@ -595,7 +629,7 @@ def build(root, folders):
     out += ["## 5 Typical waveforms and comparator", "",
             "The plots below show the generator at typical and the PWM comparator alone.", ""]
     for name, label in PLOTS:
-        if name != "transfer_corners.png":
+        if name not in ("transfer_corners.png", "supervision.png"):
             out += [figure(doc, name, label), ""]
 
     # area
@@ -610,27 +644,54 @@ def build(root, folders):
             "![Drawn core](layout_core.png)", "",
             "*The drawn PWM comparator and threshold string at the same scale (make plot).*", ""]
 
-    # enable and power-up
-    out += ["## 7 Enable and power-up", "",
-            "EN must stay low until VDD is within 3.0 to 3.6 V, because no supply-good gate is built. "
+    # supervision
+    thresholds_lines = threshold_table(folders, values, rows, corners, commands)
+    system_lines = row_columns(values, rows, corners, commands,
+                               ["powerup_pulses", "brownout_pulses", "brownout_recovery_pulse",
+                                "ref_loss_high", "ref_loss_late_high"], ["g", "g", ".0f", ".0f", ".0f"])
+    out += ["## 7 Enable and supervision", "",
+            "PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising "
+            "undervoltage threshold with VREF above its presence level and the IREF copy above its own, "
+            "and falls when VDD drops below the falling threshold or either reference is lost. While "
+            "EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, "
+            "so the first pulse after enable, power-up or recovery starts on the first falling ramp. "
             "A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses "
-            "and low_vc_pulses). The power-up case with EN tied to VDD during a 10 us supply ramp is "
-            "summarized below from make powerup (runs/powerup.md, extracted core).", ""]
-    summary = []
-    for control, entries in sorted(powerup.items()):
-        counts = [pulses for _, pulses, _ in entries]
-        span = f"{min(counts)}" if min(counts) == max(counts) else f"{min(counts)} to {max(counts)}"
-        summary.append([f"{control:g}", span,
-                        f"{max(longest for _, _, longest in entries):.0f}", ", ".join(c for c, _, _ in entries)])
-    out += [table(["VC (V)", "Pulses before VDD settles", "Longest pulse (ns)", "Corners"], summary), ""]
+            "and low_vc_pulses). EN can therefore be tied to VDD.", "",
+            "The thresholds of the supply_ok cell alone are listed below. The undervoltage thresholds "
+            "come from a slow supply sweep with VREF settled, the VREF and IREF levels are those at "
+            "which SOK falls as each reference is lowered slowly.", "",
+            table(["Corner", "UVLO rising (V)", "UVLO falling (V)", "Hysteresis (V)", "VREF level (V)",
+                   "IREF level (uA)", "Run"], thresholds_lines), "",
+            "The whole generator was run through the cases below at every corner, at VC = 0.75 V unless "
+            "stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with "
+            "EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses "
+            "that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V "
+            "at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back "
+            "above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source "
+            "removed while PWM is high or halfway up a ramp.", "",
+            table(["Corner", "Power-up pulses", "Brown-out pulses", "First pulse after recovery (ns)",
+                   "Longest PWM high after a loss (ns)", "PWM high 2 to 5 us after a loss (ns)", "Run"],
+                  system_lines), "",
+            figure(doc, "supervision.png", "Power-up and brown-out"), ""]
 
-    # runt band
-    out += ["## 8 Runt band", "",
-            "A VC between a threshold and the ramp valley or peak gives runt pulses or drops the pulse, and "
-            "must be avoided. The bands below come from the valley, peak and selected tap voltages of the "
-            "generator runs at VC = 0.75 V. Beyond the ramp, PWM stays low (VC below the valley) or high "
-            "(VC above the peak). The sweep of make sweep records a case in each band and beyond each end at tt "
-            "(runs/sweep_tt.txt).", "",
+    # minimum pulse and maximum duty
+    pulse_lines = row_columns(values, rows, corners, commands,
+                              ["min_on", "min_off", "forced_gap", "min_high", "min_low", "max_duty"],
+                              [".1f", ".1f", ".1f", ".1f", ".1f", ".1f"])
+    out += ["## 8 Minimum pulse and maximum duty", "",
+            "Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because "
+            "pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. "
+            "No pulse or gap is ever removed, so a VC above the peak gives the maximum duty rather than "
+            "PWM held high. The timers run from IREF copies into cmim capacitors. The stretched pulse, "
+            "gap and forced gap of the cell alone and the shortest PWM pulse and gap of the whole "
+            "generator over the runt cases (VC in both bands and beyond both ends) are listed below, "
+            "with the duty at VC = 1.30 V.", "",
+            table(["Corner", "Cell minimum on (ns)", "Cell minimum off (ns)", "Cell forced gap (ns)",
+                   "Shortest PWM high (ns)", "Shortest PWM low (ns)", "Duty at VC = 1.30 V (%)", "Run"],
+                  pulse_lines), "",
+            "A VC between a threshold and the ramp valley or peak gives stretched pulses or gaps of the "
+            "minimum length instead of runts. The bands below come from the valley, peak and selected "
+            "tap voltages of the generator runs at VC = 0.75 V.", "",
             table(["Corner", "Valley (V)", "VL (V)", "VH (V)", "Peak (V)", "Lower band (V)",
                    "Upper band (V)", "Run"], runt_lines), ""]
 
@@ -661,7 +722,7 @@ def build(root, folders):
             "- supply noise and ground bounce",
             "- ESD structures and pads",
             "- aging",
-            "- power-up beyond the listed case of section 7",
+            "- supply ramps, dips and reference losses other than the cases of section 7",
             "- the synchronization input and slope compensation, which are not built", ""]
     return "\n".join(out)
 

@@ -20,6 +20,16 @@ PWM comparator compares the ramp with VC, and an inverter chain drives the gate-
 input. An arming latch in the control logic starts the first pulse on the first falling
 ramp after enable, so an EN glitch or a VC below the valley gives no pulse.
 
+A supervision cell, supply_ok, gives SOK, which is high only while VDD is above an
+undervoltage threshold with hysteresis (ratiometric to VREF through an rppd divider),
+VREF is above about 0.9 V, and the IREF copy is above about half its nominal value.
+The control logic runs from the internal enable EN_INT = EN and SOK, so a supply dip,
+a lost reference or a power-up with EN tied to VDD all act like EN held low. A
+pulse stage, pulse_limit, between the control logic and the output buffer stretches
+every PWM pulse and every gap to at least 20 ns from their own edges and forces a gap
+at each ramp peak, so no runt reaches the gate driver and the duty stays below 97 %.
+EN_INT acts again at the buffer input, after that stage.
+
 ```
   IREF --> ramp_mirror --+-- 10 uA ------------------+----------------- RAMP
                          +-- tail and bias copies    |                    |
@@ -29,8 +39,9 @@ ramp after enable, so an EN glitch or a VC below the valley gives no pulse.
   VREF --> threshold_string --VREF, VL--> tap_select --VTH--> hyst_comparator --HYST--+
                                               ^ SELH, SELL                            |
                                               +-------------- pwm_ctrl <--------------+
-  EN ---------------------------------------------------------^   ^   | RESET, GATE
-  VC --> pwm_comparator (RAMP against VC) --CMP-------------------+   +--> output_buffer --> PWM
+  EN ---------------------------------------------------------^   ^   ^   | GATE, EN_INT
+  VDD, VREF, IREF --> supply_ok --SOK (pin)----------------------+   |   |
+  VC --> pwm_comparator (RAMP against VC) --CMP--------------------+   +--> pulse_limit --> output_buffer --> PWM
 ```
 
 The ports of todramp_pwm are listed below.
@@ -43,14 +54,16 @@ The ports of todramp_pwm are listed below.
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
 | PWM | output | rail to rail, high turns the external switch on |
+| SOK | output | CMOS at VDD, high while the supervision allows switching |
 
 ### 1.1 Control logic
 
 The control logic pwm_ctrl is combinational apart from ARMED, which is set by the
-first rising edge of HYST after enable and cleared while EN is low. Its outputs for
+first rising edge of HYST after enable and cleared while EN_INT is low. EN_INT is EN
+and SOK, and is also an output, for pulse_limit and the output buffer. The outputs for
 each input state are listed below (x means either level).
 
-| EN | HYST | CMP | ARMED | RESET | SELH | SELL | GATE |
+| EN_INT | HYST | CMP | ARMED | RESET | SELH | SELL | GATE |
 |---|---|---|---|---|---|---|---|
 | 0 | x | x | cleared to 0 | 1 | 1 | 0 | 0 |
 | 1 | 0 | x | 0, before the first HYST rise | 0 | 1 | 0 | 0 |
@@ -62,7 +75,7 @@ each input state are listed below (x means either level).
 In the transistor cell ARMED is a set-reset latch set while HYST is high, whereas the
 RTL (rtl/pwm_ctrl.sv) sets a flop on the rising edge of HYST. The two agree in every
 sequence in which HYST is low at enable, and it always is, because the ramp is held at
-ground while EN is low. The stock OpenROAD flow (make flow) proves the RTL and its
+ground while EN_INT is low. The stock OpenROAD flow (make flow) proves the RTL and its
 timing with the kit's 1.2 V standard cells, while the IP itself uses the sg13_hv gates
 of the pwm_ctrl leaf cell.
 
