@@ -78,9 +78,9 @@ v_phase   phase 0  pwl(0 0  {t_powered} 0  {t_powered + 1n} 1  {t_top} 1  {t_top
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-* The regenerative edges of SOK kick the 0.4 ns VREF network and stop the
-* run with 'timestep too small'. A 1 Tohm shunt on every node cures it.
-.option rshunt=1e12
+* Gear alone stops with 'timestep too small' at the regenerative edges of
+* SOK. A 1 Tohm shunt on every node and a 10 pA abstol let every corner pass.
+.option rshunt=1e12 abstol=1e-11
 .tran 2n {t_stop} 0 10n
 
 .control
