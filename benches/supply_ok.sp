@@ -78,8 +78,9 @@ v_phase   phase 0  pwl(0 0  {t_powered} 0  {t_powered + 1n} 1  {t_top} 1  {t_top
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-* Gear alone stops with 'timestep too small' at the regenerative edges of
-* SOK. A 1 Tohm shunt on every node and a 10 pA abstol let every corner pass.
+* The IREF pin climbs from about -22 V within ns once the mirror cascode
+* conducts at power-up. A 1 Tohm shunt on every node and a 10 pA abstol keep
+* that step from stopping the run with 'timestep too small'.
 .option rshunt=1e12 abstol=1e-11
 .tran 2n {t_stop} 0 10n
 

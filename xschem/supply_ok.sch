@@ -14,7 +14,7 @@ C {iopin.sym} -380 -900 0 0 {name=p4 lab=SOK}
 C {iopin.sym} -380 -880 0 0 {name=p5 lab=VSS}
 T {Divider of VDD} -100 -1000 0 0 0.3 0.3 {}
 T {34 equal rppd units of 0.5/75 um (about 38 kohm), 2.5 uA at 3.3 V} -100 -970 0 0 0.25 0.25 {}
-T {SENSE = VREF at VDD = 1.2 * 34/15 = 2.72 V rising and 1.2 * 34/16 = 2.55 V falling} -100 -945 0 0 0.25 0.25 {}
+T {SENSE = VREF at VDD = 1.2 * 34/15 = 2.72 V rising, and 1.2 * 32/15 = 2.56 V falling with R33 and R34 shorted} -100 -945 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -800 0 0 {name=R0 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -830 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 0 -770 0 0 {name=l2 lab=VSS}
@@ -62,14 +62,14 @@ C {sg13g2_pr/rppd.sym} 1680 -800 0 0 {name=R14 w=0.5e-6 l=75e-6 model=rppd body=
 C {lab_pin.sym} 1680 -830 0 0 {name=l29 lab=DIV14}
 C {lab_pin.sym} 1680 -770 0 0 {name=l30 lab=DIV13}
 C {sg13g2_pr/rppd.sym} 1800 -800 0 0 {name=R15 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 -830 0 0 {name=l31 lab=RISE_TAP}
+C {lab_pin.sym} 1800 -830 0 0 {name=l31 lab=SENSE}
 C {lab_pin.sym} 1800 -770 0 0 {name=l32 lab=DIV14}
 C {sg13g2_pr/rppd.sym} 1920 -800 0 0 {name=R16 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 -830 0 0 {name=l33 lab=FALL_TAP}
-C {lab_pin.sym} 1920 -770 0 0 {name=l34 lab=RISE_TAP}
+C {lab_pin.sym} 1920 -830 0 0 {name=l33 lab=DIV16}
+C {lab_pin.sym} 1920 -770 0 0 {name=l34 lab=SENSE}
 C {sg13g2_pr/rppd.sym} 2040 -800 0 0 {name=R17 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2040 -830 0 0 {name=l35 lab=DIV17}
-C {lab_pin.sym} 2040 -770 0 0 {name=l36 lab=FALL_TAP}
+C {lab_pin.sym} 2040 -770 0 0 {name=l36 lab=DIV16}
 C {sg13g2_pr/rppd.sym} 2160 -800 0 0 {name=R18 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2160 -830 0 0 {name=l37 lab=DIV18}
 C {lab_pin.sym} 2160 -770 0 0 {name=l38 lab=DIV17}
@@ -125,271 +125,225 @@ C {sg13g2_pr/rppd.sym} 4200 -800 0 0 {name=R35 w=0.5e-6 l=75e-6 model=rppd body=
 C {lab_pin.sym} 4200 -830 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 4200 -770 0 0 {name=l72 lab=VSS}
 T {dummy} 4220 -750 0 0 0.2 0.2 {}
-T {Tap select} -100 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -480 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -510 0 0 {name=l73 lab=RISE_TAP}
+T {Hysteresis} -100 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} -20 -480 0 0 {name=l74 lab=SOKB}
-C {lab_pin.sym} 20 -450 0 0 {name=l75 lab=SENSE}
-C {lab_pin.sym} 20 -480 0 0 {name=l76 lab=VSS}
-T {rising tap while SOK is low} 60 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -320 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -350 0 0 {name=l77 lab=FALL_TAP}
-C {lab_pin.sym} -20 -320 0 0 {name=l78 lab=SOK}
-C {lab_pin.sym} 20 -290 0 0 {name=l79 lab=SENSE}
-C {lab_pin.sym} 20 -320 0 0 {name=l80 lab=VSS}
-T {falling tap while SOK is high} 60 -340 0 0 0.25 0.25 {}
-T {Gates at VDD pass taps up to about VDD - 1 V.} -100 -230 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 -450 0 0 {name=l75 lab=DIV32}
+C {lab_pin.sym} 20 -480 0 0 {name=l76 lab=VDD}
+T {shorts R33 and R34 while SOK is high} 60 -500 0 0 0.25 0.25 {}
+T {One switch on the divider keeps the feedback positive at every SOK level. Switches from} -100 -390 0 0 0.25 0.25 {}
+T {two taps to SENSE act as source followers while SOKB is between the rails and hold SENSE at VREF.} -100 -370 0 0 0.25 0.25 {}
 T {Bias from IREF} 600 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -480 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -510 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 680 -480 0 0 {name=l82 lab=IREF}
-C {lab_pin.sym} 720 -450 0 0 {name=l83 lab=NBIAS}
-C {lab_pin.sym} 720 -480 0 0 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -480 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -510 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 680 -480 0 0 {name=l78 lab=IREF}
+C {lab_pin.sym} 720 -450 0 0 {name=l79 lab=NBIAS}
+C {lab_pin.sym} 720 -480 0 0 {name=l80 lab=VDD}
 T {1.4 uA, 1/8 of the 8/2 reference} 760 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -320 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -350 0 0 {name=l85 lab=NBIAS}
-C {lab_pin.sym} 680 -320 0 0 {name=l86 lab=NBIAS}
-C {lab_pin.sym} 720 -290 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 720 -320 0 0 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -320 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -350 0 0 {name=l81 lab=NBIAS}
+C {lab_pin.sym} 680 -320 0 0 {name=l82 lab=NBIAS}
+C {lab_pin.sym} 720 -290 0 0 {name=l83 lab=VSS}
+C {lab_pin.sym} 720 -320 0 0 {name=l84 lab=VSS}
 T {diode} 760 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 -190 0 0 {name=l89 lab=TAIL}
-C {lab_pin.sym} 680 -160 0 0 {name=l90 lab=NBIAS}
-C {lab_pin.sym} 720 -130 0 0 {name=l91 lab=VSS}
-C {lab_pin.sym} 720 -160 0 0 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -190 0 0 {name=l85 lab=TAIL}
+C {lab_pin.sym} 680 -160 0 0 {name=l86 lab=NBIAS}
+C {lab_pin.sym} 720 -130 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 720 -160 0 0 {name=l88 lab=VSS}
 T {tail 4x, 5.7 uA} 760 -180 0 0 0.25 0.25 {}
 T {Comparator, NMOS pair at the 1.2 V common mode} 1300 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -320 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -350 0 0 {name=l93 lab=STAGE1}
-C {lab_pin.sym} 1380 -320 0 0 {name=l94 lab=SENSE}
-C {lab_pin.sym} 1420 -290 0 0 {name=l95 lab=TAIL}
-C {lab_pin.sym} 1420 -320 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -320 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -350 0 0 {name=l89 lab=STAGE1}
+C {lab_pin.sym} 1380 -320 0 0 {name=l90 lab=SENSE}
+C {lab_pin.sym} 1420 -290 0 0 {name=l91 lab=TAIL}
+C {lab_pin.sym} 1420 -320 0 0 {name=l92 lab=VSS}
 T {pair area for a 15 mV VDD sigma} 1460 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -320 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -350 0 0 {name=l97 lab=MIRROR}
-C {lab_pin.sym} 1680 -320 0 0 {name=l98 lab=VREF}
-C {lab_pin.sym} 1720 -290 0 0 {name=l99 lab=TAIL}
-C {lab_pin.sym} 1720 -320 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -480 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -510 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 1680 -480 0 0 {name=l102 lab=MIRROR}
-C {lab_pin.sym} 1720 -450 0 0 {name=l103 lab=MIRROR}
-C {lab_pin.sym} 1720 -480 0 0 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -320 0 0 {name=M6 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -350 0 0 {name=l93 lab=MIRROR}
+C {lab_pin.sym} 1680 -320 0 0 {name=l94 lab=VREF}
+C {lab_pin.sym} 1720 -290 0 0 {name=l95 lab=TAIL}
+C {lab_pin.sym} 1720 -320 0 0 {name=l96 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -480 0 0 {name=M7 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -510 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 1680 -480 0 0 {name=l98 lab=MIRROR}
+C {lab_pin.sym} 1720 -450 0 0 {name=l99 lab=MIRROR}
+C {lab_pin.sym} 1720 -480 0 0 {name=l100 lab=VDD}
 T {long loads for matching} 1760 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -480 0 0 {name=M9 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -510 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 1380 -480 0 0 {name=l106 lab=MIRROR}
-C {lab_pin.sym} 1420 -450 0 0 {name=l107 lab=STAGE1}
-C {lab_pin.sym} 1420 -480 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -480 0 0 {name=M10 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -510 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 2080 -480 0 0 {name=l110 lab=STAGE1}
-C {lab_pin.sym} 2120 -450 0 0 {name=l111 lab=STAGE2}
-C {lab_pin.sym} 2120 -480 0 0 {name=l112 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -480 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -510 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 1380 -480 0 0 {name=l102 lab=MIRROR}
+C {lab_pin.sym} 1420 -450 0 0 {name=l103 lab=STAGE1}
+C {lab_pin.sym} 1420 -480 0 0 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -480 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -510 0 0 {name=l105 lab=VDD}
+C {lab_pin.sym} 2080 -480 0 0 {name=l106 lab=STAGE1}
+C {lab_pin.sym} 2120 -450 0 0 {name=l107 lab=STAGE2}
+C {lab_pin.sym} 2120 -480 0 0 {name=l108 lab=VDD}
 T {load W/L, a quarter of the gate} 2160 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -320 0 0 {name=M11 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -350 0 0 {name=l113 lab=STAGE2}
-C {lab_pin.sym} 2080 -320 0 0 {name=l114 lab=NBIAS}
-C {lab_pin.sym} 2120 -290 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 2120 -320 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -320 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -350 0 0 {name=l109 lab=STAGE2}
+C {lab_pin.sym} 2080 -320 0 0 {name=l110 lab=NBIAS}
+C {lab_pin.sym} 2120 -290 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 2120 -320 0 0 {name=l112 lab=VSS}
 T {1.4 uA sink, IREF-derived} 2160 -340 0 0 0.25 0.25 {}
 T {Works down to VDD = 2.2 V: the mirror node sits at VDD - 1.1 V, above the 1.2 V inputs.} 1300 -230 0 0 0.25 0.25 {}
-T {Schmitt trigger, LOW_SUPPLY high below the threshold} 2700 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -480 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -510 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 2780 -480 0 0 {name=l118 lab=STAGE2}
-C {lab_pin.sym} 2820 -450 0 0 {name=l119 lab=SCHMITT_P}
-C {lab_pin.sym} 2820 -480 0 0 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -320 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -350 0 0 {name=l121 lab=SCHMITT_P}
-C {lab_pin.sym} 2780 -320 0 0 {name=l122 lab=STAGE2}
-C {lab_pin.sym} 2820 -290 0 0 {name=l123 lab=LOW_SUPPLY}
-C {lab_pin.sym} 2820 -320 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -160 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -190 0 0 {name=l125 lab=LOW_SUPPLY}
-C {lab_pin.sym} 2780 -160 0 0 {name=l126 lab=STAGE2}
-C {lab_pin.sym} 2820 -130 0 0 {name=l127 lab=SCHMITT_N}
-C {lab_pin.sym} 2820 -160 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 0 {name=l129 lab=SCHMITT_N}
-C {lab_pin.sym} 2780 0 0 0 {name=l130 lab=STAGE2}
-C {lab_pin.sym} 2820 30 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 2820 0 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -430 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 3080 -400 0 0 {name=l134 lab=LOW_SUPPLY}
-C {lab_pin.sym} 3120 -370 0 0 {name=l135 lab=SCHMITT_P}
-C {lab_pin.sym} 3120 -400 0 0 {name=l136 lab=VDD}
-T {feedback} 3160 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 -80 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -110 0 0 {name=l137 lab=SCHMITT_N}
-C {lab_pin.sym} 3080 -80 0 0 {name=l138 lab=LOW_SUPPLY}
-C {lab_pin.sym} 3120 -50 0 0 {name=l139 lab=VDD}
-C {lab_pin.sym} 3120 -80 0 0 {name=l140 lab=VSS}
-T {feedback} 3160 -100 0 0 0.25 0.25 {}
-T {SOK must not linger between the rails: a slow SOKB limits the} 2700 80 0 0 0.25 0.25 {}
-T {rising tap switch to SOKB - Vth and pins SENSE at VREF.} 2700 100 0 0 0.25 0.25 {}
+T {LOW_SUPPLY high below the threshold} 2700 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -480 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -510 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 2780 -480 0 0 {name=l114 lab=STAGE2}
+C {lab_pin.sym} 2820 -450 0 0 {name=l115 lab=LOW_SUPPLY}
+C {lab_pin.sym} 2820 -480 0 0 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -320 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -350 0 0 {name=l117 lab=LOW_SUPPLY}
+C {lab_pin.sym} 2780 -320 0 0 {name=l118 lab=STAGE2}
+C {lab_pin.sym} 2820 -290 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 2820 -320 0 0 {name=l120 lab=VSS}
 T {VREF detector, VREF_LOW high below about 0.9 V} 3700 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -480 0 0 {name=M18 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -510 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 3780 -480 0 0 {name=l142 lab=IREF}
-C {lab_pin.sym} 3820 -450 0 0 {name=l143 lab=VREF_LOW}
-C {lab_pin.sym} 3820 -480 0 0 {name=l144 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -480 0 0 {name=M13 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3820 -510 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 3780 -480 0 0 {name=l122 lab=IREF}
+C {lab_pin.sym} 3820 -450 0 0 {name=l123 lab=VREF_LOW}
+C {lab_pin.sym} 3820 -480 0 0 {name=l124 lab=VDD}
 T {0.4 uA copy} 3860 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -320 0 0 {name=M19 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 -350 0 0 {name=l145 lab=VREF_LOW}
-C {lab_pin.sym} 3780 -320 0 0 {name=l146 lab=VREF}
-C {lab_pin.sym} 3820 -290 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 3820 -320 0 0 {name=l148 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -320 0 0 {name=M14 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3820 -350 0 0 {name=l125 lab=VREF_LOW}
+C {lab_pin.sym} 3780 -320 0 0 {name=l126 lab=VREF}
+C {lab_pin.sym} 3820 -290 0 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 3820 -320 0 0 {name=l128 lab=VSS}
 T {carries 0.4 uA at about 0.9 V} 3860 -340 0 0 0.25 0.25 {}
 T {A copy far above 10 uA (IREF pin below ground at low VDD) also reads low VREF.} 3700 -230 0 0 0.25 0.25 {}
 T {IREF detector, IREF_OK low below about half the reference} 4500 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -480 0 0 {name=M20 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -510 0 0 {name=l149 lab=VDD}
-C {lab_pin.sym} 4580 -480 0 0 {name=l150 lab=IREF}
-C {lab_pin.sym} 4620 -450 0 0 {name=l151 lab=IREF_OK}
-C {lab_pin.sym} 4620 -480 0 0 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -480 0 0 {name=M15 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -510 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 4580 -480 0 0 {name=l130 lab=IREF}
+C {lab_pin.sym} 4620 -450 0 0 {name=l131 lab=IREF_OK}
+C {lab_pin.sym} 4620 -480 0 0 {name=l132 lab=VDD}
 T {2.7 uA copy} 4660 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -320 0 0 {name=M21 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 -350 0 0 {name=l153 lab=IREF_OK}
-C {lab_pin.sym} 4580 -320 0 0 {name=l154 lab=VREF}
-C {lab_pin.sym} 4620 -290 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 4620 -320 0 0 {name=l156 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -320 0 0 {name=M16 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -350 0 0 {name=l133 lab=IREF_OK}
+C {lab_pin.sym} 4580 -320 0 0 {name=l134 lab=VREF}
+C {lab_pin.sym} 4620 -290 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 4620 -320 0 0 {name=l136 lab=VSS}
 T {about 1.2 uA, no VDD dependence} 4660 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -320 0 0 {name=M22 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -350 0 0 {name=l157 lab=IREF_OK}
-C {lab_pin.sym} 4880 -320 0 0 {name=l158 lab=IREF_LOW}
-C {lab_pin.sym} 4920 -290 0 0 {name=l159 lab=FEEDBACK}
-C {lab_pin.sym} 4920 -320 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4900 -160 0 0 {name=M23 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -190 0 0 {name=l161 lab=FEEDBACK}
-C {lab_pin.sym} 4880 -160 0 0 {name=l162 lab=VREF}
-C {lab_pin.sym} 4920 -130 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 4920 -160 0 0 {name=l164 lab=VSS}
-T {feedback, 0.3 of M21} 4960 -180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -480 0 0 {name=M24 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5320 -510 0 0 {name=l165 lab=VDD}
-C {lab_pin.sym} 5280 -480 0 0 {name=l166 lab=IREF_OK}
-C {lab_pin.sym} 5320 -450 0 0 {name=l167 lab=IREF_LOW}
-C {lab_pin.sym} 5320 -480 0 0 {name=l168 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -480 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5320 -510 0 0 {name=l137 lab=VDD}
+C {lab_pin.sym} 5280 -480 0 0 {name=l138 lab=IREF_OK}
+C {lab_pin.sym} 5320 -450 0 0 {name=l139 lab=IREF_LOW}
+C {lab_pin.sym} 5320 -480 0 0 {name=l140 lab=VDD}
 T {high trip point} 5360 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -320 0 0 {name=M25 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5320 -350 0 0 {name=l169 lab=IREF_LOW}
-C {lab_pin.sym} 5280 -320 0 0 {name=l170 lab=IREF_OK}
-C {lab_pin.sym} 5320 -290 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 5320 -320 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -320 0 0 {name=M18 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5320 -350 0 0 {name=l141 lab=IREF_LOW}
+C {lab_pin.sym} 5280 -320 0 0 {name=l142 lab=IREF_OK}
+C {lab_pin.sym} 5320 -290 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 5320 -320 0 0 {name=l144 lab=VSS}
 T {The sink is gated by VREF, not VDD: a VDD-gated sink spreads 3.5 times over the corners.} 4500 -80 0 0 0.25 0.25 {}
 T {Output, SOK = not LOW_SUPPLY and not VREF_LOW and not IREF_LOW} 5900 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -480 0 0 {name=M26 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 -510 0 0 {name=l173 lab=VDD}
-C {lab_pin.sym} 5980 -480 0 0 {name=l174 lab=LOW_SUPPLY}
-C {lab_pin.sym} 6020 -450 0 0 {name=l175 lab=NOR_1}
-C {lab_pin.sym} 6020 -480 0 0 {name=l176 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -480 0 0 {name=M19 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -510 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 5980 -480 0 0 {name=l146 lab=LOW_SUPPLY}
+C {lab_pin.sym} 6020 -450 0 0 {name=l147 lab=NOR_1}
+C {lab_pin.sym} 6020 -480 0 0 {name=l148 lab=VDD}
 T {series PMOS widened} 6060 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -320 0 0 {name=M27 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 -350 0 0 {name=l177 lab=NOR_1}
-C {lab_pin.sym} 5980 -320 0 0 {name=l178 lab=VREF_LOW}
-C {lab_pin.sym} 6020 -290 0 0 {name=l179 lab=NOR_2}
-C {lab_pin.sym} 6020 -320 0 0 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -160 0 0 {name=M28 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 -190 0 0 {name=l181 lab=NOR_2}
-C {lab_pin.sym} 5980 -160 0 0 {name=l182 lab=IREF_LOW}
-C {lab_pin.sym} 6020 -130 0 0 {name=l183 lab=GOOD}
-C {lab_pin.sym} 6020 -160 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=M29 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 -30 0 0 {name=l185 lab=GOOD}
-C {lab_pin.sym} 6280 0 0 0 {name=l186 lab=LOW_SUPPLY}
-C {lab_pin.sym} 6320 30 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 6320 0 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6500 0 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6520 -30 0 0 {name=l189 lab=GOOD}
-C {lab_pin.sym} 6480 0 0 0 {name=l190 lab=VREF_LOW}
-C {lab_pin.sym} 6520 30 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 6520 0 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6700 0 0 0 {name=M31 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6720 -30 0 0 {name=l193 lab=GOOD}
-C {lab_pin.sym} 6680 0 0 0 {name=l194 lab=IREF_LOW}
-C {lab_pin.sym} 6720 30 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 6720 0 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -480 0 0 {name=M32 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7020 -510 0 0 {name=l197 lab=VDD}
-C {lab_pin.sym} 6980 -480 0 0 {name=l198 lab=GOOD}
-C {lab_pin.sym} 7020 -450 0 0 {name=l199 lab=SOKB}
-C {lab_pin.sym} 7020 -480 0 0 {name=l200 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7000 -320 0 0 {name=M33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7020 -350 0 0 {name=l201 lab=SOKB}
-C {lab_pin.sym} 6980 -320 0 0 {name=l202 lab=GOOD}
-C {lab_pin.sym} 7020 -290 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 7020 -320 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -480 0 0 {name=M34 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7320 -510 0 0 {name=l205 lab=VDD}
-C {lab_pin.sym} 7280 -480 0 0 {name=l206 lab=SOKB}
-C {lab_pin.sym} 7320 -450 0 0 {name=l207 lab=SOK}
-C {lab_pin.sym} 7320 -480 0 0 {name=l208 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -320 0 0 {name=M20 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -350 0 0 {name=l149 lab=NOR_1}
+C {lab_pin.sym} 5980 -320 0 0 {name=l150 lab=VREF_LOW}
+C {lab_pin.sym} 6020 -290 0 0 {name=l151 lab=NOR_2}
+C {lab_pin.sym} 6020 -320 0 0 {name=l152 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -160 0 0 {name=M21 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 -190 0 0 {name=l153 lab=NOR_2}
+C {lab_pin.sym} 5980 -160 0 0 {name=l154 lab=IREF_LOW}
+C {lab_pin.sym} 6020 -130 0 0 {name=l155 lab=GOOD}
+C {lab_pin.sym} 6020 -160 0 0 {name=l156 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=M22 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -30 0 0 {name=l157 lab=GOOD}
+C {lab_pin.sym} 6280 0 0 0 {name=l158 lab=LOW_SUPPLY}
+C {lab_pin.sym} 6320 30 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 6320 0 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6500 0 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6520 -30 0 0 {name=l161 lab=GOOD}
+C {lab_pin.sym} 6480 0 0 0 {name=l162 lab=VREF_LOW}
+C {lab_pin.sym} 6520 30 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 6520 0 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6700 0 0 0 {name=M24 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 -30 0 0 {name=l165 lab=GOOD}
+C {lab_pin.sym} 6680 0 0 0 {name=l166 lab=IREF_LOW}
+C {lab_pin.sym} 6720 30 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 6720 0 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7000 -480 0 0 {name=M25 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7020 -510 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 6980 -480 0 0 {name=l170 lab=GOOD}
+C {lab_pin.sym} 7020 -450 0 0 {name=l171 lab=SOKB}
+C {lab_pin.sym} 7020 -480 0 0 {name=l172 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7000 -320 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7020 -350 0 0 {name=l173 lab=SOKB}
+C {lab_pin.sym} 6980 -320 0 0 {name=l174 lab=GOOD}
+C {lab_pin.sym} 7020 -290 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 7020 -320 0 0 {name=l176 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 -480 0 0 {name=M27 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 7320 -510 0 0 {name=l177 lab=VDD}
+C {lab_pin.sym} 7280 -480 0 0 {name=l178 lab=SOKB}
+C {lab_pin.sym} 7320 -450 0 0 {name=l179 lab=SOK}
+C {lab_pin.sym} 7320 -480 0 0 {name=l180 lab=VDD}
 T {drives about 30 fF and C1} 7360 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -320 0 0 {name=M35 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7320 -350 0 0 {name=l209 lab=SOK}
-C {lab_pin.sym} 7280 -320 0 0 {name=l210 lab=SOKB}
-C {lab_pin.sym} 7320 -290 0 0 {name=l211 lab=VSS}
-C {lab_pin.sym} 7320 -320 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -320 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7320 -350 0 0 {name=l181 lab=SOK}
+C {lab_pin.sym} 7280 -320 0 0 {name=l182 lab=SOKB}
+C {lab_pin.sym} 7320 -290 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 7320 -320 0 0 {name=l184 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 7600 -320 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
-C {lab_pin.sym} 7600 -350 0 0 {name=l213 lab=SOK}
-C {lab_pin.sym} 7600 -290 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 7600 -350 0 0 {name=l185 lab=SOK}
+C {lab_pin.sym} 7600 -290 0 0 {name=l186 lab=VSS}
 T {54 fF hold-down} 7620 -270 0 0 0.2 0.2 {}
 T {Below about 0.6 V nothing conducts and SOK follows its capacitance. C1 outweighs the} 5900 100 0 0 0.25 0.25 {}
 T {load PMOS gates that tie SOK to VDD, so SOK stays under 0.15 VDD while VDD ramps.} 5900 120 0 0 0.25 0.25 {}
 T {Estimated wire loads} -100 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l215 lab=SENSE}
-C {lab_pin.sym} 0 350 0 0 {name=l216 lab=VSS}
+C {lab_pin.sym} 0 290 0 0 {name=l187 lab=SENSE}
+C {lab_pin.sym} 0 350 0 0 {name=l188 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 120 320 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 290 0 0 {name=l217 lab=STAGE1}
-C {lab_pin.sym} 120 350 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 120 290 0 0 {name=l189 lab=STAGE1}
+C {lab_pin.sym} 120 350 0 0 {name=l190 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 240 320 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l219 lab=STAGE2}
-C {lab_pin.sym} 240 350 0 0 {name=l220 lab=VSS}
+C {lab_pin.sym} 240 290 0 0 {name=l191 lab=STAGE2}
+C {lab_pin.sym} 240 350 0 0 {name=l192 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 360 320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 290 0 0 {name=l221 lab=VREF_LOW}
-C {lab_pin.sym} 360 350 0 0 {name=l222 lab=VSS}
+C {lab_pin.sym} 360 290 0 0 {name=l193 lab=VREF_LOW}
+C {lab_pin.sym} 360 350 0 0 {name=l194 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 480 320 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l223 lab=IREF_OK}
-C {lab_pin.sym} 480 350 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 480 290 0 0 {name=l195 lab=IREF_OK}
+C {lab_pin.sym} 480 350 0 0 {name=l196 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 290 0 0 {name=l225 lab=LOW_SUPPLY}
-C {lab_pin.sym} 600 350 0 0 {name=l226 lab=VSS}
+C {lab_pin.sym} 600 290 0 0 {name=l197 lab=LOW_SUPPLY}
+C {lab_pin.sym} 600 350 0 0 {name=l198 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l227 lab=IREF_LOW}
-C {lab_pin.sym} 720 350 0 0 {name=l228 lab=VSS}
+C {lab_pin.sym} 720 290 0 0 {name=l199 lab=IREF_LOW}
+C {lab_pin.sym} 720 350 0 0 {name=l200 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 840 320 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 290 0 0 {name=l229 lab=GOOD}
-C {lab_pin.sym} 840 350 0 0 {name=l230 lab=VSS}
+C {lab_pin.sym} 840 290 0 0 {name=l201 lab=GOOD}
+C {lab_pin.sym} 840 350 0 0 {name=l202 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 960 320 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 290 0 0 {name=l231 lab=SOKB}
-C {lab_pin.sym} 960 350 0 0 {name=l232 lab=VSS}
+C {lab_pin.sym} 960 290 0 0 {name=l203 lab=SOKB}
+C {lab_pin.sym} 960 350 0 0 {name=l204 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 290 0 0 {name=l233 lab=SOK}
-C {lab_pin.sym} 1080 350 0 0 {name=l234 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 320 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 290 0 0 {name=l235 lab=SCHMITT_P}
-C {lab_pin.sym} 1200 350 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 1080 290 0 0 {name=l205 lab=SOK}
+C {lab_pin.sym} 1080 350 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 320 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 290 0 0 {name=l207 lab=DIV32}
+C {lab_pin.sym} 1200 350 0 0 {name=l208 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1320 320 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 290 0 0 {name=l237 lab=SCHMITT_N}
-C {lab_pin.sym} 1320 350 0 0 {name=l238 lab=VSS}
+C {lab_pin.sym} 1320 290 0 0 {name=l209 lab=NOR_1}
+C {lab_pin.sym} 1320 350 0 0 {name=l210 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1440 320 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=l239 lab=NOR_1}
-C {lab_pin.sym} 1440 350 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 1440 290 0 0 {name=l211 lab=NOR_2}
+C {lab_pin.sym} 1440 350 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1560 320 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 290 0 0 {name=l241 lab=NOR_2}
-C {lab_pin.sym} 1560 350 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 1560 290 0 0 {name=l213 lab=TAIL}
+C {lab_pin.sym} 1560 350 0 0 {name=l214 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1680 320 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 290 0 0 {name=l243 lab=FEEDBACK}
-C {lab_pin.sym} 1680 350 0 0 {name=l244 lab=VSS}
+C {lab_pin.sym} 1680 290 0 0 {name=l215 lab=MIRROR}
+C {lab_pin.sym} 1680 350 0 0 {name=l216 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 290 0 0 {name=l245 lab=TAIL}
-C {lab_pin.sym} 1800 350 0 0 {name=l246 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 320 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1920 290 0 0 {name=l247 lab=MIRROR}
-C {lab_pin.sym} 1920 350 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2040 320 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2040 290 0 0 {name=l249 lab=NBIAS}
-C {lab_pin.sym} 2040 350 0 0 {name=l250 lab=VSS}
+C {lab_pin.sym} 1800 290 0 0 {name=l217 lab=NBIAS}
+C {lab_pin.sym} 1800 350 0 0 {name=l218 lab=VSS}
