@@ -364,7 +364,8 @@ def test_transfer_rows_tell_the_minimum_gap_from_switching():
 
 
 def test_model_with_transparent_stages_holds_pwm_high_above_the_peak(tmp_path):
-    parameters = ideal_parameters(**model_bench.TRANSPARENT_STAGES)
+    parameters = ideal_parameters(UVLO_RISE=0.0, UVLO_FALL=0.0, VREF_OK=0.0, IREF_OK=0.0,
+                                  SOK_DELAY=0.0, T_ON_MIN=0.0, T_OFF_MIN=0.0)
     lines = model_bench.run_model(tmp_path, parameters, PINS, [(0.0, 4e-6, 1.3)])
     assert model_duties(lines, [(0.0, 4e-6, 1.3)])[0][0] == 100.0
     assert [level for _, level in model_events(lines)["pwm"]] == [0.0, 1.0]

@@ -40,10 +40,8 @@ SUPERVISION_FIGURES = ("uvlo_rise_v", "uvlo_fall_v", "vref_ok_v", "iref_ok_ua")
 PULSE_FIGURES = ("min_on_ns", "min_off_ns")
 EVENT_KINDS = ("pwm", "hyst", "sok")
 
-# The generator has no supply_ok or pulse_limit cell yet, so the model runs
-# with both stages transparent to match it.
-TRANSPARENT_STAGES = {"UVLO_RISE": 0.0, "UVLO_FALL": 0.0, "VREF_OK": 0.0, "IREF_OK": 0.0,
-                      "SOK_DELAY": 0.0, "T_ON_MIN": 0.0, "T_OFF_MIN": 0.0}
+BENCHES = ROOT / "benches"
+BLOCK_POSTS = {"supply_ok": "supervision", "pulse_limit": "pulses"}
 
 
 class SimulationError(RuntimeError):
@@ -413,6 +411,20 @@ def simulate(folder, deck, record):
     return folder / record
 
 
+def block_run(folder, name, header, netlist):
+    """One of the cell benches, run through the header and netlist, and its post figures."""
+    text = (BENCHES / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, _, body = text.partition("\n")
+    deck = pathlib.Path(folder) / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    record = simulate(folder, deck, f"{name}.txt")
+    result = subprocess.run([sys.executable, "-m", f"todramp.{BLOCK_POSTS[name]}", name, str(record)],
+                            cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"{name} block run: {result.stderr.strip()}")
+    return result.stdout.splitlines()
+
+
 def bench(folder, header, netlist):
     folder = pathlib.Path(folder)
     shutil.copy(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
@@ -438,8 +450,11 @@ def bench(folder, header, netlist):
                   "VL_PER_VREF": core["vl"] / core["vref"],
                   "T1": core["t1"], "T2": core["t2"],
                   "CMP_RISE": delays["cmp_rise"], "CMP_FALL": delays["cmp_fall"],
-                  "OUT_RISE": delays["out_rise"], "OUT_FALL": delays["out_fall"],
-                  **TRANSPARENT_STAGES}
+                  "OUT_RISE": delays["out_rise"], "OUT_FALL": delays["out_fall"]}
+
+    # supervision and pulse stage, each cell alone
+    parameters.update(supervision_parameters(block_run(folder, "supply_ok", header, netlist), core["vdd"]))
+    parameters.update(pulse_parameters(block_run(folder, "pulse_limit", header, netlist)))
     pins = {"vdd": core["vdd"], "vref": core["vref"], "iref": core["iref"]}
 
     # whole generator at the five levels
@@ -472,6 +487,9 @@ def bench(folder, header, netlist):
                "t1_ns": core["t1"] * 1e9, "t2_ns": core["t2"] * 1e9,
                "cmp_rise_ns": delays["cmp_rise"] * 1e9, "cmp_fall_ns": delays["cmp_fall"] * 1e9,
                "out_rise_ns": delays["out_rise"] * 1e9, "out_fall_ns": delays["out_fall"] * 1e9,
+               "uvlo_rise_v": parameters["UVLO_RISE"], "uvlo_fall_v": parameters["UVLO_FALL"],
+               "vref_ok_v": parameters["VREF_OK"], "iref_ok_ua": parameters["IREF_OK"] * 1e6,
+               "t_on_min_ns": parameters["T_ON_MIN"] * 1e9, "t_off_min_ns": parameters["T_OFF_MIN"] * 1e9,
                "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"], "vdd_v": core["vdd"]}
     record["figures"] = figures
     (folder / "model.json").write_text(json.dumps(record, indent=2) + "\n")
