@@ -904,3 +904,59 @@ which held up to four of the eight job slots of a signoff run for about four min
 Each run now has a work folder under its own run folder and one core, and two corners
 at once took 44 s (signoff sim signoff/todramp_pwm.toml flow logic --corner
 tt,fast_cold).
+
+7 Supervision and pulse stage
+=============================
+
+7.1 Operating point at fast_cold
+--------------------------------
+
+With the first supply_ok (two tap switches for the hysteresis, a Schmitt trigger after
+the comparator and an IREF detector with positive feedback) the whole generator found
+no operating point at fast_cold, in the generator, brown-out and loss benches alike
+(signoff sim signoff/todramp_pwm.toml generator --corner fast_cold). With a plain
+inverter stage in place of supply_ok the same run passed, and pulse_limit alone was not
+the cause. The second cut takes the hysteresis from one PMOS that shorts the top two
+divider units, drives SOK from plain inverters and has no feedback in the IREF
+detector. The operating point is then found at every corner.
+
+7.2 Timestep failures on the IREF pin
+-------------------------------------
+
+The power-up bench ran its 40 us quiet ramp slowly at a 1 ns step limit, so the limit
+was raised. At 5 ns the run stopped with a timestep too small at node iref once the
+generator started at tt, and at 2 ns the 50 us ramps at VC = 0.75 V stopped the same
+way at slow_hot and fast_cold near the end of the ramp. The bench is back at 1 ns,
+where all 40 cases run, at about 3.5 minutes for a 50 us case at the slow corners.
+
+7.3 SOK falls early in a fast supply dip
+----------------------------------------
+
+In the brown-out bench at fast_hot and fast_cold SOK falls at VDD = 3.1 to 3.35 V,
+well above the falling threshold of 2.56 V. At 1 V/us the 5 pF on the IREF pin must
+follow VDD down and takes about 5 uA of the 10 uA bench sink, so the IREF copy reads
+half its nominal current, which is the detector's level. This only stops switching
+a little earlier in a dip, and every row of the bench holds. It is left as it is,
+because a detector slow enough to ride through such a slope would miss the 400 ns of
+the loss rows, and it is stated in the datasheet.
+
+7.4 Pulse stage off timer and the forced gap
+--------------------------------------------
+
+In the first pulse_limit the off timer was cleared with the latch reset, so a HYST
+rise that came inside a gap the comparator had already opened restarted the timer and
+lengthened that gap. The off timer is now cleared only by EN_INT low, and a HYST rise
+inside a natural gap leaves its timing alone.
+
+7.5 Model and logic
+-------------------
+
+After the RTL gained SOK the logic bench gave failures = 10, because the model still
+instantiated pwm_ctrl without it, so EN_INT was unknown. The model now has its own
+supervision, which drives SOK. The edge log of the model gained SOK lines, which the
+reader of the log first rejected. With both stage times at zero the model's pulse
+limiter waited for a GATE change after a zero-length forced gap and held PWM low above
+the peak. It now evaluates every level change again, and a forced gap of zero length
+counts as none. A variable named before gave Icarus syntax errors, because it is a
+SystemVerilog keyword. The planted logic fault was regenerated for the flop cleared by
+en_int, and is still caught (failures = 17 with make logic on a patched copy).

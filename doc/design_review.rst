@@ -166,3 +166,75 @@ comes from the drawn core extracted with the other cells as schematics.
        (design notes 1.7 to 1.10 and 1.12). The step is -3.2 to +2.6 mV over the five
        corners (make corners).
      - ramp figures of make corners (runs/corners_ramp.txt)
+
+4 Review of the generator with its core drawn, and of the supervision plan
+==========================================================================
+
+The generator with its core drawn was run beyond the specification's rows (supply ramp
+with EN tied to VDD, loss of VREF or IREF, a supply dip), and the plan for supervision
+and the minimum pulse was read before the cells were designed. The table gives each
+finding, its fix and the rows that cover it. The figures are the worst over the five
+corners from make supervision (runs/supervision.md), with the drawn core extracted and
+the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - VREF stepped to 0 V while running takes both thresholds to ground, the ramp sits
+       below VC and PWM stays high for the rest of the run.
+     - serious
+     - supply_ok holds SOK low while VREF is under its presence level (an NMOS threshold
+       against an IREF copy), and EN_INT = EN and SOK clears pwm_ctrl and gates the
+       output buffer. PWM high after the loss is at most 118 ns.
+     - rows ref_loss_high and ref_loss_late_high at loss = 1
+   * - W2
+     - IREF opened during a rise stops the ramp below VC, and PWM stays high.
+     - serious
+     - supply_ok compares an IREF copy with a fixed sink and holds SOK low below about
+       half the nominal current. PWM high after the loss is at most 300 ns.
+     - rows ref_loss_high and ref_loss_late_high at loss = 2 and 3
+   * - W3
+     - A supply dip to 1.8 V leaves PWM switching at about 1 MHz with 1.8 V levels.
+     - serious
+     - Undervoltage lockout in supply_ok, ratiometric to VREF, with hysteresis. No PWM
+       high in the dip, first pulse after recovery a normal one.
+     - rows brownout_pulses, brownout_recovery_pulse and brownout_recovery_ratio
+   * - W4
+     - With EN tied to VDD, PWM pulses before VDD settles at every range crossing.
+     - serious
+     - SOK stays low from VDD = 0 V up to the rising threshold, also with VREF rising
+       with VDD. No pulse in the eight cases at any corner.
+     - row powerup_pulses (eight cases a corner), row early_sok of the cell alone
+   * - W5
+     - The drawn PWM comparator is mostly empty, at 9.8 times its device area.
+     - minor
+     - Compaction when the whole IP is drawn. Not yet done, so the area stands.
+     - the area figures of the drawn cells (README section 2), when the whole IP is drawn
+   * - W6
+     - VC in either runt band gives pulses and gaps of a few ns.
+     - minor
+     - pulse_limit stretches every pulse and every gap to at least 20 ns from its own
+       edges and forces a gap at each HYST rise.
+     - rows min_high, min_low and max_duty (runt bench), min_on, min_off and forced_gap
+       (pulse_limit alone)
+   * - N3
+     - A symmetric minimum-pulse filter removes short gaps, so VC in the upper band gives
+       100 % duty.
+     - serious
+     - No gap is ever removed. The off timer stretches each gap, and a gap is forced from
+       each HYST rise while PWM is high.
+     - rows min_low and max_duty
+   * - N4
+     - A pulse timer fed from an IREF copy starves when IREF is lost and can hold PWM high.
+     - serious
+     - EN_INT acts after pulse_limit at the output buffer NAND, and also clears the timer
+       and its latch.
+     - row ref_loss_high at loss = 2 (IREF removed while PWM is high), pulse_limit
+       bench figure disable_ns

@@ -101,7 +101,7 @@ runs/mismatch.md.
 | PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make core, extracted |
 | Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make core, extracted |
 | First full ramp after enable | 2 us | 1.10 us | slow_hot | make corners, extracted core |
-| Supply current | 0.26 mA | 0.157 mA | tt | make corners, extracted core |
+| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.174 mA | tt | signoff sim generator --corner tt, extracted core |
 
 The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
 step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
@@ -119,13 +119,36 @@ DRC with no violation and match their schematics in LVS. The picture doc/layout_
 
 The measured transfer curve at typical is in runs/sweep_tt.txt (make sweep). A VC
 between a threshold and the ramp peak or valley (about 0.26 to 0.30 V and 1.20 to
-1.215 V at typical) gives runt pulses of a few ns or drops the pulse, and must be
-avoided. Below the valley PWM stays low, and above the peak it stays high.
+1.215 V at typical) gives pulses or gaps that pulse_limit stretches to its minimum of
+about 27 ns, or drops the pulse. Below the valley PWM stays low, and above the peak it
+keeps a forced gap of the same length in every period. runs/sweep_tt.txt was recorded
+before pulse_limit was built, so its runt cases show the runts of a few ns.
 
-EN must stay low until VDD is within 3.0 to 3.6 V. With EN tied to VDD while VDD ramps
-up in 10 us, PWM gives 6 to 14 pulses before the supply settles at VC = 0.75 V, the
-longest about 0.9 us (make powerup, runs/powerup.md, extracted core). The power-up case
-stays listed in signoff/pending, because no supply-OK gate is built.
+EN can be tied to VDD. SOK holds the generator off until VDD has passed the rising
+undervoltage threshold with both references present, and drops it again on a supply dip
+or a lost reference. The supervision and pulse rows below are the worst over the five
+corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
+generator), from signoff run signoff/todramp_pwm.toml in make check, with the drawn core
+extracted and the other cells as schematics. make supervision writes the same rows into
+runs/supervision.md.
+
+| Figure | Limit | Result | Where | Run |
+|---|---|---|---|---|
+| UVLO rising threshold | 2.60 to 2.95 V | 2.70 to 2.74 V | every corner | make check |
+| UVLO falling threshold | 2.40 V or more | 2.54 V or more | every corner | make check |
+| UVLO hysteresis | 0.10 V or more | 0.16 V | every corner | make check |
+| Rising threshold sigma, 40 samples | 15 mV | see doc/datasheet.md | tt | make check |
+| supply_ok current | 15 uA | 13.0 uA | tt | make check |
+| Power-up pulses, eight cases a corner | 0 | 0 | every corner | make check |
+| PWM high in a brown-out to 2.2 V | 0 | 0 | every corner | make check |
+| First pulse after recovery | 20 ns to 1.2 settled on-times | 165 ns, 0.99 on-times | fast_cold, slow_cold | make check |
+| Longest PWM high after a loss of VREF or IREF | 400 ns | 300 ns | slow_hot, IREF lost mid-rise | make check |
+| PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
+| Shortest PWM pulse, runt cases | 20 ns or none | 28 ns at tt | every corner | make check |
+| Shortest PWM gap, runt cases | 20 ns | 26.8 ns at tt | every corner | make check |
+| Duty with VC above the peak | 97 % | 94.7 % at tt | every corner | make check |
+
+The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
 The real-number model, the control logic and its flow are judged by the rows below.
 The model takes every parameter from block runs at the same corner (make model), and
@@ -139,7 +162,7 @@ its duty is compared with the whole generator as transistors at five VC levels f
 | Failures of the logic bench around the model | 0 | 0 | | make logic, Icarus |
 | Unknown outputs after reset with HYST and CMP unknown | 0 | 0 | | make logic, Icarus |
 | Routing, antenna and DRC violations of pwm_ctrl | 0 | 0 | | make flow |
-| Worst setup or hold slack of pwm_ctrl, 5 % derate | 0 ns or more | 0.121 ns, hold | slow and fast | make flow |
+| Worst setup or hold slack of pwm_ctrl, 5 % derate | 0 ns or more | 0.156 ns, hold | slow and fast | bash flow/run.sh |
 
 The flow runs the kit's KLayout DRC deck on the final GDS with its density rules
 switched off. Those rules judge metal density over windows of up to 800 um, which a
@@ -170,7 +193,7 @@ The other targets are listed below. Each writes its record in runs/, failures in
 | make corners | generator, transfer, offset, delay and startup benches at the five corners |
 | make mismatch | offset at three common modes and ramp amplitude, 40 samples at typical |
 | make crossings | each block's shortest bench at the five range crossings of benches/crossings.toml |
-| make powerup | supply ramp with EN tied to VDD, at every corner |
+| make supervision | supply_ok, pulse_limit, power-up, brown-out, reference loss and runt benches at every corner |
 | make layout | draws the PWM comparator and the threshold string with Magic into build/layout |
 | make core | layout, then signoff run signoff/core.toml (DRC, LVS, extraction, core rows), then make typ |
 | make plot | doc/layout_core.png from the drawn cells |
