@@ -960,3 +960,12 @@ the peak. It now evaluates every level change again, and a forced gap of zero le
 counts as none. A variable named before gave Icarus syntax errors, because it is a
 SystemVerilog keyword. The planted logic fault was regenerated for the flop cleared by
 en_int, and is still caught (failures = 17 with make logic on a patched copy).
+
+7.6 Model hung with the measured stage times
+--------------------------------------------
+
+With T_ON_MIN and T_OFF_MIN from the pulse_limit block run in place of zero, vvp of
+the model bench at tt never finished. A timer end that lay less than the 1 fs time
+precision ahead gave a zero delay, and the limiter loop spun at the same time for
+ever. Such a remainder now waits one 1 fs step, and the model bench gives a duty error
+of 0.375 % of the period at tt (signoff sim signoff/todramp_pwm.toml model --corner tt).

@@ -246,6 +246,10 @@ module todramp_pwm_model #(
             if (limited !== was_limited) begin
                 continue;
             end else if (wait_ns > 0.0) begin
+                // a remainder under the 1 fs precision would be a zero delay
+                // and spin at the same time, so it waits one step
+                if (wait_ns < STEP_NS)
+                    wait_ns = STEP_NS;
                 fork
                     #(wait_ns);
                     @(gate or en_int);
