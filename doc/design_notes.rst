@@ -908,7 +908,44 @@ tt,fast_cold).
 7 Supervision and pulse stage
 =============================
 
-7.1 Operating point at fast_cold
+7.1 supply_ok cell alone
+------------------------
+
+The entries below come from the supply_ok bench of the cell alone (signoff sim
+signoff/todramp_pwm.toml supply_ok), schematic with estimated wire loads.
+
+The stage-1 output of the NMOS-input comparator falls only to the tail node, about
+0.6 to 0.8 V, so an NMOS second stage stayed partly on, its output sat at 1.2 V and the
+gate after it drew 120 uA. The second stage is a PMOS common-source stage with an
+IREF-derived sink, and the IREF check has a stage of its own.
+
+NMOS tap switches for the hysteresis acted as source followers while SOKB passed
+between the rails and held SENSE at VREF, so the rising threshold moved 53 mV with the
+sweep rate. One PMOS that shorts the top two of the 34 divider units while SOK is high
+keeps the feedback positive at every SOK level.
+
+A weak pull-down gated by VDD spread 3.5 times over the corners and equalled the IREF
+copy at fast_cold, which left SOK stuck low with about 80 uA of crowbar current. The
+IREF check now compares its copy with an NMOS gated by VREF (about 1.6 times spread),
+and with both references lost the VREF check still reads low.
+
+The IREF pin (5 pF and the mirror gates) takes about 100 ns to fall to half its
+current, so a trip at 30 % took 222 ns at slow_hot. The trip is centred near 45 %,
+and the worst case is 145 ns.
+
+Below about 0.5 V nothing conducts and SOK followed the coupling of the load PMOS gates
+up to 0.54 VDD. A PMOS used as an accumulation capacitor from SOK to VSS holds it under
+0.2 VDD during the power-up at every corner. A cap_cmim there first did the same, but
+its series resistance stopped runs at SOK edges with a timestep too small.
+
+A Schmitt trigger and feedback in the IREF check stopped 6 of 40 mismatch runs with a
+timestep too small at the regenerative edges. Both were removed. A uniform 25 mV/us
+sweep gave 5 to 6 mV of delay error, so the sweep is 12.5 mV/us only across the row
+limits (2.55 to 3.0 V up, 2.75 to 2.35 V down). The bench keeps rshunt = 1 Tohm and
+abstol = 10 pA, and still stopped in 1 of 40 fast_cold mismatch samples, which no row
+runs. The tt samples passed 120 of 120.
+
+7.2 Operating point at fast_cold
 --------------------------------
 
 With the first supply_ok (two tap switches for the hysteresis, a Schmitt trigger after
@@ -920,7 +957,7 @@ the cause. The second cut takes the hysteresis from one PMOS that shorts the top
 divider units, drives SOK from plain inverters and has no feedback in the IREF
 detector. The operating point is then found at every corner.
 
-7.2 Timestep failures on the IREF pin
+7.3 Timestep failures on the IREF pin
 -------------------------------------
 
 The power-up bench ran its 40 us quiet ramp slowly at a 1 ns step limit, so the limit
@@ -929,7 +966,7 @@ generator started at tt, and at 2 ns the 50 us ramps at VC = 0.75 V stopped the 
 way at slow_hot and fast_cold near the end of the ramp. The bench is back at 1 ns,
 where all 40 cases run, at about 3.5 minutes for a 50 us case at the slow corners.
 
-7.3 SOK falls early in a fast supply dip
+7.4 SOK falls early in a fast supply dip
 ----------------------------------------
 
 In the brown-out bench at fast_hot and fast_cold SOK falls at VDD = 3.1 to 3.35 V,
@@ -940,7 +977,7 @@ a little earlier in a dip, and every row of the bench holds. It is left as it is
 because a detector slow enough to ride through such a slope would miss the 400 ns of
 the loss rows, and it is stated in the datasheet.
 
-7.4 Pulse stage off timer and the forced gap
+7.5 Pulse stage off timer and the forced gap
 --------------------------------------------
 
 In the first pulse_limit the off timer was cleared with the latch reset, so a HYST
@@ -948,7 +985,7 @@ rise that came inside a gap the comparator had already opened restarted the time
 lengthened that gap. The off timer is now cleared only by EN_INT low, and a HYST rise
 inside a natural gap leaves its timing alone.
 
-7.5 Model and logic
+7.6 Model and logic
 -------------------
 
 After the RTL gained SOK the logic bench gave failures = 10, because the model still
@@ -961,7 +998,7 @@ counts as none. A variable named before gave Icarus syntax errors, because it is
 SystemVerilog keyword. The planted logic fault was regenerated for the flop cleared by
 en_int, and is still caught (failures = 17 with make logic on a patched copy).
 
-7.6 Model hung with the measured stage times
+7.7 Model hung with the measured stage times
 --------------------------------------------
 
 With T_ON_MIN and T_OFF_MIN from the pulse_limit block run in place of zero, vvp of
@@ -969,3 +1006,15 @@ the model bench at tt never finished. A timer end that lay less than the 1 fs ti
 precision ahead gave a zero delay, and the limiter loop spun at the same time for
 ever. Such a remainder now waits one 1 fs step, and the model bench gives a duty error
 of 0.375 % of the period at tt (signoff sim signoff/todramp_pwm.toml model --corner tt).
+
+7.8 Idle timer copies and the IREF pin
+--------------------------------------
+
+With the timer switches on the drain side of the IREF copies in pulse_limit, an idle
+copy's drain floated up to VDD, and the runt runs at fast_cold stopped with a timestep
+too small. The switches moved to the source side of the copies (4.5/2 um copies into
+7 um cmim timers). After that, two runt cases at fast_cold (VC = 1.20 and 1.21 V) still
+stopped, one at the operating point and one on the IREF pin (signoff sim
+signoff/todramp_pwm.toml runt --corner fast_cold). The generator configuration now adds
+rshunt = 1 Tohm on every node, a leak of 1 pA per volt, and both cases run
+(minimum gap 26.3 ns, duty 94.2 %).
