@@ -7,24 +7,24 @@
 * ------------------------------------------------------------------
 * The sweep is slow only across the row limits (2.55 to 3.0 V up, 2.75
 * to 2.35 V down), where the comparator delay moves VDD by under 5 mV.
-.param sweep_rate  = 12.5e3
-.param quick       = 1e5
-.param edge        = 1e6
-.param t_powered   = {2.2 / 0.33e6}
-.param t_slow_up   = {t_powered + 0.35 / quick}
-.param t_fast_up   = {t_slow_up + 0.45 / sweep_rate}
-.param t_top       = {t_fast_up + 0.1 / quick}
+.param sweep_rate = 12.5e3
+.param quick      = 1e5
+.param edge       = 1e6
+.param t_powered  = {2.2 / 0.33e6}
+.param t_slow_up  = {t_powered + 0.35 / quick}
+.param t_fast_up  = {t_slow_up + 0.45 / sweep_rate}
+.param t_top      = {t_fast_up + 0.1 / quick}
 .param t_slow_down = {t_top + 0.35 / quick}
 .param t_fast_down = {t_slow_down + 0.4 / sweep_rate}
-.param t_bottom    = {t_fast_down + 0.15 / quick}
-.param t_settled   = {t_bottom + (vdd - 2.2) / edge}
-.param t_vref      = {t_settled + 5e-6}
-.param t_iref      = {t_vref + 18e-6}
-.param t_vref_cut  = {t_iref + 26e-6}
-.param t_iref_cut  = {t_vref_cut + 6e-6}
-.param t_dip       = {t_iref_cut + 8e-6}
-.param t_dip_low   = {t_dip + (vdd - 2.2) / edge}
-.param t_stop      = {t_dip_low + 2e-6 + (vdd - 2.2) / edge + 5e-6}
+.param t_bottom   = {t_fast_down + 0.15 / quick}
+.param t_settled  = {t_bottom + (vdd - 2.2) / edge}
+.param t_vref     = {t_settled + 5e-6}
+.param t_iref     = {t_vref + 18e-6}
+.param t_vref_cut = {t_iref + 26e-6}
+.param t_iref_cut = {t_vref_cut + 6e-6}
+.param t_dip      = {t_iref_cut + 8e-6}
+.param t_dip_low  = {t_dip + (vdd - 2.2) / edge}
+.param t_stop     = {t_dip_low + 2e-6 + (vdd - 2.2) / edge + 5e-6}
 
 * ------------------------------------------------------------------
 * Supply: power-up, slow sweep up and down, settle, brown-out
@@ -78,9 +78,9 @@ v_phase   phase 0  pwl(0 0  {t_powered} 0  {t_powered + 1n} 1  {t_top} 1  {t_top
 * ------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------
-* Gear can stop with 'timestep too small' where the IREF pin climbs from
-* about -22 V at power-up and at SOK edges. A 1 Tohm shunt on every node and
-* a 10 pA abstol stopped it least often (no tt run, 1 of 40 fast_cold runs).
+* The IREF pin climbs from about -22 V within ns once the mirror cascode
+* conducts at power-up. A 1 Tohm shunt on every node and a 10 pA abstol keep
+* that step from stopping the run with 'timestep too small'.
 .option rshunt=1e12 abstol=1e-11
 .tran 2n {t_stop} 0 10n
 

@@ -1007,14 +1007,26 @@ precision ahead gave a zero delay, and the limiter loop spun at the same time fo
 ever. Such a remainder now waits one 1 fs step, and the model bench gives a duty error
 of 0.375 % of the period at tt (signoff sim signoff/todramp_pwm.toml model --corner tt).
 
-7.8 Idle timer copies and the IREF pin
---------------------------------------
+7.8 Runt runs at fast_cold stop on the IREF pin
+-----------------------------------------------
 
-With the timer switches on the drain side of the IREF copies in pulse_limit, an idle
-copy's drain floated up to VDD, and the runt runs at fast_cold stopped with a timestep
-too small. The switches moved to the source side of the copies (4.5/2 um copies into
-7 um cmim timers). After that, two runt cases at fast_cold (VC = 1.20 and 1.21 V) still
-stopped, one at the operating point and one on the IREF pin (signoff sim
-signoff/todramp_pwm.toml runt --corner fast_cold). The generator configuration now adds
-rshunt = 1 Tohm on every node, a leak of 1 pA per volt, and both cases run
-(minimum gap 26.3 ns, duty 94.2 %).
+The runt bench at fast_cold stops in some cases with a timestep too small at node iref,
+or finds no operating point. Three attempts are recorded, each with signoff sim
+signoff/todramp_pwm.toml runt --corner fast_cold.
+
+1. pulse_limit as built first, timer switches on the drain side of its IREF copies:
+   VC = 0.28, 0.29, 1.205 and 1.21 V stop (two at the operating point, two on the
+   IREF pin at 2.8 and 3.2 us), VC = 0.20, 0.27, 1.20 and 1.30 V give their figures.
+2. Switches moved to the source side of the copies, so that an idle copy drain no longer
+   floats to VDD: VC = 1.20 and 1.21 V still stopped.
+3. With that cell, rshunt = 1 Tohm and then abstol = 10 pA on every node: VC = 1.21 V
+   ran, VC = 1.20 V still stopped on the IREF pin at 2.33 us, and itl4 = 100, maxord = 2
+   or a 10 Gohm rshunt did not change it. Those options also let the power-up runs at
+   fast_cold through, which had stopped at 1.9 us with the revised supply_ok.
+
+The revisions of attempts 2 and 3 moved the failures rather than removing them, and
+were not carried through every bench, so the first cells (with the default options)
+stay in the design, whose other benches ran through at every corner. The rows min_high
+and min_low stand in signoff/pending with their figures where the runs finish. The IREF
+pin is driven by the bench's ideal 10 uA sink, and every PMOS copy in the IP hangs its
+gate on it, which makes it the node where a step of any copy shows first.

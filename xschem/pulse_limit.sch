@@ -74,24 +74,21 @@ C {lab_pin.sym} 1180 200 0 0 {name=l46 lab=HDN}
 C {lab_pin.sym} 1220 230 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 200 0 0 {name=l48 lab=VSS}
 T {On timer, runs while Q is high} 1600 -600 0 0 0.3 0.3 {}
-T {4.5/2 um copy of the 8/2 um
-reference unit: 5.6 uA into a
-7 um square cmim (74 fF, the
-kit's smallest) crosses the
-sense inverter in about 30 ns.
-Switch on the source side, so
-no node floats at Vds = 0 while
-the timer is idle.
+T {4/2 um copy of the 8/2 um
+reference unit: 5 uA.
+7.3 um square cmim (81 fF)
+crosses the sense inverter
+in about 28 ns.
 Sense inverters at L = 1 um
 limit the crossing current.} 1600 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP_ONS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP_ONC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 1580 -200 0 0 {name=l50 lab=QB}
+C {lab_pin.sym} 1580 -200 0 0 {name=l50 lab=IREF}
 C {lab_pin.sym} 1620 -170 0 0 {name=l51 lab=XON}
 C {lab_pin.sym} 1620 -200 0 0 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP_ONC l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP_ONS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l53 lab=XON}
-C {lab_pin.sym} 1780 -200 0 0 {name=l54 lab=IREF}
+C {lab_pin.sym} 1780 -200 0 0 {name=l54 lab=QB}
 C {lab_pin.sym} 1820 -170 0 0 {name=l55 lab=CON}
 C {lab_pin.sym} 1820 -200 0 0 {name=l56 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 200 0 0 {name=MN_ONC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -99,7 +96,7 @@ C {lab_pin.sym} 1620 170 0 0 {name=l57 lab=CON}
 C {lab_pin.sym} 1580 200 0 0 {name=l58 lab=QB}
 C {lab_pin.sym} 1620 230 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1620 200 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=C_ON model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=C_ON model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -230 0 0 {name=l61 lab=CON}
 C {lab_pin.sym} 2000 -170 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP_ONI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -115,14 +112,14 @@ C {lab_pin.sym} 1820 200 0 0 {name=l70 lab=VSS}
 T {Off timer, runs while Q is low} 2600 -600 0 0 0.3 0.3 {}
 T {As the on timer, and held
 cleared while EN_INT is low} 2600 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=MP_OFS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=MP_OFC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -230 0 0 {name=l71 lab=VDD}
-C {lab_pin.sym} 2580 -200 0 0 {name=l72 lab=Q}
+C {lab_pin.sym} 2580 -200 0 0 {name=l72 lab=IREF}
 C {lab_pin.sym} 2620 -170 0 0 {name=l73 lab=XOF}
 C {lab_pin.sym} 2620 -200 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 0 {name=MP_OFC l=2u w=4.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 0 {name=MP_OFS l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 0 {name=l75 lab=XOF}
-C {lab_pin.sym} 2780 -200 0 0 {name=l76 lab=IREF}
+C {lab_pin.sym} 2780 -200 0 0 {name=l76 lab=Q}
 C {lab_pin.sym} 2820 -170 0 0 {name=l77 lab=COF}
 C {lab_pin.sym} 2820 -200 0 0 {name=l78 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 200 0 0 {name=MN_OFC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -135,7 +132,7 @@ C {lab_pin.sym} 2820 170 0 0 {name=l83 lab=COF}
 C {lab_pin.sym} 2780 200 0 0 {name=l84 lab=ENB}
 C {lab_pin.sym} 2820 230 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C_OF model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=C_OF model=cap_cmim w=7.3u l=7.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -230 0 0 {name=l87 lab=COF}
 C {lab_pin.sym} 3000 -170 0 0 {name=l88 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3200 -200 0 0 {name=MP_OFI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -314,31 +311,10 @@ C {lab_pin.sym} 7500 -170 0 0 {name=l212 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 7600 -200 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 7600 -230 0 0 {name=l213 lab=LIMITED}
 C {lab_pin.sym} 7600 -170 0 0 {name=l214 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7700 -200 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 7700 -230 0 0 {name=l215 lab=XON}
-C {lab_pin.sym} 7700 -170 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7800 -200 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 7800 -230 0 0 {name=l217 lab=XOF}
-C {lab_pin.sym} 7800 -170 0 0 {name=l218 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 7900 -200 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 7900 -230 0 0 {name=l219 lab=IREF}
-C {lab_pin.sym} 7900 -170 0 0 {name=l220 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8000 -200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8000 -230 0 0 {name=l221 lab=ONB}
-C {lab_pin.sym} 8000 -170 0 0 {name=l222 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8100 -200 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8100 -230 0 0 {name=l223 lab=OFB}
-C {lab_pin.sym} 8100 -170 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8200 -200 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8200 -230 0 0 {name=l225 lab=OFD}
-C {lab_pin.sym} 8200 -170 0 0 {name=l226 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 8300 -200 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 8300 -230 0 0 {name=l227 lab=HPB}
-C {lab_pin.sym} 8300 -170 0 0 {name=l228 lab=VSS}
-C {iopin.sym} 8600 -300 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 8600 -280 0 0 {name=p2 lab=IREF}
-C {iopin.sym} 8600 -260 0 0 {name=p3 lab=GATE}
-C {iopin.sym} 8600 -240 0 0 {name=p4 lab=HYST}
-C {iopin.sym} 8600 -220 0 0 {name=p5 lab=EN_INT}
-C {iopin.sym} 8600 -200 0 0 {name=p6 lab=LIMITED}
-C {iopin.sym} 8600 -180 0 0 {name=p7 lab=VSS}
+C {iopin.sym} 7900 -300 0 0 {name=p1 lab=VDD}
+C {iopin.sym} 7900 -280 0 0 {name=p2 lab=IREF}
+C {iopin.sym} 7900 -260 0 0 {name=p3 lab=GATE}
+C {iopin.sym} 7900 -240 0 0 {name=p4 lab=HYST}
+C {iopin.sym} 7900 -220 0 0 {name=p5 lab=EN_INT}
+C {iopin.sym} 7900 -200 0 0 {name=p6 lab=LIMITED}
+C {iopin.sym} 7900 -180 0 0 {name=p7 lab=VSS}

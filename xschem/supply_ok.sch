@@ -286,67 +286,64 @@ C {lab_pin.sym} 7320 -510 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 7280 -480 0 0 {name=l178 lab=SOKB}
 C {lab_pin.sym} 7320 -450 0 0 {name=l179 lab=SOK}
 C {lab_pin.sym} 7320 -480 0 0 {name=l180 lab=VDD}
-T {drives about 30 fF and M29} 7360 -500 0 0 0.25 0.25 {}
+T {drives about 30 fF and C1} 7360 -500 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7300 -320 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7320 -350 0 0 {name=l181 lab=SOK}
 C {lab_pin.sym} 7280 -320 0 0 {name=l182 lab=SOKB}
 C {lab_pin.sym} 7320 -290 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 7320 -320 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7600 -320 0 0 {name=M29 l=3u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 7620 -350 0 0 {name=l185 lab=VSS}
-C {lab_pin.sym} 7580 -320 0 0 {name=l186 lab=SOK}
-C {lab_pin.sym} 7620 -290 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 7620 -320 0 0 {name=l188 lab=VSS}
-T {hold-down, about 50 fF in accumulation} 7660 -340 0 0 0.25 0.25 {}
-T {Below about 0.6 V nothing conducts and SOK follows its capacitance. M29 outweighs the} 5900 100 0 0 0.25 0.25 {}
-T {load PMOS gates that tie SOK to VDD, so SOK stays under 0.2 VDD while VDD ramps.} 5900 120 0 0 0.25 0.25 {}
-T {A cap_cmim here stops the simulator at SOK edges: its model puts 55 mohm in series.} 5900 140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 7600 -320 0 0 {name=C1 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 7600 -350 0 0 {name=l185 lab=SOK}
+C {lab_pin.sym} 7600 -290 0 0 {name=l186 lab=VSS}
+T {54 fF hold-down} 7620 -270 0 0 0.2 0.2 {}
+T {Below about 0.6 V nothing conducts and SOK follows its capacitance. C1 outweighs the} 5900 100 0 0 0.25 0.25 {}
+T {load PMOS gates that tie SOK to VDD, so SOK stays under 0.15 VDD while VDD ramps.} 5900 120 0 0 0.25 0.25 {}
 T {Estimated wire loads} -100 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l189 lab=SENSE}
-C {lab_pin.sym} 0 350 0 0 {name=l190 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 120 320 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 120 290 0 0 {name=l191 lab=STAGE1}
-C {lab_pin.sym} 120 350 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 320 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l193 lab=STAGE2}
-C {lab_pin.sym} 240 350 0 0 {name=l194 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 360 320 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 290 0 0 {name=l195 lab=VREF_LOW}
-C {lab_pin.sym} 360 350 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l197 lab=IREF_OK}
-C {lab_pin.sym} 480 350 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 290 0 0 {name=l199 lab=LOW_SUPPLY}
-C {lab_pin.sym} 600 350 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l201 lab=IREF_LOW}
-C {lab_pin.sym} 720 350 0 0 {name=l202 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 840 320 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 290 0 0 {name=l203 lab=GOOD}
-C {lab_pin.sym} 840 350 0 0 {name=l204 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 320 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 290 0 0 {name=l205 lab=SOKB}
-C {lab_pin.sym} 960 350 0 0 {name=l206 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 290 0 0 {name=l207 lab=SOK}
-C {lab_pin.sym} 1080 350 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 320 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 290 0 0 {name=l209 lab=DIV32}
-C {lab_pin.sym} 1200 350 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1320 320 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 290 0 0 {name=l211 lab=NOR_1}
-C {lab_pin.sym} 1320 350 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1440 320 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=l213 lab=NOR_2}
-C {lab_pin.sym} 1440 350 0 0 {name=l214 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 320 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 290 0 0 {name=l215 lab=TAIL}
-C {lab_pin.sym} 1560 350 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 320 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 290 0 0 {name=l217 lab=MIRROR}
-C {lab_pin.sym} 1680 350 0 0 {name=l218 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 290 0 0 {name=l219 lab=NBIAS}
-C {lab_pin.sym} 1800 350 0 0 {name=l220 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 320 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 290 0 0 {name=l187 lab=SENSE}
+C {lab_pin.sym} 0 350 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 120 320 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 120 290 0 0 {name=l189 lab=STAGE1}
+C {lab_pin.sym} 120 350 0 0 {name=l190 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 240 320 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 240 290 0 0 {name=l191 lab=STAGE2}
+C {lab_pin.sym} 240 350 0 0 {name=l192 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 360 320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 360 290 0 0 {name=l193 lab=VREF_LOW}
+C {lab_pin.sym} 360 350 0 0 {name=l194 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 320 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 290 0 0 {name=l195 lab=IREF_OK}
+C {lab_pin.sym} 480 350 0 0 {name=l196 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 320 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 290 0 0 {name=l197 lab=LOW_SUPPLY}
+C {lab_pin.sym} 600 350 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 720 290 0 0 {name=l199 lab=IREF_LOW}
+C {lab_pin.sym} 720 350 0 0 {name=l200 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 840 320 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 290 0 0 {name=l201 lab=GOOD}
+C {lab_pin.sym} 840 350 0 0 {name=l202 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 320 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 960 290 0 0 {name=l203 lab=SOKB}
+C {lab_pin.sym} 960 350 0 0 {name=l204 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1080 320 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 290 0 0 {name=l205 lab=SOK}
+C {lab_pin.sym} 1080 350 0 0 {name=l206 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 320 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 290 0 0 {name=l207 lab=DIV32}
+C {lab_pin.sym} 1200 350 0 0 {name=l208 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1320 320 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1320 290 0 0 {name=l209 lab=NOR_1}
+C {lab_pin.sym} 1320 350 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1440 320 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1440 290 0 0 {name=l211 lab=NOR_2}
+C {lab_pin.sym} 1440 350 0 0 {name=l212 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1560 320 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 290 0 0 {name=l213 lab=TAIL}
+C {lab_pin.sym} 1560 350 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1680 320 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 290 0 0 {name=l215 lab=MIRROR}
+C {lab_pin.sym} 1680 350 0 0 {name=l216 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1800 290 0 0 {name=l217 lab=NBIAS}
+C {lab_pin.sym} 1800 350 0 0 {name=l218 lab=VSS}
