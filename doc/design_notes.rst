@@ -934,16 +934,15 @@ current, so a trip at 30 % took 222 ns at slow_hot. The trip is centred near 45 
 and the worst case is 145 ns.
 
 Below about 0.5 V nothing conducts and SOK followed the coupling of the load PMOS gates
-up to 0.54 VDD. A PMOS used as an accumulation capacitor from SOK to VSS holds it under
-0.2 VDD during the power-up at every corner. A cap_cmim there first did the same, but
-its series resistance stopped runs at SOK edges with a timestep too small.
+up to 0.54 VDD. A 54 fF cap_cmim from SOK to VSS holds it down during the power-up. A
+revision with a PMOS accumulation capacitor in its place, because the series resistance
+of the cmim stopped some cell-bench runs at SOK edges, was not kept (see 7.8).
 
 A Schmitt trigger and feedback in the IREF check stopped 6 of 40 mismatch runs with a
 timestep too small at the regenerative edges. Both were removed. A uniform 25 mV/us
 sweep gave 5 to 6 mV of delay error, so the sweep is 12.5 mV/us only across the row
-limits (2.55 to 3.0 V up, 2.75 to 2.35 V down). The bench keeps rshunt = 1 Tohm and
-abstol = 10 pA, and still stopped in 1 of 40 fast_cold mismatch samples, which no row
-runs. The tt samples passed 120 of 120.
+limits (2.55 to 3.0 V up, 2.75 to 2.35 V down), and the cell bench keeps rshunt =
+1 Tohm and abstol = 10 pA of its own.
 
 7.2 Operating point at fast_cold
 --------------------------------
