@@ -12,5 +12,5 @@ x_reset    RAMP_COPY VSS ISNK VSS                    ramp_reset
 v_ramp     RAMP_COPY VSS dc 0.75
 v_tail     ITH VSS       dc 2.0
 x_compare  VDD RAMP VC IPWM IB2 CMP VSS              pwm_comparator
-x_ctrl     VDD VDD VSS CMP RESET SELH SELL GATE VSS  pwm_ctrl
+x_ctrl     VDD VDD VDD VSS CMP RESET SELH SELL GATE EN_INT VSS  pwm_ctrl
 .ends comparator_fixture
