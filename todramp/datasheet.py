@@ -320,10 +320,16 @@ def transfer_table(folders, corners, commands):
     return lines
 
 
+MAPPED_DUTY = 93.0
+
+
 def duty_controls(points):
     """VC at each of DUTY_POINTS, interpolated between measured (VC, duty) levels."""
     points = np.asarray(points, dtype=float)
     points = points[np.argsort(points[:, 0])]
+    # pulse_limit holds the duty at its maximum above the peak, so levels there
+    # are flat and left out
+    points = points[points[:, 1] <= MAPPED_DUTY]
     if np.any(np.diff(points[:, 1]) <= 0):
         raise MeasurementError("duty does not rise with VC")
     if points[0, 1] > DUTY_POINTS[0] or points[-1, 1] < DUTY_POINTS[-1]:
@@ -386,18 +392,30 @@ def worst_by_corner(values, rows, name):
             for corner, entries in found.items()}
 
 
-def row_columns(values, rows, corners, commands, names, formats):
-    """One line per corner with the worst value of each named row and the runs used."""
+def row_columns(values, rows, corners, commands, names, formats, pending=()):
+    """One line per corner with the worst value of each named row and the runs used.
+
+    A row named in pending may lack figures, and is then printed as not measured."""
     columns = [worst_by_corner(values, rows, name) for name in names]
     lines = []
     for corner in corners:
+        for name, column in zip(names, columns):
+            if name in pending and corner not in column:
+                column[corner] = (None, None)
         if not all(corner in column for column in columns):
             missing = [name for name, column in zip(names, columns) if corner not in column]
             raise DatasheetError(f"no figure of {', '.join(missing)} at {corner}")
-        runs = sorted({commands[column[corner][1]] for column in columns})
-        lines.append([corner] + [format(column[corner][0], spec) for column, spec in zip(columns, formats)]
+        runs = sorted({commands[column[corner][1]] for column in columns if column[corner][1]})
+        lines.append([corner] + ["not measured (pending)" if column[corner][0] is None
+                                 else format(column[corner][0], spec) for column, spec in zip(columns, formats)]
                      + [", ".join(runs)])
     return lines
+
+
+def pending_rows(root):
+    """Row names that signoff/pending holds."""
+    with open(os.path.join(root, "signoff", "pending")) as handle:
+        return {line.split()[0].split(":")[-1] for line in handle if line.strip()}
 
 
 def threshold_table(folders, values, rows, corners, commands):
@@ -680,7 +698,7 @@ def build(root, folders):
     # minimum pulse and maximum duty
     pulse_lines = row_columns(values, rows, corners, commands,
                               ["min_on", "min_off", "forced_gap", "min_high", "min_low", "max_duty"],
-                              [".1f", ".1f", ".1f", ".1f", ".1f", ".1f"])
+                              [".1f", ".1f", ".1f", ".1f", ".1f", ".1f"], pending_rows(root))
     out += ["## 8 Minimum pulse and maximum duty", "",
             "Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because "
             "pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. "

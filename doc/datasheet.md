@@ -17,8 +17,9 @@ The blocks and their signals are shown below.
   VREF --> threshold_string --VREF, VL--> tap_select --VTH--> hyst_comparator --HYST--+
                                               ^ SELH, SELL                            |
                                               +-------------- pwm_ctrl <--------------+
-  EN ---------------------------------------------------------^   ^   | RESET, GATE
-  VC --> pwm_comparator (RAMP against VC) --CMP-------------------+   +--> output_buffer --> PWM
+  EN ---------------------------------------------------------^   ^   ^   | GATE, EN_INT
+  VDD, VREF, IREF --> supply_ok --SOK (pin)----------------------+   |   |
+  VC --> pwm_comparator (RAMP against VC) --CMP--------------------+   +--> pulse_limit --> output_buffer --> PWM
 ```
 
 ## 2 Pins
@@ -33,6 +34,7 @@ The pins of todramp_pwm are listed below.
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
 | PWM | output | rail to rail, high turns the external switch on |
+| SOK | output | CMOS at VDD, high while the supervision allows switching |
 
 ## 3 Characteristics
 
@@ -40,32 +42,56 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1595 | 0.2817 | 0.306 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.233 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002696 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.9 | 11.81 | 12.9 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.75 | 11.88 | 13.67 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9949 | 1.097 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_current | average supply current, output loaded, transistors | tt | 0.1574 | 0.1574 | 0.1574 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1595 | 0.2817 | 0.306 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.14 | 52.14 | 52.14 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.81 | 52.14 | 52.36 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.321 | 0.3685 | 0.4024 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.766 | 1.959 | 2.197 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1618 | 0.2988 | 0.3036 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002735 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8919 | 0.9965 | 1.099 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_current | average supply current, output loaded, transistors | tt | 0.1743 | 0.1743 | 0.1743 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1618 | 0.2988 | 0.3036 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.18 | 52.18 | 52.18 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.85 | 52.18 | 52.41 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.2932 | 0.3755 | 0.4026 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
-| flow_slack | worst setup and hold slack of the control logic at slow and fast corners with a 5 % derate | the kit's slow and fast Liberty, no analog corner | 0.1212 | 0.1212 | 0.1212 | at least 0 | ns | flow | signoff run signoff/todramp_pwm.toml |
+| flow_slack | worst setup and hold slack of the control logic at slow and fast corners with a 5 % derate | the kit's slow and fast Liberty, no analog corner | 0.1564 | 0.1564 | 0.1564 | at least 0 | ns | flow | signoff run signoff/todramp_pwm.toml |
 | enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3182 | 0.4087 | 0.5792 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.236 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.23 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3334 | 0.4206 | 0.5893 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.2 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 165.4 | 192 | 289.9 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.6988 | 0.7209 | 0.9921 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 1 V, every corner | 87.88 | 101.4 | 118 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 2 V, every corner | 125.6 | 190.6 | 281.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 3 V, every corner | 240.4 | 270.1 | 299.5 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 26.79 | 28.46 | 29.93 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 25.58 | 26.88 | 27.85 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 25.56 | 26.87 | 27.84 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 94.24 | 94.74 | 95.24 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise | VDD at which SOK rises on a slow supply sweep, VREF settled | every corner | 2.721 | 2.721 | 2.722 | 2.6 to 2.95 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.559 | 2.56 | 2.561 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.1607 | 0.1614 | 0.1617 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.193 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
+| early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
+| supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 13 | 13 | 13 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_string_span | drawn and extracted threshold string, span from VREF to VL, sigma over mean of 40 fixed-seed mismatch runs at typical | sigma/mean of 40 samples at tt | - | 0.0005157 | - | at most 0.01 |  | extracted (threshold_string) | signoff run signoff/core.toml |
+
+The runs named here hold no figure for the rows pwm_offset, pwm_delay, pwm_offset_low, pwm_offset_high, min_high, min_low, so they are not listed.
 
 The runs are listed below with their configurations.
 
@@ -80,11 +106,11 @@ The control voltages for 10, 50 and 90 % duty are interpolated between the measu
 
 | Corner | VC at 10 % (V) | VC at 50 % (V) | VC at 90 % (V) | Gain (%/V) | Deviation (% of period) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.351 | 0.730 | 1.116 | 104.4 | 0.28 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.355 | 0.731 | 1.115 | 105.3 | 0.29 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.347 | 0.728 | 1.117 | 103.9 | 0.31 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.343 | 0.727 | 1.118 | 103.1 | 0.26 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.353 | 0.733 | 1.116 | 104.6 | 0.16 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.350 | 0.729 | 1.116 | 104.4 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.355 | 0.731 | 1.115 | 105.2 | 0.29 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.347 | 0.727 | 1.117 | 103.8 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.342 | 0.727 | 1.118 | 103.0 | 0.26 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.352 | 0.732 | 1.116 | 104.5 | 0.16 | signoff run signoff/todramp_pwm.toml |
 
 ![Transfer curve at the five corners](transfer_corners.png)
 
@@ -119,34 +145,65 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 | ramp_reset | 853 | estimate from build/netlist/ramp_reset.spice |
 | tap_select | 9 | estimate from build/netlist/tap_select.spice |
 | hyst_comparator | 252 | estimate from build/netlist/hyst_comparator.spice |
-| pwm_ctrl | 324 | estimate from build/netlist/pwm_ctrl.spice |
-| output_buffer | 144 | estimate from build/netlist/output_buffer.spice |
-| total | 13395 | drawn cells and estimates, top-level wiring excluded |
+| pwm_ctrl | 373 | estimate from build/netlist/pwm_ctrl.spice |
+| output_buffer | 147 | estimate from build/netlist/output_buffer.spice |
+| supply_ok | 4920 | estimate from build/netlist/supply_ok.spice |
+| pulse_limit | 671 | estimate from build/netlist/pulse_limit.spice |
+| total | 19040 | drawn cells and estimates, top-level wiring excluded |
 
 ![Drawn core](layout_core.png)
 
 *The drawn PWM comparator and threshold string at the same scale (make plot).*
 
-## 7 Enable and power-up
+## 7 Enable and supervision
 
-EN must stay low until VDD is within 3.0 to 3.6 V, because no supply-good gate is built. A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses and low_vc_pulses). The power-up case with EN tied to VDD during a 10 us supply ramp is summarized below from make powerup (runs/powerup.md, extracted core).
+PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising undervoltage threshold with VREF above its presence level and the IREF copy above its own, and falls when VDD drops below the falling threshold or either reference is lost. While EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, so the first pulse after enable, power-up or recovery starts on the first falling ramp. A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses and low_vc_pulses). EN can therefore be tied to VDD.
 
-| VC (V) | Pulses before VDD settles | Longest pulse (ns) | Corners |
-|---|---|---|---|
-| 0.2 | 0 | 0 | tt, slow_cold, slow_hot, fast_hot, fast_cold |
-| 0.75 | 6 to 14 | 914 | tt, slow_cold, slow_hot, fast_hot, fast_cold |
+The thresholds of the supply_ok cell alone are listed below. The undervoltage thresholds come from a slow supply sweep with VREF settled, the VREF and IREF levels are those at which SOK falls as each reference is lowered slowly.
 
-## 8 Runt band
+| Corner | UVLO rising (V) | UVLO falling (V) | Hysteresis (V) | VREF level (V) | IREF level (uA) | Run |
+|---|---|---|---|---|---|---|
+| tt | 2.721 | 2.560 | 0.161 | 0.928 | 5.09 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 2.722 | 2.560 | 0.161 | 1.021 | 4.07 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 2.721 | 2.561 | 0.161 | 0.925 | 4.06 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 2.721 | 2.560 | 0.161 | 0.813 | 5.87 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 2.721 | 2.559 | 0.162 | 0.910 | 6.63 | signoff run signoff/todramp_pwm.toml |
 
-A VC between a threshold and the ramp valley or peak gives runt pulses or drops the pulse, and must be avoided. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V. Beyond the ramp, PWM stays low (VC below the valley) or high (VC above the peak). The sweep of make sweep records a case in each band and beyond each end at tt (runs/sweep_tt.txt).
+The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source removed while PWM is high or halfway up a ramp. Note that a supply falling at 1 V/us discharges the 5 pF of the IREF pin with about half the reference current, which the IREF check reads as a lost reference, so at the fast corners SOK falls early in such a dip (at 3.1 to 3.35 V in the brown-out runs). This only stops switching sooner.
+
+| Corner | Power-up pulses | Brown-out pulses | First pulse after recovery (ns) | Longest PWM high after a loss (ns) | PWM high 2 to 5 us after a loss (ns) | Run |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 192 | 270 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0 | 0 | 288 | 295 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0 | 0 | 290 | 300 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0 | 0 | 170 | 246 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0 | 0 | 165 | 240 | 0 | signoff run signoff/todramp_pwm.toml |
+
+![Power-up and brown-out](supervision.png)
+
+*VDD, SOK and PWM at tt with EN tied to VDD during a 10 us supply ramp (powerup bench) and in a dip to 2.2 V while running (brownout bench), signoff run signoff/todramp_pwm.toml (extracted pwm_comparator, threshold_string)*
+
+## 8 Minimum pulse and maximum duty
+
+Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. No pulse or gap is ever removed, so a VC above the peak gives the maximum duty rather than PWM held high. The timers run from IREF copies into cmim capacitors. The stretched pulse, gap and forced gap of the cell alone and the shortest PWM pulse and gap of the whole generator over the runt cases (VC in both bands and beyond both ends) are listed below, with the duty at VC = 1.30 V.
+
+| Corner | Cell minimum on (ns) | Cell minimum off (ns) | Cell forced gap (ns) | Shortest PWM high (ns) | Shortest PWM low (ns) | Duty at VC = 1.30 V (%) | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 28.5 | 26.9 | 26.9 | not measured (pending) | not measured (pending) | 94.7 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 28.2 | 26.6 | 26.6 | not measured (pending) | not measured (pending) | 95.2 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 29.9 | 27.8 | 27.8 | not measured (pending) | not measured (pending) | 95.1 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 28.3 | 26.8 | 26.7 | not measured (pending) | not measured (pending) | 94.2 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 26.8 | 25.6 | 25.6 | not measured (pending) | not measured (pending) | 94.4 | signoff run signoff/todramp_pwm.toml |
+
+A VC between a threshold and the ramp valley or peak gives stretched pulses or gaps of the minimum length instead of runts. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V.
 
 | Corner | Valley (V) | VL (V) | VH (V) | Peak (V) | Lower band (V) | Upper band (V) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 0.263 | 0.299 | 1.198 | 1.213 | 0.263 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.267 | 0.300 | 1.198 | 1.211 | 0.267 to 0.300 | 1.198 to 1.211 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.260 | 0.300 | 1.198 | 1.215 | 0.260 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.256 | 0.299 | 1.198 | 1.217 | 0.256 to 0.299 | 1.198 to 1.217 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.265 | 0.299 | 1.198 | 1.213 | 0.265 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.262 | 0.299 | 1.198 | 1.214 | 0.262 to 0.299 | 1.198 to 1.214 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.267 | 0.300 | 1.198 | 1.212 | 0.267 to 0.300 | 1.198 to 1.212 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.259 | 0.300 | 1.198 | 1.215 | 0.259 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.255 | 0.299 | 1.198 | 1.217 | 0.255 to 0.299 | 1.198 to 1.217 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.264 | 0.299 | 1.198 | 1.213 | 0.264 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
 
 ## 9 Duty jitter
 
@@ -173,5 +230,5 @@ The following were not simulated or not built:
 - supply noise and ground bounce
 - ESD structures and pads
 - aging
-- power-up beyond the listed case of section 7
+- supply ramps, dips and reference losses other than the cases of section 7
 - the synchronization input and slope compensation, which are not built
