@@ -128,7 +128,8 @@ EN can be tied to VDD. SOK holds the generator off until VDD has passed the risi
 undervoltage threshold with both references present, and drops it again on a supply dip
 or a lost reference. The supervision and pulse rows below are the worst over the five
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
-generator), from signoff run signoff/todramp_pwm.toml in make check, with the drawn core
+generator), from a clean-clone run of signoff run signoff/todramp_pwm.toml in make check
+one revision before the comparator fixture fix, which left these rows unchanged, with the drawn core
 extracted and the other cells as schematics. make supervision writes the same rows into
 runs/supervision.md.
 
@@ -137,16 +138,16 @@ runs/supervision.md.
 | UVLO rising threshold | 2.60 to 2.95 V | 2.70 to 2.74 V | every corner | make check |
 | UVLO falling threshold | 2.40 V or more | 2.54 V or more | every corner | make check |
 | UVLO hysteresis | 0.10 V or more | 0.16 V | every corner | make check |
-| Rising threshold sigma, 40 samples | 15 mV | see doc/datasheet.md | tt | make check |
+| Rising threshold sigma, 40 samples | 15 mV | see doc/datasheet.md, section 3 | tt | make check |
 | supply_ok current | 15 uA | 13.0 uA | tt | make check |
 | Power-up pulses, eight cases a corner | 0 | 0 | every corner | make check |
 | PWM high in a brown-out to 2.2 V | 0 | 0 | every corner | make check |
 | First pulse after recovery | 20 ns to 1.2 settled on-times | 165 ns, 0.99 on-times | fast_cold, slow_cold | make check |
 | Longest PWM high after a loss of VREF or IREF | 400 ns | 300 ns | slow_hot, IREF lost mid-rise | make check |
 | PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
-| Shortest PWM pulse, runt cases | 20 ns or none | 28 ns at tt | every corner | make check |
-| Shortest PWM gap, runt cases | 20 ns | 26.8 ns at tt | every corner | make check |
-| Duty with VC above the peak | 97 % | 94.7 % at tt | every corner | make check |
+| Shortest PWM pulse, runt cases | 20 ns or none | 28.2 ns at tt, no figure at fast_cold (pending) | tt, slow_hot | make check |
+| Shortest PWM gap, runt cases | 20 ns | 26.8 ns at tt, no figure at fast_cold (pending) | tt, slow_hot | make check |
+| Duty with VC above the peak | 97 % | 94.4 to 95.1 % | every corner | make check |
 
 The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
