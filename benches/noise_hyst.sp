@@ -8,7 +8,7 @@
 v_supply  vdd 0      dc {vdd}
 x_iref    iref 0     iref_bench
 x_vref    vref 0     vref_bench
-x_mirror  vdd iref ramp_copy ith ipwm ib2 isnk 0  ramp_mirror
+x_mirror  vdd iref ramp_copy ith ipwm ib2 isnk 0 pbias vcasp  ramp_mirror
 x_reset   ramp_copy 0 isnk 0                      ramp_reset
 
 * other mirror outputs held near their levels in the generator

@@ -9,7 +9,7 @@ v_supply  vdd 0      dc {vdd}
 * Noise copy: RAMP held at VC, its current sensed as a voltage
 * ------------------------------------------------------------------
 x_iref    iref 0     iref_bench
-x_mirror  vdd iref ramp ith ipwm ib2 isnk 0  ramp_mirror
+x_mirror  vdd iref ramp ith ipwm ib2 isnk 0 pbias vcasp  ramp_mirror
 x_reset   ramp 0 isnk 0                      ramp_reset
 * .noise stops without an AC value on its input source
 v_hold    ramp 0     dc {vc} ac 1
@@ -24,7 +24,7 @@ v_bias2   ib2 0      dc 1.5
 * Slope copy: the mirror charges CR from the valley at the start
 * ------------------------------------------------------------------
 x_iref_2   iref_2 0    iref_bench
-x_mirror_2 vdd iref_2 ramp_2 ith_2 ipwm_2 ib2_2 isnk_2 0  ramp_mirror
+x_mirror_2 vdd iref_2 ramp_2 ith_2 ipwm_2 ib2_2 isnk_2 0 pbias_2 vcasp_2  ramp_mirror
 x_reset_2  ramp_2 0 isnk_2 0                          ramp_reset
 x_cap      ramp_2 0    ramp_cap
 v_tail_2   ith_2 0     dc 2.0

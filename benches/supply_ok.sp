@@ -55,12 +55,12 @@ i_relief  0 iref_source  pwl(0 0  {t_iref} 0  {t_iref + 20e-6} 10u  {t_iref + 21
 +                           {t_iref_cut} 0  {t_iref_cut + 10e-9} 10u
 +                           {t_iref_cut + 3e-6} 10u  {t_iref_cut + 3.01e-6} 0)
 v_pin     iref_source iref  dc 0
-x_mirror  vdd iref 0 0 0 0 0 0  ramp_mirror
+x_mirror  vdd iref 0 0 0 0 0 0 pbias vcasp  ramp_mirror
 
 * ------------------------------------------------------------------
 * Cell, with SOK into the pwm_ctrl NAND input and the pin's inverter
 * ------------------------------------------------------------------
-xdut      vdd_cell iref vref sok 0  supply_ok
+xdut      vdd_cell pbias vref sok 0  supply_ok
 
 x_nand_p  nand_out sok vdd vdd  sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 x_nand_n  nand_out sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1

@@ -24,7 +24,7 @@ c_vc      vc 0           2p
 * ------------------------------------------------------------------
 * Oscillator core
 * ------------------------------------------------------------------
-x_mirror  vdd iref_pin ramp ith ipwm ib2 isnk 0  ramp_mirror
+x_mirror  vdd iref_pin ramp ith ipwm ib2 isnk 0 pbias vcasp  ramp_mirror
 x_cap     ramp 0                                 ramp_cap
 x_reset   ramp reset isnk 0                      ramp_reset
 x_string  vref vl 0                              threshold_string

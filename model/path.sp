@@ -27,7 +27,7 @@ r_ramp    ramp_source ramp  50
 * ------------------------------------------------------------------
 * Mirror for the comparator bias, its other outputs into their own cells
 * ------------------------------------------------------------------
-x_mirror  vdd iref ramp_out ith ipwm ib2 isnk 0  ramp_mirror
+x_mirror  vdd iref ramp_out ith ipwm ib2 isnk 0 pbias vcasp  ramp_mirror
 v_out     ramp_out 0     dc $LEVEL
 x_reset   ramp_out 0 isnk 0                      ramp_reset
 x_hyst    vdd ramp_out ramp_out ith hyst_out 0   hyst_comparator
@@ -38,7 +38,7 @@ x_hyst    vdd ramp_out ramp_out ith hyst_out 0   hyst_comparator
 x_compare vdd ramp vc ipwm ib2 cmp 0             pwm_comparator
 r_sok     vdd sok        1k
 x_ctrl    vdd en sok hyst cmp reset selh sell gate en_int 0  pwm_ctrl
-x_limit   vdd iref gate hyst en_int limited 0    pulse_limit
+x_limit   vdd pbias gate hyst en_int limited 0   pulse_limit
 x_buffer  vdd limited en_int pwm 0               output_buffer
 x_load    pwm 0                                  pwm_load
 

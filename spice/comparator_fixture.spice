@@ -7,7 +7,7 @@
 * bench sources standing for the ramp and the hysteretic tail.
 .subckt comparator_fixture VDD RAMP VC CMP VSS
 x_iref     IREF VSS                                  iref_bench
-x_mirror   VDD IREF RAMP_COPY ITH IPWM IB2 ISNK VSS  ramp_mirror
+x_mirror   VDD IREF RAMP_COPY ITH IPWM IB2 ISNK VSS PBIAS VCASP  ramp_mirror
 x_reset    RAMP_COPY VSS ISNK VSS                    ramp_reset
 v_ramp     RAMP_COPY VSS dc 0.75
 v_tail     ITH VSS       dc 2.0

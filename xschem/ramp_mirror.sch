@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {* ------------------------------------------------------------
-* ramp_mirror.sch     cascoded PMOS reference mirror
+* ramp_mirror.sch     reference input and cascoded PMOS mirror
 * ------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -450 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -430 0 0 {name=p2 lab=IREF}
@@ -15,15 +15,17 @@ C {iopin.sym} -400 -370 0 0 {name=p5 lab=IPWM}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=IB2}
 C {iopin.sym} -400 -330 0 0 {name=p7 lab=ISNK}
 C {iopin.sym} -400 -310 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -400 -290 0 0 {name=p9 lab=PBIAS}
+C {iopin.sym} -400 -270 0 0 {name=p10 lab=VCASP}
 T {Reference and copies
 ------------------------} 0 -380 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -200 0 0 {name=MREF l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -170 0 0 {name=l1 lab=x_ref}
 C {lab_pin.sym} 60 -230 0 0 {name=l2 lab=VDD}
-C {lab_pin.sym} 20 -200 0 0 {name=l3 lab=IREF}
+C {lab_pin.sym} 20 -200 0 0 {name=l3 lab=PBIAS}
 C {lab_pin.sym} 60 -200 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -80 0 0 {name=MCREF l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 60 -50 0 0 {name=l5 lab=IREF}
+C {lab_pin.sym} 60 -50 0 0 {name=l5 lab=PBIAS}
 C {lab_pin.sym} 60 -110 0 0 {name=l6 lab=x_ref}
 C {lab_pin.sym} 20 -80 0 0 {name=l7 lab=VCASP}
 C {lab_pin.sym} 60 -80 0 0 {name=l8 lab=VDD}
@@ -31,7 +33,7 @@ T {reference} 70 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -200 0 0 {name=MRAMP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -170 0 0 {name=l9 lab=x_ramp}
 C {lab_pin.sym} 240 -230 0 0 {name=l10 lab=VDD}
-C {lab_pin.sym} 200 -200 0 0 {name=l11 lab=IREF}
+C {lab_pin.sym} 200 -200 0 0 {name=l11 lab=PBIAS}
 C {lab_pin.sym} 240 -200 0 0 {name=l12 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -80 0 0 {name=MCRAMP l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -50 0 0 {name=l13 lab=RAMP}
@@ -42,7 +44,7 @@ T {RAMP 1x} 250 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MTH1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -170 0 0 {name=l17 lab=x_th}
 C {lab_pin.sym} 420 -230 0 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 380 -200 0 0 {name=l19 lab=IREF}
+C {lab_pin.sym} 380 -200 0 0 {name=l19 lab=PBIAS}
 C {lab_pin.sym} 420 -200 0 0 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -80 0 0 {name=MCTH1 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -50 0 0 {name=l21 lab=ITH}
@@ -53,7 +55,7 @@ T {ITH 2x} 430 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -200 0 0 {name=MTH2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -170 0 0 {name=l25 lab=x_th}
 C {lab_pin.sym} 600 -230 0 0 {name=l26 lab=VDD}
-C {lab_pin.sym} 560 -200 0 0 {name=l27 lab=IREF}
+C {lab_pin.sym} 560 -200 0 0 {name=l27 lab=PBIAS}
 C {lab_pin.sym} 600 -200 0 0 {name=l28 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -80 0 0 {name=MCTH2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -50 0 0 {name=l29 lab=ITH}
@@ -63,7 +65,7 @@ C {lab_pin.sym} 600 -80 0 0 {name=l32 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -200 0 0 {name=MPWM1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -170 0 0 {name=l33 lab=x_pwm}
 C {lab_pin.sym} 780 -230 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 740 -200 0 0 {name=l35 lab=IREF}
+C {lab_pin.sym} 740 -200 0 0 {name=l35 lab=PBIAS}
 C {lab_pin.sym} 780 -200 0 0 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 760 -80 0 0 {name=MCPWM1 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -50 0 0 {name=l37 lab=IPWM}
@@ -74,7 +76,7 @@ T {IPWM 2x} 790 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 -200 0 0 {name=MPWM2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -170 0 0 {name=l41 lab=x_pwm}
 C {lab_pin.sym} 960 -230 0 0 {name=l42 lab=VDD}
-C {lab_pin.sym} 920 -200 0 0 {name=l43 lab=IREF}
+C {lab_pin.sym} 920 -200 0 0 {name=l43 lab=PBIAS}
 C {lab_pin.sym} 960 -200 0 0 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 940 -80 0 0 {name=MCPWM2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -50 0 0 {name=l45 lab=IPWM}
@@ -84,7 +86,7 @@ C {lab_pin.sym} 960 -80 0 0 {name=l48 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -200 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -170 0 0 {name=l49 lab=x_b2}
 C {lab_pin.sym} 1140 -230 0 0 {name=l50 lab=VDD}
-C {lab_pin.sym} 1100 -200 0 0 {name=l51 lab=IREF}
+C {lab_pin.sym} 1100 -200 0 0 {name=l51 lab=PBIAS}
 C {lab_pin.sym} 1140 -200 0 0 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -80 0 0 {name=MCB2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -50 0 0 {name=l53 lab=IB2}
@@ -95,7 +97,7 @@ T {IB2 1x} 1150 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=MSNK l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -170 0 0 {name=l57 lab=x_snk}
 C {lab_pin.sym} 1320 -230 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 1280 -200 0 0 {name=l59 lab=IREF}
+C {lab_pin.sym} 1280 -200 0 0 {name=l59 lab=PBIAS}
 C {lab_pin.sym} 1320 -200 0 0 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -80 0 0 {name=MCSNK l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -50 0 0 {name=l61 lab=ISNK}
@@ -104,7 +106,7 @@ C {lab_pin.sym} 1280 -80 0 0 {name=l63 lab=VCASP}
 C {lab_pin.sym} 1320 -80 0 0 {name=l64 lab=VDD}
 T {ISNK 1x} 1330 -20 0 0 0.2 0.2 {}
 T {8/2 um units, L for matching} 0 -300 0 0 0.2 0.2 {}
-T {IREF lands near VDD - 1.07 V} 0 -280 0 0 0.2 0.2 {}
+T {PBIAS lands near VDD - 1.07 V} 0 -280 0 0 0.2 0.2 {}
 T {16/1 um cascodes, low VDSsat} 0 20 0 0 0.2 0.2 {}
 T {repeated units set every ratio} 0 40 0 0 0.2 0.2 {}
 T {Cascode bias
@@ -112,12 +114,12 @@ T {Cascode bias
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 220 0 0 {name=MBA l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 250 0 0 {name=l65 lab=x_bias}
 C {lab_pin.sym} 60 190 0 0 {name=l66 lab=VDD}
-C {lab_pin.sym} 20 220 0 0 {name=l67 lab=IREF}
+C {lab_pin.sym} 20 220 0 0 {name=l67 lab=PBIAS}
 C {lab_pin.sym} 60 220 0 0 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 340 0 0 {name=MBB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 370 0 0 {name=l69 lab=nbias}
 C {lab_pin.sym} 60 310 0 0 {name=l70 lab=x_bias}
-C {lab_pin.sym} 20 340 0 0 {name=l71 lab=IREF}
+C {lab_pin.sym} 20 340 0 0 {name=l71 lab=PBIAS}
 C {lab_pin.sym} 60 340 0 0 {name=l72 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 340 0 0 {name=MNB1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 310 0 0 {name=l73 lab=nbias}
@@ -137,7 +139,7 @@ C {lab_pin.sym} 420 220 0 0 {name=l84 lab=VDD}
 T {two stacked units, about 5 uA} 80 420 0 0 0.2 0.2 {}
 T {weak diode, unit VSD 0.43 to 0.58 V} 440 170 0 0 0.2 0.2 {}
 T {MBA and MBB carry no cascode, so this branch conducts as soon as} 0 460 0 0 0.2 0.2 {}
-T {the IREF current pulls the gates down and no start-up is needed.} 0 480 0 0 0.2 0.2 {}
+T {the input current pulls PBIAS down and no start-up is needed.} 0 480 0 0 0.2 0.2 {}
 T {Wire loads
 --------------} 800 120 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cpara.sym} 800 250 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
@@ -155,3 +157,44 @@ C {lab_pin.sym} 1100 280 0 0 {name=l92 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1200 250 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 220 0 0 {name=l93 lab=ISNK}
 C {lab_pin.sym} 1200 280 0 0 {name=l94 lab=VSS}
+T {Reference input
+------------------} 0 -1000 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -760 0 0 {name=MIN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 -790 0 0 {name=l200 lab=PBIAS}
+C {lab_pin.sym} 60 -730 0 0 {name=l201 lab=IREF}
+C {lab_pin.sym} 20 -760 0 0 {name=l202 lab=VCG}
+C {lab_pin.sym} 60 -760 0 0 {name=l203 lab=VSS}
+T {common gate, pin at VCG - VGS, 0.6 to 0.8 V} 70 -700 0 0 0.2 0.2 {}
+T {4/1 um, moderate inversion, loop gain under 0.6} 70 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -880 0 0 {name=MLV l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -850 0 0 {name=l210 lab=VCG}
+C {lab_pin.sym} 240 -910 0 0 {name=l211 lab=VDD}
+C {lab_pin.sym} 200 -880 0 0 {name=l212 lab=PBIAS}
+C {lab_pin.sym} 240 -880 0 0 {name=l213 lab=VDD}
+T {static copy, about 2.6 uA} 250 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -760 0 0 {name=MD1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -790 0 0 {name=l220 lab=VCG}
+C {lab_pin.sym} 420 -730 0 0 {name=l221 lab=vcg_mid}
+C {lab_pin.sym} 380 -760 0 0 {name=l222 lab=VCG}
+C {lab_pin.sym} 420 -760 0 0 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -640 0 0 {name=MD2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -670 0 0 {name=l230 lab=vcg_mid}
+C {lab_pin.sym} 420 -610 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 380 -640 0 0 {name=l232 lab=vcg_mid}
+C {lab_pin.sym} 420 -640 0 0 {name=l233 lab=VSS}
+T {two diodes, VCG about 1.5 to 1.9 V} 430 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -880 0 0 {name=MST l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 600 -850 0 0 {name=l240 lab=VCG}
+C {lab_pin.sym} 600 -910 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} 560 -880 0 0 {name=l242 lab=VSS}
+C {lab_pin.sym} 600 -880 0 0 {name=l243 lab=VDD}
+T {start-up pull, a few hundred nA} 610 -820 0 0 0.2 0.2 {}
+T {needs neither IREF nor VREF} 610 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -760 0 0 {name=CVCG model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {lab_pin.sym} 760 -790 0 0 {name=l250 lab=VCG}
+C {lab_pin.sym} 760 -730 0 0 {name=l251 lab=VSS}
+T {VCG, PBIAS and the pin close a positive loop through MLV.} 790 -700 0 0 0.2 0.2 {}
+T {The 1.2 pF holds its gain under 0.6 with 5 pF on the pin.} 790 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1300 220 0 0 {name=l95 lab=PBIAS}
+C {lab_pin.sym} 1300 280 0 0 {name=l96 lab=VSS}
