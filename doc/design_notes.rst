@@ -1029,3 +1029,24 @@ stay in the design, whose other benches ran through at every corner. The rows mi
 and min_low stand in signoff/pending with their figures where the runs finish. The IREF
 pin is driven by the bench's ideal 10 uA sink, and every PMOS copy in the IP hangs its
 gate on it, which makes it the node where a step of any copy shows first.
+
+8 Reference input and steered timers
+====================================
+
+8.1 Oscillation of the common-gate input
+----------------------------------------
+
+The first cut of the fixed-voltage IREF input had MIN at 10/1 um, two 6/2 um diodes
+for VCG and a 216 fF cmim on VCG. The generator bench at tt (signoff sim
+signoff/todramp_pwm.toml generator --corner tt, schematic) stopped switching after
+1.5 us, with PBIAS, VCG and the pin in a growing oscillation near 1 MHz. VCG, MIN,
+the reference diode and the copy MLV that feeds the diodes form a positive loop: a
+rise of VCG charges the 5 pF of the pin through MIN, the diode current rises, and MLV
+lifts VCG further. An ac run of the mirror with the loop broken at the gate of MIN gave
+a peak loop gain of 1.27 at 6.3 MHz at tt and up to 1.33 at fast_hot.
+
+The loop gain scales with gm of MIN over gm of the diode stack, so MIN is now 4/1 um in
+moderate inversion and VCG carries a 28 um square cmim (about 1.2 pF). The peak loop
+gain is 0.52 to 0.60 at the five corners, under 1 with any phase, and a 1 uA step of the
+pin current settles without ringing. A smaller MIN alone lowered the pin to 0.09 V at
+fast_hot, below the 0.5 V that a cascoded external sink needs.
