@@ -7,13 +7,13 @@
 * ------------------------------------------------------------------
 v_supply  vdd 0     dc {vdd}
 
-* IREF pin as in the generator: the bench reference into the 8/2 um
-* reference diode of ramp_mirror
+* Bias from ramp_mirror on the IREF bench network, as in the generator. Its
+* other outputs go to ground.
 x_iref    iref 0    iref_bench
-x_diode   iref iref vdd vdd  sg13_hv_pmos w=8u l=2u ng=1 m=1
+x_mirror  vdd iref 0 0 0 0 0 0 pbias vcasp  ramp_mirror
 
 * The reference is opened at 1.4 us: an equal current into the pin
-* cancels the sink of iref_bench, and the copies starve.
+* cancels the sink of iref_bench, and the timers starve.
 i_open    0 iref    pwl(0 0  1400n 0  1405n 10u)
 
 * ------------------------------------------------------------------
@@ -43,7 +43,7 @@ x_hyst_n  hyst hyst_n 0 0        sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 x_en_p    en_int en_n vdd vdd    sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 x_en_n    en_int en_n 0 0        sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
-xdut      vdd iref gate hyst en_int limited 0  pulse_limit
+xdut      vdd pbias vcasp gate hyst en_int limited 0  pulse_limit
 
 * ------------------------------------------------------------------
 * Load: first stage of the output buffer, NAND of LIMITED and EN_INT
@@ -55,10 +55,11 @@ x_load_n2 mid en_int 0 0         sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 .control
 set num_threads=1
-save v(gate) v(hyst) v(en_int) v(limited) v(vdd)
+save v(gate) v(hyst) v(en_int) v(limited) v(vdd) v(xdut.con) v(xdut.cof) v(xdut.son) v(xdut.sof) v(xdut.don) v(xdut.dof) v(pbias) v(vcasp) v(iref)
 tran 0.1n 2.7u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_limit.txt v(gate) v(hyst) v(en_int) v(limited) v(vdd)
+wrdata debug.txt v(xdut.con) v(xdut.cof) v(xdut.son) v(xdut.sof) v(xdut.don) v(xdut.dof) v(pbias) v(vcasp) v(iref) v(limited) v(gate)
 .endc
 .end

@@ -38,7 +38,7 @@ x_hyst    vdd ramp_out ramp_out ith hyst_out 0   hyst_comparator
 x_compare vdd ramp vc ipwm ib2 cmp 0             pwm_comparator
 r_sok     vdd sok        1k
 x_ctrl    vdd en sok hyst cmp reset selh sell gate en_int 0  pwm_ctrl
-x_limit   vdd pbias gate hyst en_int limited 0   pulse_limit
+x_limit   vdd pbias vcasp gate hyst en_int limited 0  pulse_limit
 x_buffer  vdd limited en_int pwm 0               output_buffer
 x_load    pwm 0                                  pwm_load
 

@@ -20,7 +20,7 @@ x_supply   VDD PBIAS VREF SOK VSS               supply_ok
 * PWM path
 x_compare  VDD RAMP VC IPWM IB2 CMP VSS         pwm_comparator
 x_ctrl     VDD EN SOK HYST CMP RESET SELH SELL GATE EN_INT VSS  pwm_ctrl
-x_limit    VDD PBIAS GATE HYST EN_INT LIMITED VSS  pulse_limit
+x_limit    VDD PBIAS VCASP GATE HYST EN_INT LIMITED VSS  pulse_limit
 x_buffer   VDD LIMITED EN_INT PWM VSS           output_buffer
 
 .ends todramp_pwm
