@@ -55,11 +55,10 @@ x_load_n2 mid en_int 0 0         sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 
 .control
 set num_threads=1
-save v(gate) v(hyst) v(en_int) v(limited) v(vdd) v(xdut.con) v(xdut.cof) v(xdut.son) v(xdut.sof) v(xdut.don) v(xdut.dof) v(pbias) v(vcasp) v(iref)
+save v(gate) v(hyst) v(en_int) v(limited) v(vdd)
 tran 0.1n 2.7u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse_limit.txt v(gate) v(hyst) v(en_int) v(limited) v(vdd)
-wrdata debug.txt v(xdut.con) v(xdut.cof) v(xdut.son) v(xdut.sof) v(xdut.don) v(xdut.dof) v(pbias) v(vcasp) v(iref) v(limited) v(gate)
 .endc
 .end

@@ -22,6 +22,12 @@ x_sok_n   sok_n sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * ------------------------------------------------------------------
 * Run: start-up, then four ramp cycles
 * ------------------------------------------------------------------
+* Every PMOS copy hangs on PBIAS, and from the all-zero start of Newton each
+* one sees the full supply across its gate. The operating point then rests on
+* gmin stepping, which failed for single VC levels at fast_cold, so PBIAS is
+* given its running level as the first guess.
+.nodeset v(xdut.pbias)={vdd - 1.1}
+
 .control
 set num_threads=1
 save v(pwm) v(xdut.hyst) v(en) v(vdd)
