@@ -1029,3 +1029,50 @@ stay in the design, whose other benches ran through at every corner. The rows mi
 and min_low stand in signoff/pending with their figures where the runs finish. The IREF
 pin is driven by the bench's ideal 10 uA sink, and every PMOS copy in the IP hangs its
 gate on it, which makes it the node where a step of any copy shows first.
+
+8 Reference input and steered timers
+====================================
+
+8.1 Steered timers in pulse_limit
+---------------------------------
+
+Each timer of pulse_limit is a 4/2 um copy from PBIAS (5 uA) under an 8/1 um cascode
+from VCASP, and it conducts all the time. Two NMOS switches send its current either
+into the 81 fF timing capacitor or into a dump, a 0.5/3 um NMOS diode that sits near
+the trip level of the sense inverter (1.36 V against a trip of 1.47 V at tt). The
+current goes to the capacitor only while its timer runs and its sense output has not
+fallen, so it returns to the dump as soon as its own node trips. A weak PMOS pair then
+takes the node to VDD, which keeps the sense inverter out of its trip region. EN_INT
+low clears both timing nodes directly, besides resetting the latch and gating LIMITED.
+
+In the pulse_limit bench at tt the PBIAS line moves by 0.2 mV and VCASP by 12 mV peak
+to peak while the timers switch, and the steered node stays between 0.12 and 2.02 V,
+inside the cascode's compliance. After the reference is opened at 1.4 us the copies
+starve, and the 100 ns GATE pulse at 2.4 us leaves LIMITED high until EN_INT falls.
+
+8.2 Runt runs at fast_cold
+--------------------------
+
+With the new reference input and the first pulse_limit, the runt bench at fast_cold
+ran through at VC = 0.28, 0.29 and 1.205 V, and no run stopped on the IREF pin (signoff
+sim signoff/todramp_pwm.toml runt --corner fast_cold --at vc=0.28, and the same at the
+other levels). The timestep failures of 7.8 therefore came from the old pin, which was
+the gate line of every PMOS copy, fed by the ideal bench sink with its 5 pF, and kicked
+by the drains of the switched timer copies at each PWM edge.
+
+VC = 1.21 V still found no operating point. Gmin stepping, true gmin stepping and
+source stepping failed, and the transient operating point stopped with a timestep too
+small. The supply_ok and pulse_limit benches alone ran at fast_cold. Every operating
+point of the whole generator depends on gmin stepping, because Newton fails from the
+all-zero start, where every PMOS copy on PBIAS sees the full supply across its gate.
+ramp_mirror alone with the bench sink needs gmin stepping at fast_cold and at tt. It
+still does with a 74 kohm resistor in place of the sink, and with VCG and VCASP held
+by sources, but converges in the first Newton pass once PBIAS starts at 2.5 V. Which
+VC levels fail is then a matter of the stepping path. The failing deck converged with
+the schematic comparator in place of the extracted one, with the steered pulse_limit,
+and even with a first guess on GATE alone.
+
+The runt deck now gives PBIAS its running level (VDD - 1.1 V) as a first guess, and
+the steered pulse_limit is in place. The operating point of the whole generator still
+starts through gmin stepping, so a deck of the whole generator that finds none should
+get the same first guess.
