@@ -1054,11 +1054,9 @@ starve, and the 100 ns GATE pulse at 2.4 us leaves LIMITED high until EN_INT fal
 --------------------------
 
 With the new reference input and the first pulse_limit, the runt bench at fast_cold
-ran through at VC = 0.28, 0.29 and 1.205 V, and no run stopped on the IREF pin (signoff
-sim signoff/todramp_pwm.toml runt --corner fast_cold --at vc=0.28, and the same at the
-other levels). The timestep failures of 7.8 therefore came from the old pin, which was
-the gate line of every PMOS copy, fed by the ideal bench sink with its 5 pF, and kicked
-by the drains of the switched timer copies at each PWM edge.
+ran through at VC = 0.28, 0.29 and 1.205 V (signoff sim signoff/todramp_pwm.toml runt
+--corner fast_cold --at vc=0.28, and the same at the other levels), where the first
+input had stopped two of them.
 
 VC = 1.21 V still found no operating point. Gmin stepping, true gmin stepping and
 source stepping failed, and the transient operating point stopped with a timestep too
@@ -1073,6 +1071,16 @@ the schematic comparator in place of the extracted one, with the steered pulse_l
 and even with a first guess on GATE alone.
 
 The runt deck now gives PBIAS its running level (VDD - 1.1 V) as a first guess, and
-the steered pulse_limit is in place. The operating point of the whole generator still
-starts through gmin stepping, so a deck of the whole generator that finds none should
-get the same first guess.
+the steered pulse_limit is in place. With both, VC = 1.21 V runs at fast_cold (min_low
+27.4 ns). The operating point of the whole generator still starts through gmin
+stepping, so a deck of the whole generator that finds none should get the same first
+guess.
+
+The transient failures on the IREF pin are not removed. With the steered pulse_limit
+the runt bench at tt stops with a timestep too small at node iref for VC = 1.2, 1.21
+and 1.3 V (at 1.07, 2.60 and 3.10 us), while slow_cold runs all eight levels. Larger
+step limits stop earlier at the same node: tran 1n 3.4u 0 5n stopped at 0.56 us at tt
+and VC = 1.205 V, also with itl4 = 100, and tran 0.5n 3.4u 0 2n stopped at 1.58 us on
+VREF. The cause of these stops is still open. A step limit of 1 ns gave the figures of
+0.5 ns within 0.05 ns and took 72.6 s against 75 s, so the step limit does not set
+the run time of this bench.
