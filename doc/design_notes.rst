@@ -1050,3 +1050,54 @@ moderate inversion and VCG carries a 28 um square cmim (about 1.2 pF). The peak 
 gain is 0.52 to 0.60 at the five corners, under 1 with any phase, and a 1 uA step of the
 pin current settles without ringing. A smaller MIN alone lowered the pin to 0.09 V at
 fast_hot, below the 0.5 V that a cascoded external sink needs.
+8.2 Steered timers in pulse_limit
+---------------------------------
+
+Each timer of pulse_limit is a 4/2 um copy from PBIAS (5 uA) under an 8/1 um cascode
+from VCASP, and it conducts all the time. Two NMOS switches send its current either
+into the 81 fF timing capacitor or into a dump, a 0.5/3 um NMOS diode that sits near
+the trip level of the sense inverter (1.36 V against a trip of 1.47 V at tt). The
+current goes to the capacitor only while its timer runs and its sense output has not
+fallen, so it returns to the dump as soon as its own node trips. A weak PMOS pair then
+takes the node to VDD, which keeps the sense inverter out of its trip region. EN_INT
+low clears both timing nodes directly, besides resetting the latch and gating LIMITED.
+
+In the pulse_limit bench at tt the PBIAS line moves by 0.2 mV and VCASP by 12 mV peak
+to peak while the timers switch, and the steered node stays between 0.12 and 2.02 V,
+inside the cascode's compliance. After the reference is opened at 1.4 us the copies
+starve, and the 100 ns GATE pulse at 2.4 us leaves LIMITED high until EN_INT falls.
+
+8.3 Runt runs at fast_cold
+--------------------------
+
+With the new reference input and the first pulse_limit, the runt bench at fast_cold
+ran through at VC = 0.28, 0.29 and 1.205 V (signoff sim signoff/todramp_pwm.toml runt
+--corner fast_cold --at vc=0.28, and the same at the other levels), where the first
+input had stopped two of them.
+
+VC = 1.21 V still found no operating point. Gmin stepping, true gmin stepping and
+source stepping failed, and the transient operating point stopped with a timestep too
+small. The supply_ok and pulse_limit benches alone ran at fast_cold. Every operating
+point of the whole generator depends on gmin stepping, because Newton fails from the
+all-zero start, where every PMOS copy on PBIAS sees the full supply across its gate.
+ramp_mirror alone with the bench sink needs gmin stepping at fast_cold and at tt. It
+still does with a 74 kohm resistor in place of the sink, and with VCG and VCASP held
+by sources, but converges in the first Newton pass once PBIAS starts at 2.5 V. Which
+VC levels fail is then a matter of the stepping path. The failing deck converged with
+the schematic comparator in place of the extracted one, with the steered pulse_limit,
+and even with a first guess on GATE alone.
+
+The runt deck now gives PBIAS its running level (VDD - 1.1 V) as a first guess, and
+the steered pulse_limit is in place. With both, VC = 1.21 V runs at fast_cold (min_low
+27.4 ns). The operating point of the whole generator still starts through gmin
+stepping, so a deck of the whole generator that finds none should get the same first
+guess.
+
+The transient failures on the IREF pin are not removed. With the steered pulse_limit
+the runt bench at tt stops with a timestep too small at node iref for VC = 1.2, 1.21
+and 1.3 V (at 1.07, 2.60 and 3.10 us), while slow_cold runs all eight levels. Larger
+step limits stop earlier at the same node: tran 1n 3.4u 0 5n stopped at 0.56 us at tt
+and VC = 1.205 V, also with itl4 = 100, and tran 0.5n 3.4u 0 2n stopped at 1.58 us on
+VREF. The cause of these stops is still open. A step limit of 1 ns gave the figures of
+0.5 ns within 0.05 ns and took 72.6 s against 75 s, so the step limit does not set
+the run time of this bench.
