@@ -1,0 +1,35 @@
+* supply_ripple.sp   whole generator with a sine on the supply
+
+.param vc=0.75
+.param ripple_at=1.9u
+.include $ROOT/spice/todramp_pwm.spice
+.include $ROOT/spice/bench_fixture.spice
+
+* ------------------------------------------------------------------
+* Supply: settled, then 100 mV peak at 2.7 MHz
+* ------------------------------------------------------------------
+v_supply  vdd 0     dc {vdd} sin({vdd} 0.1 2.7meg {ripple_at})
+
+* ------------------------------------------------------------------
+* References and inputs
+* ------------------------------------------------------------------
+x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
+v_vc      vc_source 0  dc {vc}
+v_en      en_source 0  pulse(0 {vdd} 50n 5n 5n 10u 20u)
+
+xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
+x_sok     sok vdd 0  sok_load
+x_load    pwm 0  pwm_load
+
+* ------------------------------------------------------------------
+* Run: start-up, periods before the ripple, 3.1 us of ripple
+* ------------------------------------------------------------------
+.control
+set num_threads=1
+save v(pwm) v(sok) v(vdd)
+tran 0.5n 5.0u 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata supply_ripple.txt v(pwm) v(sok) v(vdd)
+.endc
+.end
