@@ -165,7 +165,7 @@ C {lab_pin.sym} 60 -730 0 0 {name=l201 lab=IREF}
 C {lab_pin.sym} 20 -760 0 0 {name=l202 lab=VCG}
 C {lab_pin.sym} 60 -760 0 0 {name=l203 lab=VSS}
 T {common gate, pin at VCG - VGS, 0.6 to 0.8 V} 70 -700 0 0 0.2 0.2 {}
-T {4/1 um, moderate inversion, loop gain under 0.6} 70 -680 0 0 0.2 0.2 {}
+T {4/1 um, moderate inversion} 70 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -880 0 0 {name=MLV l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -850 0 0 {name=l210 lab=VCG}
 C {lab_pin.sym} 240 -910 0 0 {name=l211 lab=VDD}
@@ -184,17 +184,32 @@ C {lab_pin.sym} 380 -640 0 0 {name=l232 lab=vcg_mid}
 C {lab_pin.sym} 420 -640 0 0 {name=l233 lab=VSS}
 T {two diodes, VCG about 1.5 to 1.9 V} 430 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 580 -880 0 0 {name=MST l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 600 -850 0 0 {name=l240 lab=VCG}
+C {lab_pin.sym} 600 -850 0 0 {name=l240 lab=start}
 C {lab_pin.sym} 600 -910 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 560 -880 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} 600 -880 0 0 {name=l243 lab=VDD}
 T {start-up pull, a few hundred nA} 610 -820 0 0 0.2 0.2 {}
 T {needs neither IREF nor VREF} 610 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 -760 0 0 {name=CVCG model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -640 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -670 0 0 {name=l244 lab=start}
+C {lab_pin.sym} 600 -610 0 0 {name=l245 lab=VCG}
+C {lab_pin.sym} 560 -640 0 0 {name=l246 lab=start}
+C {lab_pin.sym} 600 -640 0 0 {name=l247 lab=VSS}
+T {diode into VCG, off once start is pulled low} 610 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -520 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -550 0 0 {name=l248 lab=start}
+C {lab_pin.sym} 600 -490 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 560 -520 0 0 {name=l252 lab=nbias}
+C {lab_pin.sym} 600 -520 0 0 {name=l253 lab=VSS}
+T {takes the start-up pull to VSS once the bias runs} 610 -460 0 0 0.2 0.2 {}
+T {The pull's current rises with VDD, so it is kept off VCG while the} 610 -440 0 0 0.2 0.2 {}
+T {bias runs; nbias falls and releases it whenever the bias stops.} 610 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -760 0 0 {name=CVCG model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -790 0 0 {name=l250 lab=VCG}
 C {lab_pin.sym} 760 -730 0 0 {name=l251 lab=VSS}
 T {VCG, PBIAS and the pin close a positive loop through MLV.} 790 -700 0 0 0.2 0.2 {}
-T {The 1.2 pF holds its gain under 0.6 with 5 pF on the pin.} 790 -680 0 0 0.2 0.2 {}
+T {2.4 pF holds its gain near 0.35 with 5 pF on the pin, and every} 790 -680 0 0 0.2 0.2 {}
+T {mV left on VCG at 2.7 MHz moves 0.85 % of IREF through that 5 pF.} 790 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 250 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1300 220 0 0 {name=l95 lab=PBIAS}
 C {lab_pin.sym} 1300 280 0 0 {name=l96 lab=VSS}
