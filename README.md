@@ -11,10 +11,13 @@ a cap_cmim capacitor or an rppd resistor, and nothing is trimmed.
 
 ## 1 Design
 
-A cascoded PMOS mirror copies the 10 uA reference into the ramp capacitor CR. A
-hysteretic comparator compares the ramp with one tap of an rppd string fed from the
-1.2 V reference, and its output selects the other tap and starts a current-limited
-4:1 sink. The thresholds are therefore VREF and VREF/4, so the ramp amplitude follows
+The IREF pin is the source of an NMOS common-gate input whose gate sits two NMOS diode
+drops above VSS, so the pin stays near 0.6 to 0.8 V whatever VDD and VREF do and its
+capacitance sees no supply slew. The input passes the pin current into a cascoded PMOS
+diode whose gate line PBIAS carries only static copies. A cascoded PMOS mirror copies
+the 10 uA reference into the ramp capacitor CR. A hysteretic comparator compares the
+ramp with one tap of an rppd string fed from the 1.2 V reference, and its output
+selects the other tap and starts a current-limited 4:1 sink. The thresholds are therefore VREF and VREF/4, so the ramp amplitude follows
 VREF alone, and the comparator offset moves both thresholds together. A two-stage
 PWM comparator compares the ramp with VC, and an inverter chain drives the gate-driver
 input. An arming latch in the control logic starts the first pulse on the first falling
@@ -28,10 +31,14 @@ a lost reference or a power-up with EN tied to VDD all act like EN held low. A
 pulse stage, pulse_limit, between the control logic and the output buffer stretches
 every PWM pulse and every gap to at least 20 ns from their own edges and forces a gap
 at each ramp peak, so no runt reaches the gate driver and the duty stays below 97 %.
-EN_INT acts again at the buffer input, after that stage.
+Its timer currents are steered between their timing capacitors and a dump and never
+stop, so no switched drain moves on the PBIAS line. EN_INT acts again at the buffer
+input, after that stage.
 
 ```
-  IREF --> ramp_mirror --+-- 10 uA ------------------+----------------- RAMP
+  IREF --> ramp_mirror (common-gate input, PBIAS, VCASP)
+                         |
+                         +-- 10 uA ------------------+----------------- RAMP
                          +-- tail and bias copies    |                    |
                          +-- sink reference --> ramp_reset (4:1, RESET)   |
                                                      |                    |
@@ -40,7 +47,7 @@ EN_INT acts again at the buffer input, after that stage.
                                               ^ SELH, SELL                            |
                                               +-------------- pwm_ctrl <--------------+
   EN ---------------------------------------------------------^   ^   ^   | GATE, EN_INT
-  VDD, VREF, IREF --> supply_ok --SOK (pin)----------------------+   |   |
+  VDD, VREF, PBIAS --> supply_ok --SOK (pin)----------------------+   |   |
   VC --> pwm_comparator (RAMP against VC) --CMP--------------------+   +--> pulse_limit --> output_buffer --> PWM
 ```
 
@@ -49,7 +56,7 @@ The ports of todramp_pwm are listed below.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IREF | current input | 10 uA drawn out of the pin, pin near VDD - 1.1 V |
+| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V |
 | VREF | input | 1.2 V, loaded by about 10 uA |
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
