@@ -33,6 +33,7 @@ SINGLE_RUN = {"logic": "Icarus, no analog corner",
 PLOTS = [("waveform_typ.png", "Ramp, HYST and PWM"),
          ("transfer_corners.png", "Transfer curve"),
          ("supervision.png", "Power-up and brown-out"),
+         ("supply_ripple.png", "Duty under supply ripple"),
          ("delay_vcm.png", "PWM comparator delay"),
          ("offset_histogram.png", "PWM comparator offset")]
 
@@ -647,7 +648,7 @@ def build(root, folders):
     out += ["## 5 Typical waveforms and comparator", "",
             "The plots below show the generator at typical and the PWM comparator alone.", ""]
     for name, label in PLOTS:
-        if name not in ("transfer_corners.png", "supervision.png"):
+        if name not in ("transfer_corners.png", "supervision.png", "supply_ripple.png"):
             out += [figure(doc, name, label), ""]
 
     # area
@@ -716,8 +717,25 @@ def build(root, folders):
             table(["Corner", "Valley (V)", "VL (V)", "VH (V)", "Peak (V)", "Lower band (V)",
                    "Upper band (V)", "Run"], runt_lines), ""]
 
+    # supply rejection
+    ripple_lines = row_columns(values, rows, corners, commands,
+                               ["supply_ripple_duty", "supply_ripple_sok_falls", "iref_pin"],
+                               [".3f", "g", ".3f"])
+    out += ["## 9 Supply rejection", "",
+            "The IREF pin is held at a fixed voltage above VSS, and the PBIAS line carries only static "
+            "copies, so a supply slew draws no current out of the reference. The whole generator was "
+            "run with 100 mV peak at 2.7 MHz on VDD for 3.1 us, which beats against the free-running "
+            "frequency so that every phase of the ripple meets every part of the period, at VC = 0.75 "
+            "and 1.11 V. The duty change is the largest difference between the duty of a whole period "
+            "under ripple and the duty before it, as a percentage of the period (limit 0.5 %), and SOK "
+            "must not fall. The pin voltage is the lowest while running, with VREF at 1.2 and 0.95 V "
+            "(limit 0.5 V, the compliance of a cascoded external sink).", "",
+            table(["Corner", "Duty change, worst VC (% of period)", "SOK falls", "IREF pin (V)", "Run"],
+                  ripple_lines), "",
+            figure(doc, "supply_ripple.png", "Duty under supply ripple"), ""]
+
     # jitter
-    out += ["## 9 Duty jitter", ""]
+    out += ["## 10 Duty jitter", ""]
     if os.path.exists(jitter_path):
         with open(jitter_path) as handle:
             figures = jitter_table(handle.read())
@@ -729,18 +747,28 @@ def build(root, folders):
         out += ["No duty jitter run has been made (runs/jitter.md is absent).", ""]
 
     # stability and start-up
-    out += ["## 10 Stability and start-up", "",
-            "The design contains no feedback amplifier and no self-biased block. Every bias comes from "
-            "the IREF and VREF pins, so no loop stability run applies. The oscillator's start-up is shown "
-            "by the first_ramp row in section 3.", ""]
+    loop_lines = row_columns(values, rows, corners, commands, ["iref_loop_gain", "iref_startup"],
+                             [".3f", ".2f"])
+    out += ["## 11 Stability and start-up", "",
+            "The design contains no feedback amplifier. The IREF input closes one positive loop: the "
+            "gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the "
+            "pin capacitance through the common-gate device, which raises the PBIAS current. Its gain "
+            "is held under 1 at every frequency, so the loop cannot oscillate or latch. The loop gain "
+            "below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held "
+            "idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in "
+            "place. VCG is started by a weak pull that the running bias switches off. The start-up "
+            "figure is the VDD from which the ramp copy stays within 2 % of its settled current, with "
+            "VDD ramped from 0 V in 10 us. The oscillator's start-up is shown by the first_ramp row in "
+            "section 3.", "",
+            table(["Corner", "Input loop gain, peak", "Bias settled from VDD (V)", "Run"], loop_lines), ""]
 
-    out += ["## 11 Not simulated", "",
+    out += ["## 12 Not simulated", "",
             "The following were not simulated or not built:", "",
             "- periodic noise analysis (the duty jitter is at most an estimate from .noise)",
             f"- layout of the cells other than {drawn}, so their areas are estimates and their wires "
             "estimated loads",
             "- resistance extraction and inductance",
-            "- supply noise and ground bounce",
+            "- supply noise other than the ripple of section 9, and ground bounce",
             "- ESD structures and pads",
             "- aging",
             "- supply ramps, dips and reference losses other than the cases of section 7",

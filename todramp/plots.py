@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from todramp import post
+from todramp import post, ripple
 from todramp.datasheet import (DatasheetError, bench_cells, find_record, load_configs,
                                make_targets, run_command)
 from todramp.waveform import MeasurementError, load_table
@@ -170,6 +170,44 @@ def supervision(plt, folders, commands, drawn, path):
                          f"({netlist(folder, 'powerup', drawn)})")
 
 
+# ------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------
+
+RIPPLE_CORNERS = ("tt", "slow_hot", "fast_cold")
+
+
+def supply_ripple(plt, folders, commands, drawn, path):
+    fig, axis = plt.subplots(figsize=SIZE)
+    used = set()
+    for corner in RIPPLE_CORNERS:
+        for control in ("0.75", "1.11"):
+            folder, record = find_record(folders, "supply_ripple", f"{corner}_vc_{control}",
+                                         "supply_ripple.txt")
+            used.add(folder)
+            table = ripple.read(record)
+            onset = ripple.ripple_onset(table["scale"], table[ripple.VDD])
+            periods = ripple.period_duties(table["scale"], table[ripple.PWM], table[ripple.VDD])
+            before = [duty for start, stop, duty in periods if stop <= onset]
+            if not before:
+                raise DatasheetError(f"{record}: no whole period before the ripple")
+            ends = np.array([stop for start, stop, duty in periods]) - onset
+            shift = np.array([duty for start, stop, duty in periods]) - before[-1]
+            axis.plot(ends * 1e6, shift, marker="o", markersize=3, linewidth=0.8,
+                      label=f"{corner}, VC = {control} V")
+    axis.axvline(0.0, color="0.5", linewidth=0.6, linestyle="--")
+    for limit in (-0.5, 0.5):
+        axis.axhline(limit, color="tab:red", linewidth=0.6, linestyle=":")
+    axis.set_xlabel("end of period after the ripple starts (us)")
+    axis.set_ylabel("duty change (% of period)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    runs = ", ".join(sorted({commands[folder] for folder in used}))
+    save(plt, fig, path, f"Duty of each PWM period against the last period before a 100 mV peak, "
+                         f"2.7 MHz supply ripple (supply_ripple bench), {runs} "
+                         f"({netlist(sorted(used)[0], 'supply_ripple', drawn)})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet plots")
     parser.add_argument("folders", nargs="+", help="run folders of signoff run or signoff sim")
@@ -193,6 +231,7 @@ def main(argv=None):
               os.path.join(arguments.out, "delay_vcm.png"))
         offset(plt, folders, commands, drawn, os.path.join(arguments.out, "offset_histogram.png"))
         supervision(plt, folders, commands, drawn, os.path.join(arguments.out, "supervision.png"))
+        supply_ripple(plt, folders, commands, drawn, os.path.join(arguments.out, "supply_ripple.png"))
     except (DatasheetError, MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
