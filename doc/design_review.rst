@@ -238,3 +238,98 @@ the other cells as schematics.
        and its latch.
      - row ref_loss_high at loss = 2 (IREF removed while PWM is high), pulse_limit
        bench figure disable_ns
+
+5 Review of the generator with its supervision, and of the reference input plan
+===============================================================================
+
+The generator with supply_ok and pulse_limit was run beyond its rows (supply ripple, a
+slow fade of IREF, a slow sag of VREF, a power-down with EN high), and the plan for the
+fixed-voltage reference input was read before the cells were changed. The table gives
+each finding, its fix and the rows that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - 100 mV peak of supply ripple at 2.3 MHz moves the duty of single periods from
+       43.8 to 61.1 % at tt, because the IREF pin sat at VDD - 1.1 V with 5 pF to
+       ground, so every slew drew current out of the reference diode.
+     - serious
+     - The pin is the source of an NMOS common-gate input whose gate VCG is two NMOS
+       diodes above VSS, fed from a PBIAS copy and held by 2.4 pF. The start-up pull is
+       switched off VCG once the bias runs, and PBIAS is decoupled to VDD by a PMOS gate.
+     - rows supply_ripple_duty and supply_ripple_sok_falls at VC = 0.75 and 1.11 V,
+       fault input_gate_on_cascode_bias
+   * - X2
+     - pulse_limit's switched timer copies hang on the reference gate line, and runt
+       runs at fast_cold stop with a timestep too small on the IREF pin.
+     - serious
+     - The timers are steered: each cascoded copy conducts all the time into its timing
+       capacitor or a dump diode near the trip level, and returns to the dump when its
+       node trips. The runt deck gives PBIAS its running level as a first guess.
+     - rows min_high and min_low (runt bench) at every corner, min_on, min_off and
+       forced_gap (pulse_limit alone)
+   * - X3
+     - CI took 32 min 52 s, the power-up bench alone 79 CPU-minutes.
+     - serious
+     - Benches save only the nodes they measure. The step limits of the power-up and
+       runt benches stay at what their runs need to finish, see design notes 8.3.
+     - the CI and bench times of the clean-clone run
+   * - X4
+     - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
+       first runs on at about a quarter of its frequency.
+     - serious
+     - The IREF check compares its copy with a reference that does not depend on VREF,
+       centred near half the nominal current.
+     - row iref_trip (iref_fade bench)
+   * - X5
+     - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
+       predated pulse_limit.
+     - minor
+     - The figure is in the README results, and make sweep was run again.
+     - README section 2, runs/sweep_tt.txt
+   * - X6
+     - 1.766 MHz at slow_hot left 3.9 % to the limit, under the 4 % of V3.
+     - minor
+     - CR units went from 25.2 to 24.95 um square after the new input removed the
+       current that the bench's 10 Mohm drew at the old pin voltage.
+     - row frequency at every corner, README margins
+   * - Y1
+     - A common-gate input biased from VREF leaves the pin near 0.2 V at slow_cold and
+       at 0 V in a VREF sag that SOK still accepts.
+     - serious
+     - VCG comes from its own diode stack, not from VREF, and the IREF check does not
+       depend on VREF.
+     - row iref_pin at VREF = 1.2 and 0.95 V, row iref_trip
+   * - Y2
+     - A steered copy whose node runs to the rail still leaves saturation.
+     - serious
+     - The current goes back to the dump as soon as its own node trips, the dump sits
+       near the trip level and the copies are cascoded from VCASP.
+     - rows min_high and min_low, supply_ripple_duty
+   * - Y3
+     - With a reference lost, the supply_ok detector nodes have no default level and SOK
+       can stay high.
+     - serious
+     - Each detector node has a weak pull toward "not good" that needs neither
+       reference.
+     - rows ref_loss_high and ref_loss_late_high at loss = 4 (VREF and IREF together)
+   * - Y4
+     - The CI budget does not close with the new benches.
+     - serious
+     - A budget by bench, and faults aimed at short benches.
+     - the CI and bench times of the clean-clone run
+   * - Y5
+     - Two of the stopped fast_cold runt cases fail at the operating point, which
+       neither the input change nor steering touches.
+     - serious
+     - The operating point of the whole generator relies on gmin stepping from an
+       all-zero start. The runt deck gives PBIAS its running level as a first guess
+       (design notes 8.3).
+     - rows min_high and min_low at fast_cold
