@@ -278,16 +278,18 @@ each finding, its fix and the rows that cover it.
    * - X3
      - CI took 32 min 52 s, the power-up bench alone 79 CPU-minutes.
      - serious
-     - Benches save only the nodes they measure. The step limits of the power-up and
-       runt benches stay at what their runs need to finish, see design notes 8.3.
+     - Not met. Benches save only the nodes they measure, but the power-up and runt
+       benches keep the step limits at which their runs finish (design notes 8.3), and
+       the whole generator now costs more per simulated microsecond.
      - the CI and bench times of the clean-clone run
    * - X4
      - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
        first runs on at about a quarter of its frequency.
      - serious
-     - The IREF check compares its copy with a reference that does not depend on VREF,
-       centred near half the nominal current.
-     - row iref_trip (iref_fade bench)
+     - Planned: the IREF check compares its copy with a reference that does not depend
+       on VREF, centred near half the nominal current. Not yet in the design, so the
+       trip still lies near a quarter of nominal.
+     - a fade bench and its row iref_trip, not yet built
    * - X5
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
        predated pulse_limit.
@@ -304,9 +306,9 @@ each finding, its fix and the rows that cover it.
      - A common-gate input biased from VREF leaves the pin near 0.2 V at slow_cold and
        at 0 V in a VREF sag that SOK still accepts.
      - serious
-     - VCG comes from its own diode stack, not from VREF, and the IREF check does not
-       depend on VREF.
-     - row iref_pin at VREF = 1.2 and 0.95 V, row iref_trip
+     - VCG comes from its own diode stack, not from VREF. The IREF check still has its
+       VREF-gated reference (see X4).
+     - row iref_pin at VREF = 1.2 and 0.95 V
    * - Y2
      - A steered copy whose node runs to the rail still leaves saturation.
      - serious
@@ -317,13 +319,15 @@ each finding, its fix and the rows that cover it.
      - With a reference lost, the supply_ok detector nodes have no default level and SOK
        can stay high.
      - serious
-     - Each detector node has a weak pull toward "not good" that needs neither
-       reference.
-     - rows ref_loss_high and ref_loss_late_high at loss = 4 (VREF and IREF together)
+     - Planned: each detector node gets a weak pull toward "not good" that needs
+       neither reference. Not yet in the design.
+     - rows ref_loss_high and ref_loss_late_high at a fourth loss case (VREF and IREF
+       together), not yet built
    * - Y4
      - The CI budget does not close with the new benches.
      - serious
-     - A budget by bench, and faults aimed at short benches.
+     - Not met. The new supply ripple fault reruns a bench of about 2 CPU-minutes a run,
+       and the model fault reruns the model bench.
      - the CI and bench times of the clean-clone run
    * - Y5
      - Two of the stopped fast_cold runt cases fail at the operating point, which
