@@ -1101,3 +1101,25 @@ and VC = 1.205 V, also with itl4 = 100, and tran 0.5n 3.4u 0 2n stopped at 1.58 
 VREF. The cause of these stops is still open. A step limit of 1 ns gave the figures of
 0.5 ns within 0.05 ns and took 72.6 s against 75 s, so the step limit does not set
 the run time of this bench.
+
+8.4 Supply ripple through VCG and PBIAS
+---------------------------------------
+
+With the input of 8.1 the supply ripple bench (signoff sim signoff/todramp_pwm.toml
+supply_ripple, schematic) gave 0.93 % of the period at fast_cold and VC = 0.75 V, over
+the 0.5 % of the row, and up to 0.43 % at the other corners. An ac run from VDD showed
+VCG moving by 93 mV/V at fast_cold (62 mV/V at tt), and each millivolt on VCG moves
+about 0.85 % of IREF through the 5 pF of the pin. The start-up pull MST fed VCG with a
+current that rises with VDD, and the positive loop through MLV amplified it. MST now
+pulls a node that reaches VCG through the diode MSD, and MSK, gated by nbias, takes that
+node to VSS once the bias runs, so the pull is off while the generator works. CVCG grew
+from 28 to 40 um square (about 2.4 pF), which brought VCG to 9.5 mV/V and the loop gain
+to about 0.3. A 56 um square CVCG alone reached only 0.50 %, and a cascode on MLV made
+VCG worse (36 mV/V).
+
+The ground-side capacitance of the PBIAS line (its wire, the drain of MIN and the
+gate-drain capacitance of the copies) still left 24 mV/V of ripple across the reference
+diode at fast_cold. A 40/20 um PMOS gate (MDEC, about 800 um2) from PBIAS to VDD halves
+that, and the row then read 0.354 % at fast_cold. With the bias cells on a clean supply
+and the rest rippled, the duty still moved by 0.25 %, so about half of the budget goes
+to the comparators, the logic and the buffer.
