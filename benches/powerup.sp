@@ -36,7 +36,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(vdd) v(sok)
-tran 0.5n $&stop 0 5n
+tran 0.5n $&stop 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(pwm) v(vdd) v(sok)
