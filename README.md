@@ -95,21 +95,25 @@ and the other cells are simulated as schematics with their estimated wire loads.
 table gives the worst value over the five corners of signoff/todramp_pwm.limits.toml, or
 over the 40 fixed-seed mismatch samples at typical, from the runs that it names. Corner
 figures are recorded in runs/corners.md and runs/corners_ramp.txt, mismatch figures in
-runs/mismatch.md.
+runs/mismatch.md. Those records predate the fixed-voltage IREF input. The rows marked
+"partial signoff run of 8efd98b" come from signoff run signoff/todramp_pwm.toml on a
+clone of that commit, which has the present circuit, stopped after its generator,
+transfer, ramp, offset, delay, startup, model, logic and flow benches. The other rows
+name their own, earlier runs.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.769 to 2.200 MHz | slow_hot, fast_cold | make corners, extracted core |
+| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.777 to 2.199 MHz | slow_hot, fast_cold | partial signoff run of 8efd98b, extracted core (generator runs of the model bench) |
 | Duty at VC = 0.75 V | 45 to 55 % | 51.81 to 52.36 % | fast_cold, fast_hot | make corners, extracted core |
-| Duty deviation from best-fit line | 1 % of period | 0.31 % | slow_hot | make corners, extracted core |
+| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | partial signoff run of 8efd98b, extracted core |
 | PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.23 mV | tt, 40 samples | make mismatch, extracted comparator |
-| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.24 mV | tt, 40 samples | make mismatch, extracted comparator |
-| Ramp amplitude sigma/mean | 1 % | 0.27 % | tt, 40 samples | make mismatch, extracted string |
+| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.20 mV | tt, 40 samples | partial signoff run of 8efd98b, extracted core |
+| Ramp amplitude sigma/mean | 1 % | 0.28 % | tt, 40 samples | partial signoff run of 8efd98b, extracted core |
 | PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make corners, extracted comparator |
 | PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make core, extracted |
 | Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make core, extracted |
-| First full ramp after enable | 2 us | 1.10 us | slow_hot | make corners, extracted core |
-| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.174 mA | tt | signoff sim generator --corner tt, extracted core |
+| First full ramp after enable | 2 us | 1.09 us | slow_hot | partial signoff run of 8efd98b, extracted core, four corners (fast_cold not reached) |
+| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.185 mA | tt | partial signoff run of 8efd98b, extracted core |
 
 The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
 step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
