@@ -1123,3 +1123,27 @@ diode at fast_cold. A 40/20 um PMOS gate (MDEC, about 800 um2) from PBIAS to VDD
 that, and the row then read 0.354 % at fast_cold. With the bias cells on a clean supply
 and the rest rippled, the duty still moved by 0.25 %, so about half of the budget goes
 to the comparators, the logic and the buffer.
+
+8.5 What the stops on node iref are
+-----------------------------------
+
+A run of the runt deck at fast_hot and VC = 1.205 V that stops at 1.44694 us with a
+timestep too small on node iref was kept as a fixed reproduction. After the stop every
+MOS, capacitor and resistor whose terminals are not all on VDD or ground shows NaN, so
+the last solution had failed at every free node, and the step fell from 0.31 ns to
+6.25e-22 s without one converged retry. The pin itself sat static at 0.562 V. iref is
+the first node after vdd in the node list, and a probe node placed ahead of it (1 Mohm
+and 1 pF hung on vdd) left the stop and the name unchanged. The name in the message is
+therefore the first node checked, not the node at fault.
+
+The runt stops at fast_hot (VC = 1.205 V) and fast_cold (VC = 1.21 V) fall 26.6 to
+27 ns after a HYST rise, at the trip of the off timer of pulse_limit, while earlier trips
+in the same runs pass. pulse_limit alone, driven by the recorded inputs with ramp_mirror,
+supply_ok and the pin network, runs through the same trip at 0.5, 1 and 2 ns step
+limits. Estimated wire loads of 1 to 2 fF on 28 nodes of pulse_limit let the
+reproduction and all of fast_hot through, but fast_cold then stopped at VC = 1.205 V
+at the same trip, so they moved the stop and were not kept. Floating-point traps
+showed that the kit's MOS and rppd models raise invalid operations thousands of times
+in a normal run, so the device that first returns NaN has not been found. A power-up
+run at a 5 ns step limit stops the same way 545 ns after SOK rises, while the PWM
+comparator switches during a reset, which is why the power-up bench stays at 1 ns.
