@@ -294,7 +294,8 @@ each finding, its fix and the rows that cover it.
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
        predated pulse_limit.
      - minor
-     - The figure is in the README results, and make sweep was run again.
+     - The sigma figure is in the README results. make sweep has not been run again,
+       so runs/sweep_tt.txt still predates pulse_limit, as the README says.
      - README section 2, runs/sweep_tt.txt
    * - X6
      - 1.766 MHz at slow_hot left 3.9 % to the limit, under the 4 % of V3.

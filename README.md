@@ -150,7 +150,7 @@ runs/supervision.md.
 | UVLO rising threshold | 2.60 to 2.95 V | 2.70 to 2.74 V | every corner | make check |
 | UVLO falling threshold | 2.40 V or more | 2.54 V or more | every corner | make check |
 | UVLO hysteresis | 0.10 V or more | 0.16 V | every corner | make check |
-| Rising threshold sigma, 40 samples | 15 mV | see doc/datasheet.md, section 3 | tt | make check |
+| Rising threshold sigma, 40 samples | 15 mV | 9.19 mV | tt | make check in the clean-clone CI run of the previous landing, same supply_ok cell |
 | supply_ok current | 15 uA | 13.0 uA | tt | make check |
 | Power-up pulses, eight cases a corner | 0 | 0 | every corner | make check |
 | PWM high in a brown-out to 2.2 V | 0 | 0 | every corner | make check |
