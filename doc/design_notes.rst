@@ -1090,8 +1090,10 @@ and even with a first guess on GATE alone.
 The runt deck now gives PBIAS its running level (VDD - 1.1 V) as a first guess, and
 the steered pulse_limit is in place. With both, VC = 1.21 V runs at fast_cold (min_low
 27.4 ns). The operating point of the whole generator still starts through gmin
-stepping, so a deck of the whole generator that finds none should get the same first
-guess.
+stepping. The generator and startup benches at fast_cold then found no operating point
+either (signoff sim signoff/todramp_pwm.toml generator startup --corner fast_cold), so
+every deck of the whole generator now gives PBIAS the same first guess, after which
+both ran (2.199 MHz, first ramp 0.89 us).
 
 The transient failures on the IREF pin are not removed. With the steered pulse_limit
 the runt bench at tt stops with a timestep too small at node iref for VC = 1.2, 1.21

@@ -23,6 +23,6 @@ C {lab_pin.sym} 320 -170 0 0 {name=l6 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 460 -200 0 0 {name=C4 model=cap_cmim w=24.95u l=24.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 460 -230 0 0 {name=l7 lab=RAMP}
 C {lab_pin.sym} 460 -170 0 0 {name=l8 lab=VSS}
-T {24.95 um square units, about 0.94 pF each} 0 -120 0 0 0.2 0.2 {}
-T {CR about 3.75 pF at cap_typ, plus the RAMP gates and wiring} 0 -100 0 0 0.2 0.2 {}
+T {24.95 um square units, 0.938 pF each} 0 -120 0 0 0.2 0.2 {}
+T {CR 3.751 pF at cap_typ, plus the RAMP gates and wiring} 0 -100 0 0 0.2 0.2 {}
 T {Resize all four units together to centre the frequency.} 0 -80 0 0 0.2 0.2 {}

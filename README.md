@@ -17,8 +17,9 @@ capacitance sees no supply slew. The input passes the pin current into a cascode
 diode whose gate line PBIAS carries only static copies. A cascoded PMOS mirror copies
 the 10 uA reference into the ramp capacitor CR. A hysteretic comparator compares the
 ramp with one tap of an rppd string fed from the 1.2 V reference, and its output
-selects the other tap and starts a current-limited 4:1 sink. The thresholds are therefore VREF and VREF/4, so the ramp amplitude follows
-VREF alone, and the comparator offset moves both thresholds together. A two-stage
+selects the other tap and starts a current-limited 4:1 sink. The thresholds are
+therefore VREF and VREF/4, so the ramp amplitude follows VREF alone, and the
+comparator offset moves both thresholds together. A two-stage
 PWM comparator compares the ramp with VC, and an inverter chain drives the gate-driver
 input. An arming latch in the control logic starts the first pulse on the first falling
 ramp after enable, so an EN glitch or a VC below the valley gives no pulse.
