@@ -37,9 +37,9 @@ v_mark    mark 0    pwl(0 0  {lost_at} 0  {lost_at + 1n} 1)
 
 xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
 
-* PBIAS at its running level as the first guess of the operating point,
-* since gmin stepping from the all-zero start fails at fast_cold
-.nodeset v(xdut.pbias)={vdd - 1.1}
+* PBIAS and VCASP at their running levels as the first guess of the
+* operating point, since gmin stepping from the all-zero start fails at fast_cold
+.nodeset v(xdut.pbias)={vdd - 1.07} v(xdut.vcasp)={vdd - 1.53}
 x_sok     sok vdd 0  sok_load
 x_load    pwm 0  pwm_load
 

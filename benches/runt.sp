@@ -24,9 +24,9 @@ x_sok_n   sok_n sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * ------------------------------------------------------------------
 * Every PMOS copy hangs on PBIAS, and from the all-zero start of Newton each
 * one sees the full supply across its gate. The operating point then rests on
-* gmin stepping, which failed for single VC levels at fast_cold, so PBIAS is
-* given its running level as the first guess.
-.nodeset v(xdut.pbias)={vdd - 1.1}
+* gmin stepping, which failed for single VC levels at fast_cold, so PBIAS and
+* VCASP are given their running levels as the first guess.
+.nodeset v(xdut.pbias)={vdd - 1.07} v(xdut.vcasp)={vdd - 1.53}
 
 .control
 set num_threads=1

@@ -1095,6 +1095,15 @@ either (signoff sim signoff/todramp_pwm.toml generator startup --corner fast_col
 every deck of the whole generator now gives PBIAS the same first guess, after which
 both ran (2.199 MHz, first ramp 0.89 us).
 
+With PBIAS alone as the first guess, mismatch sample 39 of the ramp bench at tt then
+found no operating point in the clean-clone run of make check (every node NaN), while
+the same sample had converged with no first guess. The first guess now also sets VCASP
+(PBIAS at VDD - 1.07 V, VCASP at VDD - 1.53 V, the running levels at tt). An operating
+point alone (op in place of tran) then converged in all 108 whole-generator decks that
+were tried: the 40 ramp samples and the generator, startup and transfer decks at the five
+corners, the runt, reference-loss, brown-out and supply-ripple decks at every corner and
+level that had been run, the pin decks at tt and the model's level decks.
+
 The transient failures on the IREF pin are not removed. With the steered pulse_limit
 the runt bench at tt stops with a timestep too small at node iref for VC = 1.2, 1.21
 and 1.3 V (at 1.07, 2.60 and 3.10 us), while slow_cold runs all eight levels. Larger
