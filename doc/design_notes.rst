@@ -1099,7 +1099,7 @@ With PBIAS alone as the first guess, mismatch sample 39 of the ramp bench at tt 
 found no operating point in the clean-clone run of make check (every node NaN), while
 the same sample had converged with no first guess. The first guess now also sets VCASP
 (PBIAS at VDD - 1.07 V, VCASP at VDD - 1.53 V, the running levels at tt). An operating
-point alone (op in place of tran) then converged in all 108 whole-generator decks that
+point alone (op in place of tran) then converged in all 115 whole-generator decks that
 were tried: the 40 ramp samples and the generator, startup and transfer decks at the five
 corners, the runt, reference-loss, brown-out and supply-ripple decks at every corner and
 level that had been run, the pin decks at tt and the model's level decks.
