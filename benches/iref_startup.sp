@@ -22,7 +22,7 @@ v_bias2   ib2 0     dc 0
 v_sink    isnk 0    dc 0
 
 x_supply  vdd pbias vref sok 0  supply_ok
-x_limit   vdd pbias 0 0 0 limited 0  pulse_limit
+x_limit   vdd pbias vcasp 0 0 0 limited 0  pulse_limit
 
 * ------------------------------------------------------------------
 * Run
