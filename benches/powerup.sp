@@ -30,6 +30,10 @@ x_sok     sok vdd 0  sok_load
 * every pulse that PWM gives during the ramp.
 x_load    pwm 0  pwm_load
 
+* Every node 1 Tohm to ground (3.6 pA at most), as in the other decks of the
+* whole generator (design note 8.6).
+.option rshunt=1e12
+
 * ------------------------------------------------------------------
 * Run: ramp, then a few periods on the settled supply
 * ------------------------------------------------------------------

@@ -27,6 +27,14 @@ x_sok_n   sok_n sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 * gmin stepping, which failed for single VC levels at fast_cold, so PBIAS and
 * VCASP are given their running levels as the first guess.
 .nodeset v(xdut.pbias)={vdd - 1.07} v(xdut.vcasp)={vdd - 1.53}
+* The input level, the bias and the logic, which EN low at t = 0 holds in
+* a known state, get a first guess too, and every node 1 Tohm to ground
+* (3.6 pA at most), without which the rppd loads of the extracted PWM
+* comparator left a singular matrix in single cases (design note 8.6).
+.option rshunt=1e12
+.nodeset v(xdut.x_mirror.vcg)=1.6 v(xdut.x_mirror.nbias)=0.8 v(iref)=0.65
+.nodeset v(xdut.en_int)=0 v(xdut.gate)=0 v(xdut.limited)=0 v(xdut.hyst)=0
+.nodeset v(xdut.x_limit.q)=0 v(xdut.x_limit.qb)={vdd} v(pwm)=0
 
 .control
 set num_threads=1

@@ -36,6 +36,14 @@ xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
 * PBIAS and VCASP at their running levels as the first guess of the
 * operating point, since gmin stepping from the all-zero start fails at fast_cold
 .nodeset v(xdut.pbias)={vdd - 1.07} v(xdut.vcasp)={vdd - 1.53}
+* The input level, the bias and the logic, which EN low at t = 0 holds in
+* a known state, get a first guess too, and every node 1 Tohm to ground
+* (3.6 pA at most), without which the rppd loads of the extracted PWM
+* comparator left a singular matrix in single cases (design note 8.6).
+.option rshunt=1e12
+.nodeset v(xdut.x_mirror.vcg)=1.6 v(xdut.x_mirror.nbias)=0.8 v(iref)=0.65
+.nodeset v(xdut.en_int)=0 v(xdut.gate)=0 v(xdut.limited)=0 v(xdut.hyst)=0
+.nodeset v(xdut.x_limit.q)=0 v(xdut.x_limit.qb)={vdd} v(pwm)=0
 x_sok     sok vdd 0  sok_load
 x_load    pwm 0  pwm_load
 

@@ -1158,3 +1158,74 @@ showed that the kit's MOS and rppd models raise invalid operations thousands of 
 in a normal run, so the device that first returns NaN has not been found. A power-up
 run at a 5 ns step limit stops the same way 545 ns after SOK rises, while the PWM
 comparator switches during a reset, which is why the power-up bench stays at 1 ns.
+
+8.6 The stops at the timer trip, and the operating point
+--------------------------------------------------------
+
+The clean-clone run of make check stopped single whole-generator runs at fast_cold: the
+reference-loss case 1 at 1.721 us, the supply ripple run at VC = 0.75 V at 0.812 us and
+the pin run at VREF = 0.95 V at 1.459 us. Each stop repeats exactly from its own deck.
+Saved with every node, the last accepted points of all three show the same event: the
+off timer of pulse_limit at its trip, COF near 1.56 V and OFB falling from 3.1 to 2.8 V
+in steps of 1 ns, the step limit of those decks. The stop is the same with the Sparse
+solver in place of KLU.
+
+To count such stops, the supply ripple deck at fast_cold was cut at 1.9 us (before the
+ripple) and run at 40 levels of VC from 0.40 to 1.0825 V in 17.5 mV steps, the same
+decks for every variant:
+
+=====================================================  ======================
+variant                                                stopped
+=====================================================  ======================
+cells as they were                                     10 of 40 (9 in the run,
+                                                       1 at the operating point)
+hold PMOS of both timers 0.5/8 um instead of 0.5/0.45  3 of 40, all at the
+                                                       operating point
+and a first guess for VCG, nbias, the pin and the      1 of 40, at the
+logic held by EN low                                   operating point
+and 1 Tohm from every node to ground                   0 of 40
+=====================================================  ======================
+
+The hold PMOS pair pulls a tripped timer node to VDD through the series device gated by
+OFB (ONB for the on timer). With the upper device at 0.5/0.45 um it gives up to 100 uA
+(tt, 3.3 V, gate at 0 V, drain at 1.6 V), against the 5 uA that charges the node, so
+the sense inverter and the hold form a positive loop whose gain at a 1 ns step is well
+above 1, and the whole flip has to fall inside one Newton solve. At 0.5/8 um the hold
+gives up to 5.7 uA, the node still leaves the trip region of the inverter within a few
+ns and reaches VDD about 30 ns after the trip, and none of the 40 runs stopped in the
+transient. The cause inside
+the solve is not proven: the runs show where it happens and that the longer device
+removes it in these 40 cases, not which device first returned NaN.
+
+The remaining stops were operating points that gmin stepping, source stepping and the
+transient operating point all failed to find. The last of them reported a singular
+matrix at a node between two rppd loads of the extracted PWM comparator. With the
+1 Tohm shunt, operating points alone converged in 40 of 40 decks (1 of 40 failed
+without it), and the 40 runs took 39.6 CPU-minutes against 52.4 without the shunt.
+The shunt draws 3.6 pA at most from a node.
+
+With the longer hold, the pulse_limit rows read min_on 31.1 to 34.0 ns, min_off 30.2 to
+33.0 ns and forced_gap 30.2 to 33.0 ns at the five corners (signoff sim
+signoff/todramp_pwm.toml pulse_limit, schematic), against 27.5 to 31.7 ns before.
+
+The runt bench then still stopped at fast_cold at all four high levels (VC = 1.2, 1.205,
+1.21 and 1.3 V), and again at the trip of the off timer, this time with GATE high, so
+that the trip sets the latch. That is a self-timed loop: OFB falls, OFD rises, SN falls,
+Q rises, and Q clears the timer node through a 1/0.45 um NMOS, which lifts OFB and ends
+the set pulse. At fast_cold the whole loop takes a fraction of a 0.5 ns step. Hold
+devices of 0.5/2 and 0.5/4 um stopped two and three of the four runs. With the latch
+clears of both timers (MN_OFC1 on Q, MN_ONC on QB) at 0.3/8 um, the clear takes about
+20 ns, the latch settles well before it ends its own set or reset, and the four runs
+and three of the runs of the table above ran through; a clear of 0.3/4 um still stopped
+two of the four. The clear by EN_INT stays at 1/0.45 um.
+
+With both changes the runt bench gave a figure at every level and corner (signoff sim
+signoff/todramp_pwm.toml runt, 40 runs, schematic cells with the drawn core extracted):
+min_high at least 32.8 ns (slow_cold, VC = 0.28 V), min_low at least 32.3 ns (fast_cold,
+VC = 1.2 V), max_duty 92.5 to 94.2 %. The pulse_limit rows read min_on 32.8 to 35.3 ns,
+min_off 32.2 to 34.5 ns and forced_gap 32.2 to 34.6 ns. The runt rows leave
+signoff/pending.
+
+The power-up bench still needs its 1 ns step limit. At fast_cold with the new cells,
+a 5 ns limit stopped all four runs at VC = 0.75 V at the first switching after SOK
+rises, and a 2 ns limit stopped one of eight (50 us ramp, VREF rising, at 46.6 us).

@@ -272,7 +272,10 @@ each finding, its fix and the rows that cover it.
      - serious
      - The timers are steered: each cascoded copy conducts all the time into its timing
        capacitor or a dump diode near the trip level, and returns to the dump when its
-       node trips. The runt deck gives PBIAS its running level as a first guess.
+       node trips. The stops were at the trip of the off timer; the hold devices are now
+       0.5/8 um and the latch clears 0.3/8 um, so the trip and the latch's own clear are
+       no longer one jump (design notes 8.6). The runt bench gives a figure at all 40
+       runs.
      - rows min_high and min_low (runt bench) at every corner, min_on, min_off and
        forced_gap (pulse_limit alone)
    * - X3
@@ -334,7 +337,9 @@ each finding, its fix and the rows that cover it.
      - Two of the stopped fast_cold runt cases fail at the operating point, which
        neither the input change nor steering touches.
      - serious
-     - The operating point of the whole generator relies on gmin stepping from an
-       all-zero start. The runt deck gives PBIAS its running level as a first guess
-       (design notes 8.3).
+     - The operating point of the whole generator relied on gmin stepping from an
+       all-zero start. Every whole-generator deck now gives PBIAS, VCASP, VCG, nbias,
+       the pin and the logic held by EN low a first guess, and 1 Tohm from every node
+       to ground, after which 40 of 40 operating points at fast_cold converged
+       (design notes 8.3 and 8.6).
      - rows min_high and min_low at fast_cold

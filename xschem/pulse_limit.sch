@@ -115,7 +115,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 -200 0 0 {name=C_ON model=cap_cmim w=7.3u l=7.3u
 C {lab_pin.sym} 2100 -230 0 0 {name=l69 lab=CON}
 C {lab_pin.sym} 2100 -170 0 0 {name=l70 lab=VSS}
 T {81 fF, trip in about 24 ns} 2140 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2350 200 0 0 {name=MN_ONC l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2350 200 0 0 {name=MN_ONC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2370 170 0 0 {name=l71 lab=CON}
 C {lab_pin.sym} 2330 200 0 0 {name=l72 lab=QB}
 C {lab_pin.sym} 2370 230 0 0 {name=l73 lab=VSS}
@@ -125,7 +125,10 @@ C {lab_pin.sym} 2570 170 0 0 {name=l75 lab=CON}
 C {lab_pin.sym} 2530 200 0 0 {name=l76 lab=ENB}
 C {lab_pin.sym} 2570 230 0 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 2570 200 0 0 {name=l78 lab=VSS}
-T {clears, outrun the hold} 2390 250 0 0 0.2 0.2 {}
+T {EN clear 1/0.45 um outruns the hold;
+latch clear 0.3/8 um, slow, so the
+latch settles before its own clear
+ends the set or reset (note 8.6)} 2390 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -200 0 0 {name=MP_ONI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -230 0 0 {name=l79 lab=VDD}
 C {lab_pin.sym} 2780 -200 0 0 {name=l80 lab=CON}
@@ -138,7 +141,7 @@ C {lab_pin.sym} 2820 230 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 2820 200 0 0 {name=l86 lab=VSS}
 T {sense at L = 1 um,
 trip 1.33 to 1.57 V} 2840 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -400 0 0 {name=MP_ONH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -400 0 0 {name=MP_ONH1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3070 -430 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 3030 -400 0 0 {name=l88 lab=ONB}
 C {lab_pin.sym} 3070 -370 0 0 {name=l89 lab=NONH}
@@ -148,7 +151,9 @@ C {lab_pin.sym} 3070 -230 0 0 {name=l91 lab=NONH}
 C {lab_pin.sym} 3030 -200 0 0 {name=l92 lab=QB}
 C {lab_pin.sym} 3070 -170 0 0 {name=l93 lab=CON}
 C {lab_pin.sym} 3070 -200 0 0 {name=l94 lab=VDD}
-T {hold, weak} 3090 -150 0 0 0.2 0.2 {}
+T {hold: upper device 0.5/8 um, 5.7 uA
+at most at tt, so the trip is not
+one regenerative jump (note 8.6)} 3090 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -200 0 0 {name=MP_ONG1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -230 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 3280 -200 0 0 {name=l96 lab=Q}
@@ -219,7 +224,7 @@ C {sg13g2_pr/cap_cmim.sym} 4750 -200 0 0 {name=C_OF model=cap_cmim w=7.3u l=7.3u
 C {lab_pin.sym} 4750 -230 0 0 {name=l139 lab=COF}
 C {lab_pin.sym} 4750 -170 0 0 {name=l140 lab=VSS}
 T {81 fF, trip in about 24 ns} 4790 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5000 200 0 0 {name=MN_OFC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5000 200 0 0 {name=MN_OFC1 l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5020 170 0 0 {name=l141 lab=COF}
 C {lab_pin.sym} 4980 200 0 0 {name=l142 lab=Q}
 C {lab_pin.sym} 5020 230 0 0 {name=l143 lab=VSS}
@@ -229,7 +234,10 @@ C {lab_pin.sym} 5220 170 0 0 {name=l145 lab=COF}
 C {lab_pin.sym} 5180 200 0 0 {name=l146 lab=ENB}
 C {lab_pin.sym} 5220 230 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 5220 200 0 0 {name=l148 lab=VSS}
-T {clears, outrun the hold} 5040 250 0 0 0.2 0.2 {}
+T {EN clear 1/0.45 um outruns the hold;
+latch clear 0.3/8 um, slow, so the
+latch settles before its own clear
+ends the set or reset (note 8.6)} 5040 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5450 -200 0 0 {name=MP_OFI l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 -230 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 5430 -200 0 0 {name=l150 lab=COF}
@@ -242,7 +250,7 @@ C {lab_pin.sym} 5470 230 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 5470 200 0 0 {name=l156 lab=VSS}
 T {sense at L = 1 um,
 trip 1.33 to 1.57 V} 5490 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -400 0 0 {name=MP_OFH1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5700 -400 0 0 {name=MP_OFH1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5720 -430 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 5680 -400 0 0 {name=l158 lab=OFB}
 C {lab_pin.sym} 5720 -370 0 0 {name=l159 lab=NOFH}
@@ -252,7 +260,9 @@ C {lab_pin.sym} 5720 -230 0 0 {name=l161 lab=NOFH}
 C {lab_pin.sym} 5680 -200 0 0 {name=l162 lab=Q}
 C {lab_pin.sym} 5720 -170 0 0 {name=l163 lab=COF}
 C {lab_pin.sym} 5720 -200 0 0 {name=l164 lab=VDD}
-T {hold, weak} 5740 -150 0 0 0.2 0.2 {}
+T {hold: upper device 0.5/8 um, 5.7 uA
+at most at tt, so the trip is not
+one regenerative jump (note 8.6)} 5740 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5950 -200 0 0 {name=MP_OFG1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5970 -230 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 5930 -200 0 0 {name=l166 lab=QB}

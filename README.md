@@ -143,8 +143,10 @@ or a lost reference. The supervision and pulse rows below are the worst over the
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
 generator), from a clean-clone run of signoff run signoff/todramp_pwm.toml in make check
 one revision before the comparator fixture fix, which left these rows unchanged, with the drawn core
-extracted and the other cells as schematics. make supervision writes the same rows into
-runs/supervision.md.
+extracted and the other cells as schematics. The three runt rows come from signoff sim
+signoff/todramp_pwm.toml runt at every corner and level, run after the pulse_limit
+change of design note 8.6, with the same views. make supervision writes the same rows
+into runs/supervision.md.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -158,9 +160,9 @@ runs/supervision.md.
 | First pulse after recovery | 20 ns to 1.2 settled on-times | 165 ns, 0.99 on-times | fast_cold, slow_cold | make check |
 | Longest PWM high after a loss of VREF or IREF | 400 ns | 300 ns | slow_hot, IREF lost mid-rise | make check |
 | PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
-| Shortest PWM pulse, runt cases | 20 ns or none | 28.2 ns at tt, no figure at fast_cold (pending) | tt, slow_hot | make check |
-| Shortest PWM gap, runt cases | 20 ns | 26.8 ns at tt, no figure at fast_cold (pending) | tt, slow_hot | make check |
-| Duty with VC above the peak | 97 % | 94.4 to 95.1 % | every corner | make check |
+| Shortest PWM pulse, runt cases | 20 ns or none | 32.8 ns | slow_cold, VC = 0.28 V | signoff sim runt, 40 runs |
+| Shortest PWM gap, runt cases | 20 ns | 32.3 ns | fast_cold, VC = 1.2 V | signoff sim runt, 40 runs |
+| Duty with VC above the peak | 97 % | 92.5 to 94.2 % | every corner | signoff sim runt, 40 runs |
 
 The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
