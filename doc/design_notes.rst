@@ -1226,6 +1226,13 @@ VC = 1.2 V), max_duty 92.5 to 94.2 %. The pulse_limit rows read min_on 32.8 to 3
 min_off 32.2 to 34.5 ns and forced_gap 32.2 to 34.6 ns. The runt rows leave
 signoff/pending.
 
+The 40 decks of the table, run again with both changes, all ran through. Twenty more
+runt decks at fast_cold, VC from 1.15 to 1.34 V in 10 mV steps, still stopped at two
+levels (VC = 1.31 and 1.33 V, both at 0.970 us), at the same set of the latch by the
+off-timer trip: OFD rising through 0.3 V at a 0.5 ns step while SN begins to fall. These
+stops are not removed; the levels of the runt bench are not among them, and each run
+repeats exactly, but a bench at new levels at fast_cold can meet them.
+
 The power-up bench still needs its 1 ns step limit. At fast_cold with the new cells,
 a 5 ns limit stopped all four runs at VC = 0.75 V at the first switching after SOK
 rises, and a 2 ns limit stopped one of eight (50 us ramp, VREF rising, at 46.6 us).
