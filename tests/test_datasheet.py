@@ -160,6 +160,21 @@ def test_duty_controls_short_of_the_ends_fail():
         datasheet.duty_controls([(0.3, 5.0), (0.75, 50.0), (0.8, 40.0), (1.2, 95.0)])
 
 
+def test_duty_controls_leave_out_the_plateau_of_the_pulse_limit():
+    # fast_hot record of a clean-clone run: duty held near 92.56 % above VC = 1.16 V
+    points = [(0.35, 10.0), (0.75, 50.0), (1.125, 90.669), (1.14, 92.219),
+              (1.16, 92.561), (1.2, 92.557)]
+    controls = datasheet.duty_controls(points)
+    assert controls[2] == pytest.approx(0.75 + 40.0 / 40.669 * 0.375, rel=1e-9)
+    assert controls[:2] == pytest.approx([0.35, 0.75])
+
+
+def test_duty_controls_fall_under_the_top_point_fails():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        datasheet.duty_controls([(0.35, 10.0), (0.75, 50.0), (1.0, 89.0), (1.05, 88.0),
+                                 (1.2, 92.5)])
+
+
 def test_device_area_of_a_known_netlist():
     areas = datasheet.device_area(str(CASES / "datasheet_netlist.spice"))
     assert areas["mos"] == pytest.approx(14.0)

@@ -329,10 +329,15 @@ def duty_controls(points):
     points = np.asarray(points, dtype=float)
     points = points[np.argsort(points[:, 0])]
     # pulse_limit holds the duty at its maximum above the peak, so levels there
-    # are flat and left out
+    # are flat and left out: those over MAPPED_DUTY, and the plateau from the
+    # first level that does not rise, where that level is above the top point
     points = points[points[:, 1] <= MAPPED_DUTY]
-    if np.any(np.diff(points[:, 1]) <= 0):
-        raise MeasurementError("duty does not rise with VC")
+    rises = np.diff(points[:, 1]) > 0
+    if not np.all(rises):
+        first = int(np.argmin(rises))
+        if points[first + 1, 1] <= DUTY_POINTS[-1]:
+            raise MeasurementError("duty does not rise with VC")
+        points = points[:first + 1]
     if points[0, 1] > DUTY_POINTS[0] or points[-1, 1] < DUTY_POINTS[-1]:
         raise MeasurementError(f"levels span {points[0, 1]:.1f} to {points[-1, 1]:.1f} % duty, "
                                f"short of {DUTY_POINTS[0]:g} to {DUTY_POINTS[-1]:g} %")
