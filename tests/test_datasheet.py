@@ -169,6 +169,13 @@ def test_duty_controls_leave_out_the_plateau_of_the_pulse_limit():
     assert controls[:2] == pytest.approx([0.35, 0.75])
 
 
+def test_duty_controls_leave_out_the_plateau_of_the_minimum_pulse():
+    # fast_cold record of the same run: duty held near 7.24 % below VC = 0.30 V
+    points = [(0.28, 7.241), (0.30, 7.24), (0.32, 7.23), (0.35, 10.0), (0.75, 50.0),
+              (1.15, 90.0), (1.2, 92.86)]
+    assert datasheet.duty_controls(points) == pytest.approx([0.35, 0.75, 1.15])
+
+
 def test_duty_controls_fall_under_the_top_point_fails():
     with pytest.raises(MeasurementError, match="does not rise"):
         datasheet.duty_controls([(0.35, 10.0), (0.75, 50.0), (1.0, 89.0), (1.05, 88.0),

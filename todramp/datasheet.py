@@ -328,16 +328,20 @@ def duty_controls(points):
     """VC at each of DUTY_POINTS, interpolated between measured (VC, duty) levels."""
     points = np.asarray(points, dtype=float)
     points = points[np.argsort(points[:, 0])]
-    # pulse_limit holds the duty at its maximum above the peak, so levels there
-    # are flat and left out: those over MAPPED_DUTY, and the plateau from the
-    # first level that does not rise, where that level is above the top point
+    # pulse_limit holds the duty at its maximum above the peak and at its
+    # minimum pulse below the valley, so levels there are flat and left out:
+    # those over MAPPED_DUTY, and a level that does not rise where both levels
+    # lie under the lowest mapped point or over the highest
     points = points[points[:, 1] <= MAPPED_DUTY]
-    rises = np.diff(points[:, 1]) > 0
-    if not np.all(rises):
-        first = int(np.argmin(rises))
-        if points[first + 1, 1] <= DUTY_POINTS[-1]:
+    while len(points) > 1 and not np.all(np.diff(points[:, 1]) > 0):
+        first = int(np.argmin(np.diff(points[:, 1]) > 0))
+        pair = points[first:first + 2, 1]
+        if np.all(pair < DUTY_POINTS[0]):
+            points = points[first + 1:]
+        elif np.all(pair > DUTY_POINTS[-1]):
+            points = points[:first + 1]
+        else:
             raise MeasurementError("duty does not rise with VC")
-        points = points[:first + 1]
     if points[0, 1] > DUTY_POINTS[0] or points[-1, 1] < DUTY_POINTS[-1]:
         raise MeasurementError(f"levels span {points[0, 1]:.1f} to {points[-1, 1]:.1f} % duty, "
                                f"short of {DUTY_POINTS[0]:g} to {DUTY_POINTS[-1]:g} %")
