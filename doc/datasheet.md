@@ -9,7 +9,9 @@ todramp-pwm is a ramp-comparison PWM generator for an industrial buck controller
 The blocks and their signals are shown below.
 
 ```
-  IREF --> ramp_mirror --+-- 10 uA ------------------+----------------- RAMP
+  IREF --> ramp_mirror (common-gate input, PBIAS, VCASP)
+                         |
+                         +-- 10 uA ------------------+----------------- RAMP
                          +-- tail and bias copies    |                    |
                          +-- sink reference --> ramp_reset (4:1, RESET)   |
                                                      |                    |
@@ -18,7 +20,7 @@ The blocks and their signals are shown below.
                                               ^ SELH, SELL                            |
                                               +-------------- pwm_ctrl <--------------+
   EN ---------------------------------------------------------^   ^   ^   | GATE, EN_INT
-  VDD, VREF, IREF --> supply_ok --SOK (pin)----------------------+   |   |
+  VDD, VREF, PBIAS --> supply_ok --SOK (pin)----------------------+   |   |
   VC --> pwm_comparator (RAMP against VC) --CMP--------------------+   +--> pulse_limit --> output_buffer --> PWM
 ```
 
@@ -29,7 +31,7 @@ The pins of todramp_pwm are listed below.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IREF | current input | 10 uA drawn out of the pin, pin near VDD - 1.1 V |
+| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V |
 | VREF | input | 1.2 V, loaded by about 10 uA |
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
@@ -42,15 +44,18 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.766 | 1.959 | 2.197 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1618 | 0.2988 | 0.3036 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002735 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8919 | 0.9965 | 1.099 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_current | average supply current, output loaded, transistors | tt | 0.1743 | 0.1743 | 0.1743 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1618 | 0.2988 | 0.3036 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.18 | 52.18 | 52.18 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.85 | 52.18 | 52.41 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.2932 | 0.3755 | 0.4026 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.777 | 1.966 | 2.199 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1416 | 0.2831 | 0.3047 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.215 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.00285 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.92 | 12.09 | 13.27 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.9 | 12.14 | 13.74 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9925 | 1.092 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_current | average supply current, output loaded, transistors | tt | 0.1871 | 0.1871 | 0.1871 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1416 | 0.2831 | 0.3047 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.17 | 52.17 | 52.17 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.82 | 52.17 | 52.39 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3039 | 0.4062 | 0.432 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
@@ -58,7 +63,9 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3334 | 0.4206 | 0.5893 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3338 | 0.4207 | 0.5889 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.219 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.211 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -68,30 +75,52 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 165.4 | 192 | 289.9 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.6988 | 0.7209 | 0.9921 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 1 V, every corner | 87.88 | 101.4 | 118 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 2 V, every corner | 125.6 | 190.6 | 281.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 3 V, every corner | 240.4 | 270.1 | 299.5 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.2 | 265.3 | 295 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9928 | 0.9998 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 1 V, every corner | 88.67 | 102.7 | 120.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 2 V, every corner | 157.3 | 221.1 | 305.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 26.79 | 28.46 | 29.93 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 25.58 | 26.88 | 27.85 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 25.56 | 26.87 | 27.84 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 94.24 | 94.74 | 95.24 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.769 | 1.962 | 2.2 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 32.82 | 34.12 | 35.3 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 32.22 | 33.52 | 34.5 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 32.23 | 33.52 | 34.6 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 34.95 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 32.77 | 34.01 | 35.11 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 32.77 | 34.01 | 35.11 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 420.8 | 474.3 | 532.3 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 420.7 | 474.3 | 532.4 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 420.7 | 474.3 | 532.4 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 420 | 473.7 | 532.3 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 426.6 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 419.5 | 468.9 | 521.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 419.6 | 469 | 521.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 32.35 | 33.61 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 92.55 | 93.37 | 94.15 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.78 | 1.969 | 2.202 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | uvlo_rise | VDD at which SOK rises on a slow supply sweep, VREF settled | every corner | 2.721 | 2.721 | 2.722 | 2.6 to 2.95 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.559 | 2.56 | 2.561 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.1607 | 0.1614 | 0.1617 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.193 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.918 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
 | early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
-| supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 13 | 13 | 13 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
+| supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 12.87 | 12.87 | 12.87 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1384 | 0.318 | 0.3627 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05171 | 0.1094 | 0.1254 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 0.75 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 1.11 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2666 | 0.2887 | 0.3132 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.884 | 2.065 | 2.209 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_string_span | drawn and extracted threshold string, span from VREF to VL, sigma over mean of 40 fixed-seed mismatch runs at typical | sigma/mean of 40 samples at tt | - | 0.0005157 | - | at most 0.01 |  | extracted (threshold_string) | signoff run signoff/core.toml |
-
-The runs named here hold no figure for the rows pwm_offset, pwm_delay, pwm_offset_low, pwm_offset_high, min_high, min_low, so they are not listed.
 
 The runs are listed below with their configurations.
 
@@ -106,11 +135,11 @@ The control voltages for 10, 50 and 90 % duty are interpolated between the measu
 
 | Corner | VC at 10 % (V) | VC at 50 % (V) | VC at 90 % (V) | Gain (%/V) | Deviation (% of period) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.350 | 0.729 | 1.116 | 104.4 | 0.30 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.355 | 0.731 | 1.115 | 105.2 | 0.29 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.347 | 0.727 | 1.117 | 103.8 | 0.30 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.342 | 0.727 | 1.118 | 103.0 | 0.26 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.352 | 0.732 | 1.116 | 104.5 | 0.16 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.349 | 0.729 | 1.117 | 104.2 | 0.28 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.354 | 0.730 | 1.115 | 105.1 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.346 | 0.727 | 1.117 | 103.7 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.342 | 0.727 | 1.119 | 102.9 | 0.24 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.351 | 0.732 | 1.117 | 104.4 | 0.14 | signoff run signoff/todramp_pwm.toml |
 
 ![Transfer curve at the five corners](transfer_corners.png)
 
@@ -140,16 +169,16 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 |---|---|---|
 | threshold_string | 1551 | drawn, signoff run signoff/core.toml |
 | pwm_comparator | 4095 | drawn, signoff run signoff/core.toml |
-| ramp_mirror | 3120 | estimate from build/netlist/ramp_mirror.spice |
-| ramp_cap | 3048 | estimate from build/netlist/ramp_cap.spice |
+| ramp_mirror | 13830 | estimate from build/netlist/ramp_mirror.spice |
+| ramp_cap | 2988 | estimate from build/netlist/ramp_cap.spice |
 | ramp_reset | 853 | estimate from build/netlist/ramp_reset.spice |
 | tap_select | 9 | estimate from build/netlist/tap_select.spice |
 | hyst_comparator | 252 | estimate from build/netlist/hyst_comparator.spice |
 | pwm_ctrl | 373 | estimate from build/netlist/pwm_ctrl.spice |
 | output_buffer | 147 | estimate from build/netlist/output_buffer.spice |
 | supply_ok | 4920 | estimate from build/netlist/supply_ok.spice |
-| pulse_limit | 671 | estimate from build/netlist/pulse_limit.spice |
-| total | 19040 | drawn cells and estimates, top-level wiring excluded |
+| pulse_limit | 1048 | estimate from build/netlist/pulse_limit.spice |
+| total | 30066 | drawn cells and estimates, top-level wiring excluded |
 
 ![Drawn core](layout_core.png)
 
@@ -163,21 +192,21 @@ The thresholds of the supply_ok cell alone are listed below. The undervoltage th
 
 | Corner | UVLO rising (V) | UVLO falling (V) | Hysteresis (V) | VREF level (V) | IREF level (uA) | Run |
 |---|---|---|---|---|---|---|
-| tt | 2.721 | 2.560 | 0.161 | 0.928 | 5.09 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 2.722 | 2.560 | 0.161 | 1.021 | 4.07 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 2.721 | 2.561 | 0.161 | 0.925 | 4.06 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 2.721 | 2.560 | 0.161 | 0.813 | 5.87 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 2.721 | 2.559 | 0.162 | 0.910 | 6.63 | signoff run signoff/todramp_pwm.toml |
+| tt | 2.721 | 2.560 | 0.161 | 0.925 | 5.04 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 2.722 | 2.560 | 0.162 | 1.019 | 4.02 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 2.721 | 2.561 | 0.161 | 0.922 | 3.99 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 2.721 | 2.560 | 0.161 | 0.808 | 5.81 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 2.721 | 2.559 | 0.162 | 0.907 | 6.59 | signoff run signoff/todramp_pwm.toml |
 
-The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source removed while PWM is high or halfway up a ramp. Note that a supply falling at 1 V/us discharges the 5 pF of the IREF pin with about half the reference current, which the IREF check reads as a lost reference, so at the fast corners SOK falls early in such a dip (at 3.1 to 3.35 V in the brown-out runs). This only stops switching sooner.
+The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source removed while PWM is high or halfway up a ramp. The IREF pin is held at a fixed voltage above VSS, so a supply falling at 1 V/us draws no current out of the reference and SOK falls at the undervoltage threshold.
 
 | Corner | Power-up pulses | Brown-out pulses | First pulse after recovery (ns) | Longest PWM high after a loss (ns) | PWM high 2 to 5 us after a loss (ns) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0 | 192 | 270 | 0 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0 | 0 | 288 | 295 | 0 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0 | 0 | 290 | 300 | 0 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0 | 0 | 170 | 246 | 0 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0 | 0 | 165 | 240 | 0 | signoff run signoff/todramp_pwm.toml |
+| tt | 0 | 0 | 265 | 266 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0 | 0 | 288 | 289 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0 | 0 | 295 | 305 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0 | 0 | 242 | 244 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0 | 0 | 234 | 236 | 0 | signoff run signoff/todramp_pwm.toml |
 
 ![Power-up and brown-out](supervision.png)
 
@@ -189,23 +218,39 @@ Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, bec
 
 | Corner | Cell minimum on (ns) | Cell minimum off (ns) | Cell forced gap (ns) | Shortest PWM high (ns) | Shortest PWM low (ns) | Duty at VC = 1.30 V (%) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 28.5 | 26.9 | 26.9 | not measured (pending) | not measured (pending) | 94.7 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 28.2 | 26.6 | 26.6 | not measured (pending) | not measured (pending) | 95.2 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 29.9 | 27.8 | 27.8 | not measured (pending) | not measured (pending) | 95.1 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 28.3 | 26.8 | 26.7 | not measured (pending) | not measured (pending) | 94.2 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 26.8 | 25.6 | 25.6 | not measured (pending) | not measured (pending) | 94.4 | signoff run signoff/todramp_pwm.toml |
+| tt | 34.1 | 33.5 | 33.5 | 34.0 | 33.6 | 93.4 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 32.9 | 32.2 | 32.2 | 32.8 | 32.4 | 94.2 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 35.3 | 34.4 | 34.6 | 35.1 | 34.8 | 93.9 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 35.0 | 34.5 | 34.5 | 35.0 | 34.6 | 92.5 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 32.8 | 32.3 | 32.3 | 32.8 | 32.3 | 92.8 | signoff run signoff/todramp_pwm.toml |
 
 A VC between a threshold and the ramp valley or peak gives stretched pulses or gaps of the minimum length instead of runts. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V.
 
 | Corner | Valley (V) | VL (V) | VH (V) | Peak (V) | Lower band (V) | Upper band (V) | Run |
 |---|---|---|---|---|---|---|---|
 | tt | 0.262 | 0.299 | 1.198 | 1.214 | 0.262 to 0.299 | 1.198 to 1.214 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.267 | 0.300 | 1.198 | 1.212 | 0.267 to 0.300 | 1.198 to 1.212 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.259 | 0.300 | 1.198 | 1.215 | 0.259 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.266 | 0.300 | 1.198 | 1.212 | 0.266 to 0.300 | 1.198 to 1.212 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.258 | 0.300 | 1.198 | 1.215 | 0.258 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
 | fast_hot | 0.255 | 0.299 | 1.198 | 1.217 | 0.255 to 0.299 | 1.198 to 1.217 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0.264 | 0.299 | 1.198 | 1.213 | 0.264 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
 
-## 9 Duty jitter
+## 9 Supply rejection
+
+The IREF pin is held at a fixed voltage above VSS, and the PBIAS line carries only static copies, so a supply slew draws no current out of the reference. The whole generator was run with 100 mV peak at 2.7 MHz on VDD for 3.1 us, which beats against the free-running frequency so that every phase of the ripple meets every part of the period, at VC = 0.75 and 1.11 V. The duty change is the largest difference between the duty of a whole period under ripple and the duty before it, as a percentage of the period (limit 0.5 %), and SOK must not fall. The pin voltage is the lowest while running, with VREF at 1.2 and 0.95 V (limit 0.5 V, the compliance of a cascoded external sink).
+
+| Corner | Duty change, worst VC (% of period) | SOK falls | IREF pin (V) | Run |
+|---|---|---|---|---|
+| tt | 0.318 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.293 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.138 | 0 | 0.649 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.317 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.363 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
+
+![Duty under supply ripple](supply_ripple.png)
+
+*Duty of each PWM period against the last period before a 100 mV peak, 2.7 MHz supply ripple (supply_ripple bench), signoff sim --out ../../tmp/ripple/all2 (extracted pwm_comparator, threshold_string)*
+
+## 10 Duty jitter
 
 The edge jitter below is an estimate at typical from .noise runs of both comparators and the ramp current, each turned into time through the ramp slope (make jitter, runs/jitter.md, which gives the method and the bands). ngspice has no periodic noise analysis, so no transient noise run stands behind it.
 
@@ -216,18 +261,26 @@ The edge jitter below is an estimate at typical from .noise runs of both compara
 | Ramp current into CR | schematic mirror and sink | 341.3 aC rms over 172 ns | 1 kHz to 10 GHz | 33.4 |
 | Root sum of squares | | | | 111.1 |
 
-## 10 Stability and start-up
+## 11 Stability and start-up
 
-The design contains no feedback amplifier and no self-biased block. Every bias comes from the IREF and VREF pins, so no loop stability run applies. The oscillator's start-up is shown by the first_ramp row in section 3.
+The design contains no feedback amplifier. The IREF input closes one positive loop: the gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the pin capacitance through the common-gate device, which raises the PBIAS current. Its gain is held under 1 at every frequency, so the loop cannot oscillate or latch. The loop gain below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in place. VCG is started by a weak pull that the running bias switches off. The start-up figure is the VDD from which the ramp copy stays within 2 % of its settled current, with VDD ramped from 0 V in 10 us. The oscillator's start-up is shown by the first_ramp row in section 3.
 
-## 11 Not simulated
+| Corner | Input loop gain, peak | Bias settled from VDD (V) | Run |
+|---|---|---|---|
+| tt | 0.289 | 2.07 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.276 | 2.21 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.267 | 2.10 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.302 | 1.88 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.313 | 1.99 | signoff run signoff/todramp_pwm.toml |
+
+## 12 Not simulated
 
 The following were not simulated or not built:
 
 - periodic noise analysis (the duty jitter is at most an estimate from .noise)
 - layout of the cells other than threshold_string and pwm_comparator, so their areas are estimates and their wires estimated loads
 - resistance extraction and inductance
-- supply noise and ground bounce
+- supply noise other than the ripple of section 9, and ground bounce
 - ESD structures and pads
 - aging
 - supply ramps, dips and reference losses other than the cases of section 7
