@@ -1236,3 +1236,12 @@ repeats exactly, but a bench at new levels at fast_cold can meet them.
 The power-up bench still needs its 1 ns step limit. At fast_cold with the new cells,
 a 5 ns limit stopped all four runs at VC = 0.75 V at the first switching after SOK
 rises, and a 2 ns limit stopped one of eight (50 us ramp, VREF rising, at 46.6 us).
+
+The clean-clone run of make check at 5a8f177 then gave SIGNOFF PASS on both
+configurations, and make datasheet stopped: with the longer minimum off-time the
+plateau of the maximum duty starts under the 93 % that the datasheet had taken as the
+start of the flat levels, and at fast_hot the level at VC = 1.2 V read 0.004 % below
+the one at 1.16 V; at fast_cold the minimum pulse gave the same kind of plateau near
+7.2 % below VC = 0.32 V. The datasheet now leaves out a level that does not rise only
+where both levels lie beyond the mapped 10 and 90 % points, and still fails on a fall
+between them.
