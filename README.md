@@ -188,17 +188,18 @@ The duty jitter, estimated from .noise of both comparators and the ramp current 
 typical, is 111 ps rms (make jitter, runs/jitter.md). It is an estimate because ngspice
 has no periodic noise analysis.
 
-The reference input and its supply rejection are judged by the rows below, from signoff
-sim signoff/todramp_pwm.toml runs of each bench at the five corners on the present
-input circuit, with the drawn core extracted and the other cells as schematics.
+The reference input and its supply rejection are judged by the rows below, from the
+clean-clone make check run of 5a8f177 (signoff run signoff/todramp_pwm.toml), whose
+cells and benches this revision keeps, at the five corners, with the drawn core
+extracted and the other cells as schematics.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.354 % | fast_cold, VC = 0.75 V | signoff sim supply_ripple |
-| SOK falls under that ripple | 0 | 0 | every corner | signoff sim supply_ripple |
-| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | signoff sim iref_pin |
-| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | signoff sim iref_loop |
-| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | signoff sim iref_startup |
+| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.363 % | fast_cold, VC = 0.75 V | make check, 5a8f177 |
+| SOK falls under that ripple | 0 | 0 | every corner | make check, 5a8f177 |
+| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 5a8f177 |
+| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 5a8f177 |
+| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | make check, 5a8f177 |
 
 At VREF = 0.95 V the generator does not switch at tt and the slow corners, because the
 VREF presence check of supply_ok rises above that level there (up to 1.02 V at
