@@ -1181,9 +1181,10 @@ cells as they were                                     10 of 40 (9 in the run,
                                                        1 at the operating point)
 hold PMOS of both timers 0.5/8 um instead of 0.5/0.45  3 of 40, all at the
                                                        operating point
-and a first guess for VCG, nbias, the pin and the      1 of 40, at the
-logic held by EN low                                   operating point
-and 1 Tohm from every node to ground                   0 of 40
+and a first guess for VCG, nbias, the pin, the logic   1 of 40, at the
+held by EN low and SOK                                 operating point
+without the guess on SOK, and 1 Tohm from every node   0 of 40
+to ground
 =====================================================  ======================
 
 The hold PMOS pair pulls a tripped timer node to VDD through the series device gated by
@@ -1201,7 +1202,9 @@ The remaining stops were operating points that gmin stepping, source stepping an
 transient operating point all failed to find. The last of them reported a singular
 matrix at a node between two rppd loads of the extracted PWM comparator. With the
 1 Tohm shunt, operating points alone converged in 40 of 40 decks (1 of 40 failed
-without it), and the 40 runs took 39.6 CPU-minutes against 52.4 without the shunt.
+without it). A first guess of SOK at VDD made Newton fail in that deck even with the
+shunt, so SOK has none. The 40 runs of the last row took 39.6 CPU-minutes, against 52.4
+for the row above it.
 The shunt draws 3.6 pA at most from a node.
 
 With the longer hold, the pulse_limit rows read min_on 31.1 to 34.0 ns, min_off 30.2 to
@@ -1233,7 +1236,8 @@ off-timer trip: OFD rising through 0.3 V at a 0.5 ns step while SN begins to fal
 stops are not removed; the levels of the runt bench are not among them, and each run
 repeats exactly, but a bench at new levels at fast_cold can meet them.
 
-The power-up bench still needs its 1 ns step limit. At fast_cold with the new cells,
+The power-up bench still needs its 1 ns step limit. At fast_cold with the 0.5/8 um hold
+(before the change of the clears below),
 a 5 ns limit stopped all four runs at VC = 0.75 V at the first switching after SOK
 rises, and a 2 ns limit stopped one of eight (50 us ramp, VREF rising, at 46.6 us).
 
@@ -1245,3 +1249,7 @@ the one at 1.16 V; at fast_cold the minimum pulse gave the same kind of plateau 
 7.2 % below VC = 0.32 V. The datasheet now leaves out a level that does not rise only
 where both levels lie beyond the mapped 10 and 90 % points, and still fails on a fall
 between them.
+
+The clean-clone run before 8.6 also stopped the iref_startup bench at every corner with
+too few parameters for pulse_limit: the deck still used the port list from before VCASP
+was brought out. The deck now passes VCASP, and the row reads 1.88 to 2.21 V.

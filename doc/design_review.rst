@@ -275,7 +275,8 @@ each finding, its fix and the rows that cover it.
        node trips. The stops were at the trip of the off timer; the hold devices are now
        0.5/8 um and the latch clears 0.3/8 um, so the trip and the latch's own clear are
        no longer one jump (design notes 8.6). The runt bench gives a figure at all 40
-       runs.
+       runs; 2 of 20 further fast_cold levels (VC = 1.31 and 1.33 V) and the fade
+       run of the unmerged supply_ok revision still stop at a timer trip.
      - rows min_high and min_low (runt bench) at every corner, min_on, min_off and
        forced_gap (pulse_limit alone)
    * - X3

@@ -145,7 +145,8 @@ generator), from a clean-clone run of signoff run signoff/todramp_pwm.toml in ma
 one revision before the comparator fixture fix, which left these rows unchanged, with the drawn core
 extracted and the other cells as schematics. The three runt rows come from signoff sim
 signoff/todramp_pwm.toml runt at every corner and level, run after the pulse_limit
-change of design note 8.6, with the same views. make supervision writes the same rows
+change of design note 8.6, with the same views; the clean-clone make check run of
+5a8f177 gave the same three figures. make supervision writes the same rows
 into runs/supervision.md.
 
 | Figure | Limit | Result | Where | Run |
