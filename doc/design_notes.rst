@@ -1029,3 +1029,75 @@ stay in the design, whose other benches ran through at every corner. The rows mi
 and min_low stand in signoff/pending with their figures where the runs finish. The IREF
 pin is driven by the bench's ideal 10 uA sink, and every PMOS copy in the IP hangs its
 gate on it, which makes it the node where a step of any copy shows first.
+
+7.9 IREF check against a reference of its own
+---------------------------------------------
+
+With the pin held by the common-gate input, the supply_ok cell took the PBIAS gate line
+in place of the pin, but its IREF check still compared a 2.5 uA copy with an NMOS sink
+gated by VREF. That sink follows a VREF sag, and with both references lost no node of
+the cell had a pull of its own, so SOK could keep its last state. The revised cell keeps
+the divider, the hysteresis switch, the comparator and the output gates, and changes the
+IREF check and the default of every detector node.
+
+The IREF check compares a 1.25 uA copy (M15) with a copy of a current that the cell sets
+itself. M32 carries half of the current of a 22-unit rppd string (about 0.85 Mohm) whose
+top, REFG, is the gate of M32 itself, held there by the follower M31 and the PMOS mirror
+M29 and M30. REFG settles at about 1.1 to 1.2 V over the corners, near the zero
+temperature coefficient point of the hv NMOS, so the current moves mostly with the rppd,
+and the slow corners raise both the level and the resistance. Every detector node also
+has a pull of about 30 nA toward not good (STAGE1 up, STAGE2 down, VREF_LOW up, IREF_OK
+down), mirrored from two 0.5/100 um PMOS with their gates at VSS and an NMOS diode,
+which needs VDD alone.
+
+The first cut compared the copy through an rppd resistor with the threshold of an NMOS,
+against a pull-up that was itself an IREF copy. Its trip spread well (39.6 to 52 % in
+the cell bench), but after a loss only the 30 nA pull was left to charge the detector
+node, and SOK fell 510 to 970 ns after the pin current halved (signoff sim
+signoff/todramp_pwm.toml supply_ok). A sink that does not depend on IREF pulls the node
+down as soon as the copy stops, which gives 57 to 85 ns.
+
+The loop of M29 to M32 oscillated without compensation, because the high-impedance node
+REFD and the rppd node REFG have poles of similar frequency. The cell bench stopped with
+a timestep too small at two corners and gave no or wrong figures at the other three. A
+0.3 pF cap_cmim on REFD (C18) makes REFD the dominant pole. A constant start-up pull on
+REFX took 20 to 30 us of the power-up ramp, through the 0.3 pF, to start the loop at VDD
+= 2.7 to 2.8 V. The start-up is now M33, which pulls REFX down while REFG is low and is
+released through M34 once REFG rises, and the loop starts at VDD = 2.4 to 2.55 V, below
+the rising threshold.
+
+To keep the supply current under 15 uA the comparator tail was first halved to 2.5 uA.
+One of 40 mismatch runs at tt (sample 1) then stopped with a timestep too small at the
+falling UVLO edge, and the same sample ran through with the 5 uA tail. Halving the bias
+diode M2 and M3 instead saved only 0.1 uA, and the power-up case at fast_cold with a 50
+us ramp and VREF rising with VDD then stopped the same way at the rising UVLO edge (node
+iref, VDD = 2.73 V). The previous cell, and the revised cell with M2 and M3 as before,
+ran that case through, with or without the pulls on STAGE1 and STAGE2. The comparator
+and its bias are therefore as before. A second run of 40 samples stopped once (sample 7)
+where IREF_OK crossed the threshold of the inverter after it, with that inverter at
+2/0.45 and 0.5/1 um and 2 fF on IREF_OK. With the plain 1/0.45 and 0.5/0.45 um inverter
+of the other stages and the 5 fF wire load that the node had before, that sample runs
+through.
+
+The fade bench (benches/iref_fade.sp, signoff sim signoff/todramp_pwm.toml iref_fade)
+gives the trip as the sink current at the SOK fall, below. The cell bench gives the pin
+current at the SOK fall on a ramp of 0.5 uA/us, about 0.3 uA above the fade figure,
+because the node IREF_OK takes about 170 ns to move once the copy passes the sink. The
+same fade over 20 us at tt gives 52.7 %, against 50.0 % over 5 us. The model takes the
+cell bench figure. With the previous cell and the common-gate input already in place,
+the fade bench gave 48.3 % at tt and 38.6 % at slow_hot, so the 21 to 26 % of the
+review, measured before the common-gate input, no longer describe the cells.
+
+==========  ====================  ===================  ===============
+Corner      Fade trip (% of       Cell bench trip      Supply current
+            10 uA, 5 us fade)     (uA of pin current)  (uA)
+==========  ====================  ===================  ===============
+tt          49.96                 5.28                 14.27
+slow_cold   46.77                 4.97                 13.68
+slow_hot    45.56                 4.81                 12.78
+fast_hot    53.48                 5.63                 14.66
+fast_cold   54.84                 5.79                 15.80
+==========  ====================  ===================  ===============
+
+The supply current row is judged at tt only. The UVLO thresholds moved by under 1 mV,
+and the rising threshold sigma is 7.89 mV in 40 runs at tt.
