@@ -1092,12 +1092,16 @@ review, measured before the common-gate input, no longer describe the cells.
 Corner      Fade trip (% of       Cell bench trip      Supply current
             10 uA, 5 us fade)     (uA of pin current)  (uA)
 ==========  ====================  ===================  ===============
-tt          49.96                 5.28                 14.27
-slow_cold   46.77                 4.97                 13.68
-slow_hot    45.56                 4.81                 12.78
-fast_hot    53.48                 5.63                 14.66
-fast_cold   54.84                 5.79                 15.80
+tt          49.96                 5.28                 14.73
+slow_cold   46.77                 4.97                 14.21
+slow_hot    45.56                 4.81                 13.43
+fast_hot    53.48                 5.63                 15.22
+fast_cold   54.84                 5.79                 16.17
 ==========  ====================  ===================  ===============
 
-The supply current row is judged at tt only. The UVLO thresholds moved by under 1 mV,
-and the rising threshold sigma is 7.89 mV in 40 runs at tt.
+The supply current row is judged at tt only, where 0.27 uA of its 15 uA are left. The
+UVLO thresholds moved by under 2 mV, and the rising threshold sigma is 7.86 mV in 40
+runs at tt. With VREF and IREF lost together (ref_loss, loss 4) SOK falls 90 to 120 ns
+after the loss and PWM stays high for at most 143 ns (slow_hot). The fade bench stops at
+the SOK fall, 4.3 to 4.9 us into the run, and took 11.8 CPU-minutes for the five
+corners.
