@@ -1321,3 +1321,9 @@ runs at tt. With VREF and IREF lost together (ref_loss, loss 4) SOK falls 90 to 
 after the loss and PWM stays high for at most 143 ns (slow_hot). The fade bench stops at
 the SOK fall, 4.3 to 4.9 us into the run, and took 11.8 CPU-minutes for the five
 corners.
+
+With this supply_ok on the revision of 8.6, the fade bench at fast_cold (signoff sim
+signoff/todramp_pwm.toml iref_fade --corner fast_cold) stopped with a timestep too small
+at 3.65 us. The last accepted points show the on-timer trip of pulse_limit, ONB falling
+through 1.5 V in 1 ns steps while ONSTOP rises, the same kind of stop as in 8.6 on the
+path of the on timer. It is not removed, and iref_trip_pct has no figure at fast_cold.
