@@ -50,12 +50,14 @@ x_load    pwm 0  pwm_load
 * ------------------------------------------------------------------
 * The run stops once SOK is under a tenth of VDD. A run in which SOK never
 * falls goes on 0.5 us past the end of the fade, and the measurement fails.
+* Step limit 0.5 ns: at 1 ns the fast_cold run stopped with a timestep too
+* small at a trip of the on timer of pulse_limit (design note 8.7).
 .control
 set num_threads=1
 save v(pwm) v(vdd) v(sok) v(sink)
 stop when v(sok) < $&sok_low
 let stop = fade_end + 0.5u
-tran 0.5n $&stop 0 1n
+tran 0.5n $&stop 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata iref_fade.txt v(pwm) v(vdd) v(sok) v(sink)

@@ -1324,6 +1324,13 @@ corners.
 
 With this supply_ok on the revision of 8.6, the fade bench at fast_cold (signoff sim
 signoff/todramp_pwm.toml iref_fade --corner fast_cold) stopped with a timestep too small
-at 3.65 us. The last accepted points show the on-timer trip of pulse_limit, ONB falling
-through 1.5 V in 1 ns steps while ONSTOP rises, the same kind of stop as in 8.6 on the
-path of the on timer. It is not removed, and iref_trip_pct has no figure at fast_cold.
+at 3.65 us, node vref named. The last accepted points show the on-timer trip of
+pulse_limit, ONB falling through 1.5 V in 1 ns steps while ONSTOP rises, the same kind of
+stop as in 8.6 on the path of the on timer; the other four corners gave 43.6 to 51.9 %.
+The same deck, run by hand from the run folder with one change at a time, stopped at the
+same time with gmin at 1e-11, and earlier (0.49 us) with reltol at 1e-3. It ran through
+with trapezoidal integration, with abstol at 1e-11, and with the step limit at 0.5 ns,
+and all three gave the SOK fall at 4.389 us with the sink at 5.377 uA (53.8 %), so the
+figure does not depend on the variant. The fade deck now has a 0.5 ns step limit, which
+took 161 s against 125 s to the stop at 1 ns. The cause inside the solve is not known;
+like the two runt levels of 8.6 the stop is removed for this deck, not in general.
