@@ -275,9 +275,8 @@ each finding, its fix and the rows that cover it.
        node trips. The stops were at the trip of the off timer; the hold devices are now
        0.5/8 um and the latch clears 0.3/8 um, so the trip and the latch's own clear are
        no longer one jump (design notes 8.6). The runt bench gives a figure at all 40
-       runs; 2 of 20 further fast_cold levels (VC = 1.31 and 1.33 V) still stop at a
-       timer trip. The fade run at fast_cold stopped at a trip of the on timer at a
-       1 ns step limit and runs through at 0.5 ns (design notes 8.7).
+       runs; 2 of 20 further fast_cold levels (VC = 1.31 and 1.33 V) and the fade
+       run of the unmerged supply_ok revision still stop at a timer trip.
      - rows min_high and min_low (runt bench) at every corner, min_on, min_off and
        forced_gap (pulse_limit alone)
    * - X3
@@ -291,10 +290,10 @@ each finding, its fix and the rows that cover it.
      - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
        first runs on at about a quarter of its frequency.
      - serious
-     - The IREF check compares a 1.25 uA copy with a copy of a current that supply_ok
-       sets itself through an rppd string, with no VREF in its path, so the trip lies
-       near half the nominal current (design notes 8.7).
-     - row iref_trip_pct (iref_fade bench) at every corner
+     - Planned: the IREF check compares its copy with a reference that does not depend
+       on VREF, centred near half the nominal current. Not yet in the design, so the
+       trip still lies near a quarter of nominal.
+     - a fade bench and its row iref_trip, not yet built
    * - X5
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
        predated pulse_limit.
@@ -312,8 +311,8 @@ each finding, its fix and the rows that cover it.
      - A common-gate input biased from VREF leaves the pin near 0.2 V at slow_cold and
        at 0 V in a VREF sag that SOK still accepts.
      - serious
-     - VCG comes from its own diode stack, not from VREF, and the IREF check has a
-       reference of its own (see X4).
+     - VCG comes from its own diode stack, not from VREF. The IREF check still has its
+       VREF-gated reference (see X4).
      - row iref_pin at VREF = 1.2 and 0.95 V
    * - Y2
      - A steered copy whose node runs to the rail still leaves saturation.
@@ -325,10 +324,10 @@ each finding, its fix and the rows that cover it.
      - With a reference lost, the supply_ok detector nodes have no default level and SOK
        can stay high.
      - serious
-     - Each detector node has a pull of about 30 nA toward "not good", mirrored from
-       devices that need VDD alone (design notes 8.7).
+     - Planned: each detector node gets a weak pull toward "not good" that needs
+       neither reference. Not yet in the design.
      - rows ref_loss_high and ref_loss_late_high at a fourth loss case (VREF and IREF
-       together), and iref_trip_pct
+       together), not yet built
    * - Y4
      - The CI budget does not close with the new benches.
      - serious

@@ -26,11 +26,8 @@ ramp after enable, so an EN glitch or a VC below the valley gives no pulse.
 
 A supervision cell, supply_ok, gives SOK, which is high only while VDD is above an
 undervoltage threshold with hysteresis (ratiometric to VREF through an rppd divider),
-VREF is above about 0.9 V, and an IREF copy is above a current that the cell sets
-itself through an rppd string, with no VREF in its path. On a slow fade SOK falls at
-about half the nominal IREF (row iref_trip_pct, 35 to 65 %; design notes 8.7). Each
-detector node has a weak pull toward "not good", so SOK is low when VREF, IREF or both
-are gone.
+VREF is above about 0.9 V, and the IREF copy is above its trip level. On a slow fade
+that level lies near a quarter of the nominal current (design review X4).
 The control logic runs from the internal enable EN_INT = EN and SOK, so a supply dip,
 a lost reference or a power-up with EN tied to VDD all act like EN held low. A
 pulse stage, pulse_limit, between the control logic and the output buffer stretches
