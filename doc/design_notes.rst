@@ -1253,3 +1253,13 @@ between them.
 The clean-clone run before 8.6 also stopped the iref_startup bench at every corner with
 too few parameters for pulse_limit: the deck still used the port list from before VCASP
 was brought out. The deck now passes VCASP, and the row reads 1.88 to 2.21 V.
+
+A revision of supply_ok with an IREF check against a reference of its own and a default
+pull toward not good on every detector node (branch supply2) was merged onto this
+revision and run as a whole in a clean-clone run of make check. Every other row and all
+five faults passed, and the new fade row gave 43.6 to 53.8 % in separate runs at the five
+corners, but the power-up case at fast_cold with the 50 us ramp, VREF rising with VDD
+and VC = 0.75 V stopped with a timestep too small at 50.28 us (node iref named), with
+PWM high after SOK had risen. The same case ran through with the cell of this revision.
+The merge was undone, so this revision keeps its supply_ok. The revision stays on its
+branch until that case runs through at every corner.
