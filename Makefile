@@ -136,7 +136,7 @@ crossings: netlist layout
 	cat runs/crossings.md
 
 # supervision and pulse rules at every corner, failures kept in the record
-SUPERVISION_BENCHES := supply_ok pulse_limit powerup brownout ref_loss runt
+SUPERVISION_BENCHES := supply_ok pulse_limit powerup brownout ref_loss iref_fade runt
 
 supervision: netlist layout
 	mkdir -p runs

@@ -3,9 +3,10 @@
 * loss 1: VREF source to 0 V through its 200 ohm, while PWM is high
 * loss 2: IREF source removed while PWM is high
 * loss 3: IREF source removed halfway up a ramp rise, PWM high
+* loss 4: VREF and IREF lost together while PWM is high
 .param vc=0.75 loss=1
 .param lost_at=1
-.param vref_lost={loss == 1 ? lost_at : 1}
+.param vref_lost={(loss == 1 || loss == 4) ? lost_at : 1}
 .param iref_lost={loss == 1 ? 1 : lost_at}
 .csparam loss={loss}
 .include $ROOT/spice/todramp_pwm.spice

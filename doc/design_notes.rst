@@ -1263,3 +1263,15 @@ and VC = 0.75 V stopped with a timestep too small at 50.28 us (node iref named),
 PWM high after SOK had risen. The same case ran through with the cell of this revision.
 The merge was undone, so this revision keeps its supply_ok. The revision stays on its
 branch until that case runs through at every corner.
+
+The fade bench and the fourth loss case stay with the present supply_ok. On the revised
+cell the fade run at fast_cold had stopped with a timestep too small at 3.65 us, at a
+trip of the on timer of pulse_limit, with the 1 ns step limit of the other decks. Run by
+hand with one change at a time, it stopped at the same time with gmin at 1e-11 and
+earlier with reltol at 1e-3, and ran through with trapezoidal integration, with abstol
+at 1e-11 and with a 0.5 ns step limit, all three giving the same trip (53.8 %). The fade
+deck therefore runs at a 0.5 ns step limit. With the present cell (signoff sim
+signoff/todramp_pwm.toml iref_fade and ref_loss --at loss=4, five corners, drawn core
+extracted) the trip reads 46.9 % at tt, 36.7 % at slow_cold, 36.4 % at slow_hot, 54.7 %
+at fast_hot and 62.3 % at fast_cold, and with VREF and IREF lost together SOK falls 75 to
+114 ns after the loss and PWM stays high for at most 136 ns (fast_hot), none of it late.

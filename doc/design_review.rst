@@ -290,10 +290,11 @@ each finding, its fix and the rows that cover it.
      - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
        first runs on at about a quarter of its frequency.
      - serious
-     - Planned: the IREF check compares its copy with a reference that does not depend
-       on VREF, centred near half the nominal current. Not yet in the design, so the
-       trip still lies near a quarter of nominal.
-     - a fade bench and its row iref_trip, not yet built
+     - The fade bench measures the trip of the present cell at 36.4 to 62.3 % of
+       nominal over the corners, inside the 35 to 65 % of its row, with 1.4 % left at
+       slow_hot. A check against a reference of its own, which centres the trip better,
+       is on branch supply2 and not merged (design notes 8.6).
+     - row iref_trip_pct (iref_fade bench) at every corner
    * - X5
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
        predated pulse_limit.
@@ -324,10 +325,11 @@ each finding, its fix and the rows that cover it.
      - With a reference lost, the supply_ok detector nodes have no default level and SOK
        can stay high.
      - serious
-     - Planned: each detector node gets a weak pull toward "not good" that needs
-       neither reference. Not yet in the design.
+     - With both references lost together, the present cell still drops SOK 75 to
+       114 ns after the loss, because its IREF check loses its copy. Pulls that need
+       neither reference are on branch supply2 and not merged (design notes 8.6).
      - rows ref_loss_high and ref_loss_late_high at a fourth loss case (VREF and IREF
-       together), not yet built
+       together)
    * - Y4
      - The CI budget does not close with the new benches.
      - serious

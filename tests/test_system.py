@@ -18,7 +18,7 @@ STEP = 1e-9
 TOLERANCE = {"powerup_pulses": 0, "longest_pulse_ns": 2.0, "settled_on_ns": 2.0, "highest_pwm_v": 0.01,
              "sok_rise_v": 0.005, "sok_fall_v": 0.005, "brownout_pulses": 0, "recovery_pulse_ns": 2.0,
              "recovery_pulse_ratio": 0.01, "ref_loss_high_ns": 2.0, "ref_loss_late_high_ns": 2.0,
-             "sok_fall_ns": 2.0}
+             "sok_fall_ns": 2.0, "iref_trip_pct": 0.05, "iref_trip_ua": 0.005}
 
 
 def case(name):
@@ -191,10 +191,69 @@ def test_ref_loss_inverted_pwm(tmp_path):
 
 
 # ------------------------------------------------------------------
+# IREF fade
+# ------------------------------------------------------------------
+
+def fade_record(tmp_path, pulses=None, sok=None, start=None, full=10.0):
+    settings = case("iref_fade_trip")["input"]
+    time = np.arange(0.0, settings["duration"], STEP)
+    supply = np.full_like(time, settings["vdd"])
+    begin = settings["fade_start"] if start is None else start
+    sink = np.interp(time, [0.0, begin, begin + settings["fade_time"]], [full, full, 0.2 * full])
+    pulses = settings["pulses"] if pulses is None else pulses
+    sok = (time < settings["sok_fall"]).astype(float) if sok is None else sok(time)
+    return write(tmp_path, "iref_fade", time, {"v(pwm)": supply * pulse_train(time, pulses),
+                                               "v(vdd)": supply, "v(sok)": supply * sok,
+                                               "v(sink)": sink})
+
+
+def test_iref_fade_known_answers(tmp_path):
+    check(post.iref_fade(fade_record(tmp_path)), case("iref_fade_trip")["expect"])
+
+
+@pytest.mark.parametrize("fall, percent", [(2.0e-6, 92.0), (6.0e-6, 28.0)])
+def test_iref_fade_follows_the_fall(tmp_path, fall, percent):
+    figures = post.iref_fade(fade_record(tmp_path, sok=lambda time: (time < fall).astype(float)))
+    assert figures["iref_trip_pct"] == pytest.approx(percent, abs=0.05)
+
+
+def test_iref_fade_ignores_a_fall_before_the_fade(tmp_path):
+    # SOK low from 1.0 to 1.2 us, before the fade, then falling at 4.75 us
+    figures = post.iref_fade(fade_record(
+        tmp_path, sok=lambda time: ((time < 1.0e-6) | ((time > 1.2e-6) & (time < 4.75e-6))).astype(float)))
+    assert figures["iref_trip_pct"] == pytest.approx(48.0, abs=0.05)
+
+
+def test_iref_fade_sink_at_twice_the_scale_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="sink starts"):
+        post.iref_fade(fade_record(tmp_path, full=20.0))
+
+
+def test_iref_fade_rising_sok_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not high"):
+        post.iref_fade(fade_record(tmp_path, sok=lambda time: (time >= 4.75e-6).astype(float)))
+
+
+def test_iref_fade_without_a_fall_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="SOK falling"):
+        post.iref_fade(fade_record(tmp_path, sok=lambda time: np.ones_like(time)))
+
+
+def test_iref_fade_without_pulses_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no whole PWM pulse"):
+        post.iref_fade(fade_record(tmp_path, pulses=[[2.0e-6, 2.25e-6]]))
+
+
+def test_iref_fade_without_a_fade_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="never fades"):
+        post.iref_fade(fade_record(tmp_path, start=7.5e-6))
+
+
+# ------------------------------------------------------------------
 # Records that cannot be read
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", [post.powerup, post.brownout, post.ref_loss])
+@pytest.mark.parametrize("bench", [post.powerup, post.brownout, post.ref_loss, post.iref_fade])
 @pytest.mark.parametrize("name", ["garbled_columns.txt", "garbled_value.txt", "missing_column.txt"])
 def test_bad_record_fails(bench, name):
     with pytest.raises(MeasurementError):

@@ -695,8 +695,8 @@ def build(root, folders):
             "EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses "
             "that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V "
             "at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back "
-            "above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source "
-            "removed while PWM is high or halfway up a ramp. The IREF pin is held at a fixed voltage "
+            "above 2.6 V. The loss columns give the worst of VREF stepped to 0 V, the IREF source "
+            "removed while PWM is high or halfway up a ramp, and both lost together while PWM is high. The IREF pin is held at a fixed voltage "
             "above VSS, so a supply falling at 1 V/us draws no current out of the reference and SOK "
             "falls at the undervoltage threshold.", "",
             table(["Corner", "Power-up pulses", "Brown-out pulses", "First pulse after recovery (ns)",

@@ -26,6 +26,7 @@ PAIR_DRAIN = "v(xdut.x_hyst.stage1_n)"
 IDD = "i(v_supply)"
 SOK = "v(sok)"
 MARK = "v(mark)"
+SINK = "v(sink)"
 
 MEASURED_PERIODS = 3
 SETTLE = 50e-9
@@ -43,6 +44,7 @@ LONG_PULSE = 1.2
 BROWNOUT_LOW = 2.4
 BROWNOUT_GRACE = 0.5e-6
 LATE_WINDOW = (2e-6, 5e-6)
+NOMINAL_SINK = 10.0
 
 
 def half_supply(table):
@@ -330,6 +332,30 @@ def ref_loss(path):
     return figures
 
 
+def iref_fade(path):
+    """Sink current (uA, from the marker source) at the SOK fall during the fade."""
+    table = load_table(path, [PWM, VDD, SOK, SINK])
+    time, sink = table["scale"], table[SINK]
+    if abs(float(sink[0]) - NOMINAL_SINK) > 0.01 * NOMINAL_SINK:
+        raise MeasurementError(f"sink starts at {float(sink[0]):.3g} uA, not {NOMINAL_SINK:g} uA")
+    falling = np.nonzero(sink < (1 - SETTLED) * NOMINAL_SINK)[0]
+    if len(falling) == 0:
+        raise MeasurementError("the sink never fades")
+    start = float(time[falling[0]])
+
+    level = rising_level(table, SUPPLY_FLOOR)
+    if np.interp(start, time, table[SOK] - level) <= 0:
+        raise MeasurementError("SOK is not high when the fade starts")
+    pulses = [interval for interval in high_intervals(time, table[PWM], level)
+              if interval[1] is not None and interval[1] < start]
+    if not pulses:
+        raise MeasurementError("no whole PWM pulse before the fade")
+
+    fall = first_crossing(time, table[SOK] - level, 0.0, "fall", start, "SOK falling in the fade")
+    trip = float(np.interp(fall, time, sink))
+    return {"iref_trip_pct": 100.0 * trip / NOMINAL_SINK, "iref_trip_ua": trip}
+
+
 # ------------------------------------------------------------------
 # PWM comparator alone
 # ------------------------------------------------------------------
@@ -353,7 +379,8 @@ def delay(path):
 
 
 BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
-           "startup": startup, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "offset": offset, "delay": delay}
+           "startup": startup, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "iref_fade": iref_fade,
+           "offset": offset, "delay": delay}
 
 
 def main(argv=None):
