@@ -77,12 +77,14 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.2 | 265.3 | 295 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9928 | 0.9998 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 1 V, every corner | 88.67 | 102.7 | 120.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 2 V, every corner | 157.3 | 221.1 | 305.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), or IREF's source is removed while PWM is high (2) or halfway up a rise (3), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF or IREF | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 88.67 | 102.7 | 120.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 157.3 | 221.1 | 305.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 97.05 | 114.9 | 136.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 4 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 32.82 | 34.12 | 35.3 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 32.22 | 33.52 | 34.5 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 32.23 | 33.52 | 34.6 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
@@ -118,6 +120,7 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2666 | 0.2887 | 0.3132 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.884 | 2.065 | 2.209 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 36.42 | 46.94 | 62.34 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_string_span | drawn and extracted threshold string, span from VREF to VL, sigma over mean of 40 fixed-seed mismatch runs at typical | sigma/mean of 40 samples at tt | - | 0.0005157 | - | at most 0.01 |  | extracted (threshold_string) | signoff run signoff/core.toml |
@@ -198,7 +201,7 @@ The thresholds of the supply_ok cell alone are listed below. The undervoltage th
 | fast_hot | 2.721 | 2.560 | 0.161 | 0.808 | 5.81 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 2.721 | 2.559 | 0.162 | 0.907 | 6.59 | signoff run signoff/todramp_pwm.toml |
 
-The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V and the IREF source removed while PWM is high or halfway up a ramp. The IREF pin is held at a fixed voltage above VSS, so a supply falling at 1 V/us draws no current out of the reference and SOK falls at the undervoltage threshold.
+The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V, the IREF source removed while PWM is high or halfway up a ramp, and both lost together while PWM is high. The IREF pin is held at a fixed voltage above VSS, so a supply falling at 1 V/us draws no current out of the reference and SOK falls at the undervoltage threshold.
 
 | Corner | Power-up pulses | Brown-out pulses | First pulse after recovery (ns) | Longest PWM high after a loss (ns) | PWM high 2 to 5 us after a loss (ns) | Run |
 |---|---|---|---|---|---|---|
