@@ -1275,3 +1275,43 @@ signoff/todramp_pwm.toml iref_fade and ref_loss --at loss=4, five corners, drawn
 extracted) the trip reads 46.9 % at tt, 36.7 % at slow_cold, 36.4 % at slow_hot, 54.7 %
 at fast_hot and 62.3 % at fast_cold, and with VREF and IREF lost together SOK falls 75 to
 114 ns after the loss and PWM stays high for at most 136 ns (fast_hot), none of it late.
+
+8.7 Step pacer in the power-up, loss and brown-out decks
+--------------------------------------------------------
+
+The power-up bench took 242 CPU-minutes of the clean-clone run of c8ed870, most of it
+in the eight 50 us cases a corner, because its 1 ns step limit held for the whole ramp,
+also while VDD was far under any threshold and nothing switched. The limit cannot be
+dropped: larger limits stop runs at fast_cold with a timestep too small at the first
+switching after SOK rises (8.6). An ngspice transient has one step limit for the whole
+run, so the limit is now 10 ns, half the shortest pulse that pulse_limit lets through,
+and a pacer holds the step near 1 ns where the generator may switch: 1 pF on a sine
+source on a node of its own, whose truncation error sets the step. At 40 MHz it holds
+the step at 0.55 to 1.5 ns (0.9 ns mean), found on the pacer alone. In the power-up deck
+it starts where VDD passes 2.4 V, under the lowest UVLO rise of 2.6 V. In the loss deck
+a second sine of the opposite sign, started a whole number of cycles later, cancels it
+1 us after the loss (3e-13 V left on the pacer node), and in the brown-out deck it is
+cancelled 0.5 us after VDD reaches the bottom of the dip and restarted by a third sine
+where VDD starts to recover.
+
+At 50 MHz (0.45 to 1.2 ns) the power-up case at fast_cold with the 50 us ramp, VC =
+0.75 V and VREF settled stopped with a timestep too small at 49.8 us, while the
+generator ran (signoff sim signoff/todramp_pwm.toml powerup --corner fast_cold). At 40
+MHz all eight fast_cold cases ran through, and then all 32 cases of the other four
+corners, the 20 loss runs and the five brown-out runs (signoff sim
+signoff/todramp_pwm.toml powerup and ref_loss brownout, schematic cells with the drawn
+core extracted). Each run repeats exactly, so these 65 decks are known to finish; a
+pacer frequency is not a proof against the stops of 8.5 and 8.6. The figures are those
+of the decks before: SOK rises at 2.726 to 2.761 V, no power-up pulse, the longest PWM
+high after a loss 305 ns (slow_hot, IREF lost), first pulse after a brown-out 0.993 to
+1.001 settled on-times.
+
+The 40 power-up runs took 82 CPU-minutes (21.4 at fast_cold, 60.6 at the other four
+corners), against 242 in the clean-clone run, and the loss and brown-out runs together
+42.7 CPU-minutes against 54.7 for the loss runs alone there. The generator, runt, ramp
+and transfer decks run the generator all the time, so a pacer does not shorten them:
+their step is set by the truncation error of the circuit (9903 accepted points in 3.4
+us for the generator deck at tt, 0.34 ns mean, under its 0.5 ns limit). A hand run of
+that deck with reltol at 1e-3 took 25 s against 59 s and stopped at 1.88 us with a
+timestep too small; the KLU solver took 49 s and trapezoidal integration 47 s, with the
+same figures within 0.06 ns, and neither is adopted without a whole run of every deck.

@@ -131,12 +131,14 @@ DRC with no violation and match their schematics in LVS. The picture doc/layout_
 | pwm_comparator | 4095.5 um2 | eight 12/1 um pair units in ABBA over BAAB with row-end dummies, loads as four interdigitated rppd segments a side with two dummies |
 | threshold_string | 1550.6 um2 | eight equal rppd segments in the order U U L U U L U U, so the 1:3 ratio is common centroid, with a dummy at each end |
 
-The measured transfer curve at typical is in runs/sweep_tt.txt (make sweep). A VC
+The measured transfer curve at typical is in runs/sweep_tt.txt (make sweep, schematic
+cells with the drawn core extracted, run again with the present pulse_limit). A VC
 between a threshold and the ramp peak or valley (about 0.26 to 0.30 V and 1.20 to
-1.215 V at typical) gives pulses or gaps that pulse_limit stretches to its minimum of
-about 27 ns, or drops the pulse. Below the valley PWM stays low, and above the peak it
-keeps a forced gap of the same length in every period. runs/sweep_tt.txt was recorded
-before pulse_limit was built, so its runt cases show the runts of a few ns.
+1.215 V at typical) gives pulses or gaps that pulse_limit stretches to its minimum: in
+that run VC = 0.28 V gives 34.0 ns pulses (6.76 % duty) and VC = 1.205 V gives 33.6 ns
+gaps (93.38 %). Below the valley PWM stays low, and above the peak it keeps a forced gap
+of the same length in every period (93.37 % at VC = 1.3 V). The duty is therefore flat
+at about 6.8 % from VC = 0.30 to 0.32 V and at about 93.4 % from 1.16 V up.
 
 EN can be tied to VDD. SOK holds the generator off until VDD has passed the rising
 undervoltage threshold with both references present, and drops it again on a supply dip
