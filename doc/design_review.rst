@@ -275,25 +275,27 @@ each finding, its fix and the rows that cover it.
        node trips. The stops were at the trip of the off timer; the hold devices are now
        0.5/8 um and the latch clears 0.3/8 um, so the trip and the latch's own clear are
        no longer one jump (design notes 8.6). The runt bench gives a figure at all 40
-       runs; 2 of 20 further fast_cold levels (VC = 1.31 and 1.33 V) and the fade
-       run of the unmerged supply_ok revision still stop at a timer trip.
+       runs; 2 of 20 further fast_cold levels (VC = 1.31 and 1.33 V) still stop at a
+       timer trip, and the fade deck runs at a 0.5 ns step limit for the same reason
+       (design notes 8.8).
      - rows min_high and min_low (runt bench) at every corner, min_on, min_off and
        forced_gap (pulse_limit alone)
    * - X3
      - CI took 32 min 52 s, the power-up bench alone 79 CPU-minutes.
      - serious
-     - Not met. Benches save only the nodes they measure, but the power-up and runt
-       benches keep the step limits at which their runs finish (design notes 8.3), and
-       the whole generator now costs more per simulated microsecond.
+     - Not met. The power-up, loss and brown-out decks now hold a 1 ns step only where
+       the generator may switch (design notes 8.7): the power-up bench fell from 242 to
+       82 CPU-minutes. The generator, runt, ramp and transfer decks run the generator all
+       the time, and their step is set by the circuit's truncation error.
      - the CI and bench times of the clean-clone run
    * - X4
      - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
        first runs on at about a quarter of its frequency.
      - serious
-     - The fade bench measures the trip of the present cell at 36.4 to 62.3 % of
-       nominal over the corners, inside the 35 to 65 % of its row, with 1.4 % left at
-       slow_hot. A check against a reference of its own, which centres the trip better,
-       is on branch supply2 and not merged (design notes 8.6).
+     - The IREF check compares a copy with a current that supply_ok sets itself from an
+       rppd string and an NMOS near its zero temperature coefficient point. The fade
+       bench gives the trip at 43.6 to 53.8 % of nominal over the corners (design notes
+       8.8).
      - row iref_trip_pct (iref_fade bench) at every corner
    * - X5
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
@@ -312,8 +314,8 @@ each finding, its fix and the rows that cover it.
      - A common-gate input biased from VREF leaves the pin near 0.2 V at slow_cold and
        at 0 V in a VREF sag that SOK still accepts.
      - serious
-     - VCG comes from its own diode stack, not from VREF. The IREF check still has its
-       VREF-gated reference (see X4).
+     - VCG comes from its own diode stack, not from VREF, and the IREF check no longer
+       uses VREF (see X4).
      - row iref_pin at VREF = 1.2 and 0.95 V
    * - Y2
      - A steered copy whose node runs to the rail still leaves saturation.
@@ -325,9 +327,10 @@ each finding, its fix and the rows that cover it.
      - With a reference lost, the supply_ok detector nodes have no default level and SOK
        can stay high.
      - serious
-     - With both references lost together, the present cell still drops SOK 75 to
-       114 ns after the loss, because its IREF check loses its copy. Pulls that need
-       neither reference are on branch supply2 and not merged (design notes 8.6).
+     - Every detector node of supply_ok has a pull of about 30 nA toward not good from
+       two long PMOS with their gates at VSS, which needs neither reference, and the IREF
+       check sinks against a current that does not depend on IREF (design notes 8.8).
+       With both lost together at fast_cold SOK falls 87 ns after the loss.
      - rows ref_loss_high and ref_loss_late_high at a fourth loss case (VREF and IREF
        together)
    * - Y4

@@ -8,7 +8,7 @@ T {* ------------------------------------------------------------
 * supply_ok.sch        undervoltage and reference supervision
 * ------------------------------------------------------------} -400 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -960 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -380 -940 0 0 {name=p2 lab=IREF}
+C {iopin.sym} -380 -940 0 0 {name=p2 lab=PBIAS}
 C {iopin.sym} -380 -920 0 0 {name=p3 lab=VREF}
 C {iopin.sym} -380 -900 0 0 {name=p4 lab=SOK}
 C {iopin.sym} -380 -880 0 0 {name=p5 lab=VSS}
@@ -134,10 +134,10 @@ C {lab_pin.sym} 20 -480 0 0 {name=l76 lab=VDD}
 T {shorts R33 and R34 while SOK is high} 60 -500 0 0 0.25 0.25 {}
 T {One switch on the divider keeps the feedback positive at every SOK level. Switches from} -100 -390 0 0 0.25 0.25 {}
 T {two taps to SENSE act as source followers while SOKB is between the rails and hold SENSE at VREF.} -100 -370 0 0 0.25 0.25 {}
-T {Bias from IREF} 600 -600 0 0 0.3 0.3 {}
+T {Bias from PBIAS} 600 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -480 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -510 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 680 -480 0 0 {name=l78 lab=IREF}
+C {lab_pin.sym} 680 -480 0 0 {name=l78 lab=PBIAS}
 C {lab_pin.sym} 720 -450 0 0 {name=l79 lab=NBIAS}
 C {lab_pin.sym} 720 -480 0 0 {name=l80 lab=VDD}
 T {1.4 uA, 1/8 of the 8/2 reference} 760 -500 0 0 0.25 0.25 {}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 2120 -350 0 0 {name=l109 lab=STAGE2}
 C {lab_pin.sym} 2080 -320 0 0 {name=l110 lab=NBIAS}
 C {lab_pin.sym} 2120 -290 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 2120 -320 0 0 {name=l112 lab=VSS}
-T {1.4 uA sink, IREF-derived} 2160 -340 0 0 0.25 0.25 {}
+T {1.4 uA sink, from PBIAS} 2160 -340 0 0 0.25 0.25 {}
 T {Works down to VDD = 2.2 V: the mirror node sits at VDD - 1.1 V, above the 1.2 V inputs.} 1300 -230 0 0 0.25 0.25 {}
 T {LOW_SUPPLY high below the threshold} 2700 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -480 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2820 -320 0 0 {name=l120 lab=VSS}
 T {VREF detector, VREF_LOW high below about 0.9 V} 3700 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3800 -480 0 0 {name=M13 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -510 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 3780 -480 0 0 {name=l122 lab=IREF}
+C {lab_pin.sym} 3780 -480 0 0 {name=l122 lab=PBIAS}
 C {lab_pin.sym} 3820 -450 0 0 {name=l123 lab=VREF_LOW}
 C {lab_pin.sym} 3820 -480 0 0 {name=l124 lab=VDD}
 T {0.4 uA copy} 3860 -500 0 0 0.25 0.25 {}
@@ -213,32 +213,31 @@ C {lab_pin.sym} 3780 -320 0 0 {name=l126 lab=VREF}
 C {lab_pin.sym} 3820 -290 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 3820 -320 0 0 {name=l128 lab=VSS}
 T {carries 0.4 uA at about 0.9 V} 3860 -340 0 0 0.25 0.25 {}
-T {A copy far above 10 uA (IREF pin below ground at low VDD) also reads low VREF.} 3700 -230 0 0 0.25 0.25 {}
-T {IREF detector, IREF_OK low below about half the reference} 4500 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -480 0 0 {name=M15 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {A copy far above its nominal current also reads low VREF.} 3700 -230 0 0 0.25 0.25 {}
+T {IREF detector, IREF_OK low below about half the nominal current} 4500 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 -480 0 0 {name=M15 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 -510 0 0 {name=l129 lab=VDD}
-C {lab_pin.sym} 4580 -480 0 0 {name=l130 lab=IREF}
+C {lab_pin.sym} 4580 -480 0 0 {name=l130 lab=PBIAS}
 C {lab_pin.sym} 4620 -450 0 0 {name=l131 lab=IREF_OK}
 C {lab_pin.sym} 4620 -480 0 0 {name=l132 lab=VDD}
-T {2.7 uA copy} 4660 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -320 0 0 {name=M16 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1.25 uA copy} 4660 -500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 -320 0 0 {name=M16 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4620 -350 0 0 {name=l133 lab=IREF_OK}
-C {lab_pin.sym} 4580 -320 0 0 {name=l134 lab=VREF}
+C {lab_pin.sym} 4580 -320 0 0 {name=l134 lab=REFG}
 C {lab_pin.sym} 4620 -290 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 4620 -320 0 0 {name=l136 lab=VSS}
-T {about 1.2 uA, no VDD dependence} 4660 -340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -480 0 0 {name=M17 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {copy of M32, about 0.65 uA} 4660 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5300 -480 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5320 -510 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 5280 -480 0 0 {name=l138 lab=IREF_OK}
 C {lab_pin.sym} 5320 -450 0 0 {name=l139 lab=IREF_LOW}
 C {lab_pin.sym} 5320 -480 0 0 {name=l140 lab=VDD}
-T {high trip point} 5360 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -320 0 0 {name=M18 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5300 -320 0 0 {name=M18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5320 -350 0 0 {name=l141 lab=IREF_LOW}
 C {lab_pin.sym} 5280 -320 0 0 {name=l142 lab=IREF_OK}
 C {lab_pin.sym} 5320 -290 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 5320 -320 0 0 {name=l144 lab=VSS}
-T {The sink is gated by VREF, not VDD: a VDD-gated sink spreads 3.5 times over the corners.} 4500 -80 0 0 0.25 0.25 {}
+T {The sink is a copy of a current set by a device level and rppd, so the trip needs no VREF.} 4500 -80 0 0 0.25 0.25 {}
 T {Output, SOK = not LOW_SUPPLY and not VREF_LOW and not IREF_LOW} 5900 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6000 -480 0 0 {name=M19 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 -510 0 0 {name=l145 lab=VDD}
@@ -347,3 +346,176 @@ C {lab_pin.sym} 1680 350 0 0 {name=l216 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1800 320 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1800 290 0 0 {name=l217 lab=NBIAS}
 C {lab_pin.sym} 1800 350 0 0 {name=l218 lab=VSS}
+T {Reference current of the IREF check, threshold against rppd} 4500 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 620 0 0 {name=M29 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 590 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 4580 620 0 0 {name=l301 lab=REFX}
+C {lab_pin.sym} 4620 650 0 0 {name=l302 lab=REFX}
+C {lab_pin.sym} 4620 620 0 0 {name=l303 lab=VDD}
+T {diode} 4660 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 620 0 0 {name=M30 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 590 0 0 {name=l304 lab=VDD}
+C {lab_pin.sym} 4880 620 0 0 {name=l305 lab=REFX}
+C {lab_pin.sym} 4920 650 0 0 {name=l306 lab=REFD}
+C {lab_pin.sym} 4920 620 0 0 {name=l307 lab=VDD}
+T {half copy} 4960 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 780 0 0 {name=M31 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 750 0 0 {name=l308 lab=REFX}
+C {lab_pin.sym} 4580 780 0 0 {name=l309 lab=REFD}
+C {lab_pin.sym} 4620 810 0 0 {name=l310 lab=REFG}
+C {lab_pin.sym} 4620 780 0 0 {name=l311 lab=VSS}
+T {follower, REFG = VGS of M32} 4660 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 780 0 0 {name=M32 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 750 0 0 {name=l312 lab=REFD}
+C {lab_pin.sym} 4880 780 0 0 {name=l313 lab=REFG}
+C {lab_pin.sym} 4920 810 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 4920 780 0 0 {name=l315 lab=VSS}
+T {near its zero-TC point, about 1.15 V} 4960 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 5300 780 0 0 {name=C18 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 5300 750 0 0 {name=l316 lab=REFD}
+C {lab_pin.sym} 5300 810 0 0 {name=l317 lab=VSS}
+T {0.3 pF, dominant pole of the loop} 5320 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4600 940 0 0 {name=M33 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 910 0 0 {name=l318 lab=REFX}
+C {lab_pin.sym} 4580 940 0 0 {name=l319 lab=REFS}
+C {lab_pin.sym} 4620 970 0 0 {name=l320 lab=VSS}
+C {lab_pin.sym} 4620 940 0 0 {name=l321 lab=VSS}
+T {start-up while REFG is low} 4660 920 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4900 940 0 0 {name=M34 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 910 0 0 {name=l322 lab=REFS}
+C {lab_pin.sym} 4880 940 0 0 {name=l323 lab=REFG}
+C {lab_pin.sym} 4920 970 0 0 {name=l324 lab=VSS}
+C {lab_pin.sym} 4920 940 0 0 {name=l325 lab=VSS}
+T {22 rppd units of 0.5/75 um (about 0.85 Mohm) from REFG to VSS set 1.3 uA, so M32 and M16} 4500 1000 0 0 0.25 0.25 {}
+T {carry about 0.65 uA. The level and the resistor both move up at the slow corners.} 4500 1020 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 4500 1150 0 0 {name=R36 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4500 1120 0 0 {name=l326 lab=REF1}
+C {lab_pin.sym} 4500 1180 0 0 {name=l327 lab=VSS}
+C {sg13g2_pr/rppd.sym} 4620 1150 0 0 {name=R37 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4620 1120 0 0 {name=l328 lab=REF2}
+C {lab_pin.sym} 4620 1180 0 0 {name=l329 lab=REF1}
+C {sg13g2_pr/rppd.sym} 4740 1150 0 0 {name=R38 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4740 1120 0 0 {name=l330 lab=REF3}
+C {lab_pin.sym} 4740 1180 0 0 {name=l331 lab=REF2}
+C {sg13g2_pr/rppd.sym} 4860 1150 0 0 {name=R39 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4860 1120 0 0 {name=l332 lab=REF4}
+C {lab_pin.sym} 4860 1180 0 0 {name=l333 lab=REF3}
+C {sg13g2_pr/rppd.sym} 4980 1150 0 0 {name=R40 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4980 1120 0 0 {name=l334 lab=REF5}
+C {lab_pin.sym} 4980 1180 0 0 {name=l335 lab=REF4}
+C {sg13g2_pr/rppd.sym} 5100 1150 0 0 {name=R41 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5100 1120 0 0 {name=l336 lab=REF6}
+C {lab_pin.sym} 5100 1180 0 0 {name=l337 lab=REF5}
+C {sg13g2_pr/rppd.sym} 5220 1150 0 0 {name=R42 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5220 1120 0 0 {name=l338 lab=REF7}
+C {lab_pin.sym} 5220 1180 0 0 {name=l339 lab=REF6}
+C {sg13g2_pr/rppd.sym} 5340 1150 0 0 {name=R43 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5340 1120 0 0 {name=l340 lab=REF8}
+C {lab_pin.sym} 5340 1180 0 0 {name=l341 lab=REF7}
+C {sg13g2_pr/rppd.sym} 5460 1150 0 0 {name=R44 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5460 1120 0 0 {name=l342 lab=REF9}
+C {lab_pin.sym} 5460 1180 0 0 {name=l343 lab=REF8}
+C {sg13g2_pr/rppd.sym} 5580 1150 0 0 {name=R45 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5580 1120 0 0 {name=l344 lab=REF10}
+C {lab_pin.sym} 5580 1180 0 0 {name=l345 lab=REF9}
+C {sg13g2_pr/rppd.sym} 5700 1150 0 0 {name=R46 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5700 1120 0 0 {name=l346 lab=REF11}
+C {lab_pin.sym} 5700 1180 0 0 {name=l347 lab=REF10}
+C {sg13g2_pr/rppd.sym} 5820 1150 0 0 {name=R47 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5820 1120 0 0 {name=l348 lab=REF12}
+C {lab_pin.sym} 5820 1180 0 0 {name=l349 lab=REF11}
+C {sg13g2_pr/rppd.sym} 5940 1150 0 0 {name=R48 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5940 1120 0 0 {name=l350 lab=REF13}
+C {lab_pin.sym} 5940 1180 0 0 {name=l351 lab=REF12}
+C {sg13g2_pr/rppd.sym} 6060 1150 0 0 {name=R49 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6060 1120 0 0 {name=l352 lab=REF14}
+C {lab_pin.sym} 6060 1180 0 0 {name=l353 lab=REF13}
+C {sg13g2_pr/rppd.sym} 6180 1150 0 0 {name=R50 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6180 1120 0 0 {name=l354 lab=REF15}
+C {lab_pin.sym} 6180 1180 0 0 {name=l355 lab=REF14}
+C {sg13g2_pr/rppd.sym} 6300 1150 0 0 {name=R51 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6300 1120 0 0 {name=l356 lab=REF16}
+C {lab_pin.sym} 6300 1180 0 0 {name=l357 lab=REF15}
+C {sg13g2_pr/rppd.sym} 6420 1150 0 0 {name=R52 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6420 1120 0 0 {name=l358 lab=REF17}
+C {lab_pin.sym} 6420 1180 0 0 {name=l359 lab=REF16}
+C {sg13g2_pr/rppd.sym} 6540 1150 0 0 {name=R53 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6540 1120 0 0 {name=l360 lab=REF18}
+C {lab_pin.sym} 6540 1180 0 0 {name=l361 lab=REF17}
+C {sg13g2_pr/rppd.sym} 6660 1150 0 0 {name=R54 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6660 1120 0 0 {name=l362 lab=REF19}
+C {lab_pin.sym} 6660 1180 0 0 {name=l363 lab=REF18}
+C {sg13g2_pr/rppd.sym} 6780 1150 0 0 {name=R55 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6780 1120 0 0 {name=l364 lab=REF20}
+C {lab_pin.sym} 6780 1180 0 0 {name=l365 lab=REF19}
+C {sg13g2_pr/rppd.sym} 6900 1150 0 0 {name=R56 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6900 1120 0 0 {name=l366 lab=REF21}
+C {lab_pin.sym} 6900 1180 0 0 {name=l367 lab=REF20}
+C {sg13g2_pr/rppd.sym} 7020 1150 0 0 {name=R57 w=0.5e-6 l=75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7020 1120 0 0 {name=l368 lab=REFG}
+C {lab_pin.sym} 7020 1180 0 0 {name=l369 lab=REF21}
+T {Pulls toward not good, from VDD alone} -100 500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 620 0 0 {name=M35 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 590 0 0 {name=l370 lab=VDD}
+C {lab_pin.sym} -20 620 0 0 {name=l371 lab=VSS}
+C {lab_pin.sym} 20 650 0 0 {name=l372 lab=WMID}
+C {lab_pin.sym} 20 620 0 0 {name=l373 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M36 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l374 lab=WMID}
+C {lab_pin.sym} -20 780 0 0 {name=l375 lab=VSS}
+C {lab_pin.sym} 20 810 0 0 {name=l376 lab=WN}
+C {lab_pin.sym} 20 780 0 0 {name=l377 lab=VDD}
+T {two 0.5/100 um in series, about 0.2 uA} 60 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 780 0 0 {name=M37 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 750 0 0 {name=l378 lab=WN}
+C {lab_pin.sym} 280 780 0 0 {name=l379 lab=WN}
+C {lab_pin.sym} 320 810 0 0 {name=l380 lab=VSS}
+C {lab_pin.sym} 320 780 0 0 {name=l381 lab=VSS}
+T {diode} 360 760 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 780 0 0 {name=M38 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 750 0 0 {name=l382 lab=WP}
+C {lab_pin.sym} 580 780 0 0 {name=l383 lab=WN}
+C {lab_pin.sym} 620 810 0 0 {name=l384 lab=VSS}
+C {lab_pin.sym} 620 780 0 0 {name=l385 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 620 0 0 {name=M39 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 590 0 0 {name=l386 lab=VDD}
+C {lab_pin.sym} 580 620 0 0 {name=l387 lab=WP}
+C {lab_pin.sym} 620 650 0 0 {name=l388 lab=WP}
+C {lab_pin.sym} 620 620 0 0 {name=l389 lab=VDD}
+T {diode} 660 600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 620 0 0 {name=M40 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 590 0 0 {name=l390 lab=VDD}
+C {lab_pin.sym} 880 620 0 0 {name=l391 lab=WP}
+C {lab_pin.sym} 920 650 0 0 {name=l392 lab=STAGE1}
+C {lab_pin.sym} 920 620 0 0 {name=l393 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 780 0 0 {name=M41 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 750 0 0 {name=l394 lab=STAGE2}
+C {lab_pin.sym} 880 780 0 0 {name=l395 lab=WN}
+C {lab_pin.sym} 920 810 0 0 {name=l396 lab=VSS}
+C {lab_pin.sym} 920 780 0 0 {name=l397 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 620 0 0 {name=M42 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 590 0 0 {name=l398 lab=VDD}
+C {lab_pin.sym} 1180 620 0 0 {name=l399 lab=WP}
+C {lab_pin.sym} 1220 650 0 0 {name=l400 lab=VREF_LOW}
+C {lab_pin.sym} 1220 620 0 0 {name=l401 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 780 0 0 {name=M43 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 0 {name=l402 lab=IREF_OK}
+C {lab_pin.sym} 1180 780 0 0 {name=l403 lab=WN}
+C {lab_pin.sym} 1220 810 0 0 {name=l404 lab=VSS}
+C {lab_pin.sym} 1220 780 0 0 {name=l405 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 620 0 0 {name=M44 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 590 0 0 {name=l406 lab=VDD}
+C {lab_pin.sym} 1480 620 0 0 {name=l407 lab=WP}
+C {lab_pin.sym} 1520 650 0 0 {name=l408 lab=REFS}
+C {lab_pin.sym} 1520 620 0 0 {name=l409 lab=VDD}
+T {Each copy carries about 30 nA, which every detector overrides. With IREF, VREF or both gone,} -100 860 0 0 0.25 0.25 {}
+T {STAGE1 goes high, STAGE2 low, VREF_LOW high and IREF_OK low, so SOK reads not good.} -100 880 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1920 320 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1920 290 0 0 {name=l410 lab=REFD}
+C {lab_pin.sym} 1920 350 0 0 {name=l411 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2040 320 0 0 {name=C20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2040 290 0 0 {name=l412 lab=REFS}
+C {lab_pin.sym} 2040 350 0 0 {name=l413 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2160 320 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2160 290 0 0 {name=l414 lab=REFG}
+C {lab_pin.sym} 2160 350 0 0 {name=l415 lab=VSS}

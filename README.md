@@ -26,9 +26,11 @@ ramp after enable, so an EN glitch or a VC below the valley gives no pulse.
 
 A supervision cell, supply_ok, gives SOK, which is high only while VDD is above an
 undervoltage threshold with hysteresis (ratiometric to VREF through an rppd divider),
-VREF is above about 0.9 V, and the IREF copy is above its trip level. On a slow fade
-SOK falls at 36.4 to 62.3 % of the nominal IREF over the five corners (row iref_trip_pct,
-signoff sim signoff/todramp_pwm.toml iref_fade, drawn core extracted).
+VREF is above about 0.9 V, and the IREF copy is above a current that the cell sets
+itself from an rppd string, so the check does not depend on VREF. Every detector node
+has a weak pull toward not good that needs neither reference. On a slow fade SOK falls
+at 43.6 to 53.8 % of the nominal IREF over the five corners (row iref_trip_pct, signoff
+sim signoff/todramp_pwm.toml iref_fade, schematic cells with the drawn core extracted).
 The control logic runs from the internal enable EN_INT = EN and SOK, so a supply dip,
 a lost reference or a power-up with EN tied to VDD all act like EN held low. A
 pulse stage, pulse_limit, between the control logic and the output buffer stretches
@@ -164,7 +166,7 @@ into runs/supervision.md.
 | First pulse after recovery | 20 ns to 1.2 settled on-times | 165 ns, 0.99 on-times | fast_cold, slow_cold | make check |
 | Longest PWM high after a loss of VREF, IREF or both | 400 ns | 300 ns | slow_hot, IREF lost mid-rise | make check |
 | PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
-| IREF at which SOK falls, slow fade, % of nominal | 35 to 65 % | 36.4 to 62.3 % | slow_hot, fast_cold | signoff sim iref_fade, five corners |
+| IREF at which SOK falls, slow fade, % of nominal | 35 to 65 % | 43.6 to 53.8 % | slow_hot, fast_cold | signoff sim iref_fade, five corners |
 | Shortest PWM pulse, runt cases | 20 ns or none | 32.8 ns | slow_cold, VC = 0.28 V | signoff sim runt, 40 runs |
 | Shortest PWM gap, runt cases | 20 ns | 32.3 ns | fast_cold, VC = 1.2 V | signoff sim runt, 40 runs |
 | Duty with VC above the peak | 97 % | 92.5 to 94.2 % | every corner | signoff sim runt, 40 runs |
