@@ -1316,6 +1316,19 @@ that deck with reltol at 1e-3 took 25 s against 59 s and stopped at 1.88 us with
 timestep too small; the KLU solver took 49 s and trapezoidal integration 47 s, with the
 same figures within 0.06 ns, and neither is adopted without a whole run of every deck.
 
+The clean-clone run of make check at 7ccd687 (with the supply_ok of 8.8) took 62 min 32 s
+on 8 cores, against 110 min for c8ed870: 2764 s for the rows and 932 s for the five
+faults, with SIGNOFF PASS on both configurations. CPU-minutes of the deck benches in
+that run, from the times of each run folder: powerup 97.8 (40 runs), ramp 48.0 (40
+samples), runt 40.4 (40), ref_loss 37.2 (20), transfer 37.0 (5), supply_ok 16.0 (45),
+supply_ripple 13.7 (10), brownout 13.1 (5), iref_fade 8.3 (5), startup 7.5 (5),
+generator 5.5 (5), offset 4.1 (120), iref_pin 3.7 (10), pulse_limit 2.5 (5), delay 1.2
+(10), iref_startup 0.4 (5), 336 in all, with the model, logic, flow and loop commands
+on top. The faults took 68.4: reset_ignores_enable 27.4 (startup), input_gate_on_cascode_bias
+26.9 (supply_ripple), ramp_cap_unit_missing 10.9 (generator), uvlo_hysteresis_one_unit
+3.3 (supply_ok). The 25 minutes of architecture section 10.7 need about 200
+CPU-minutes in all, so the target is not met.
+
 8.8 IREF check against a reference of its own
 ---------------------------------------------
 

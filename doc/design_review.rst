@@ -285,8 +285,9 @@ each finding, its fix and the rows that cover it.
      - serious
      - Not met. The power-up, loss and brown-out decks now hold a 1 ns step only where
        the generator may switch (design notes 8.7): the power-up bench fell from 242 to
-       82 CPU-minutes. The generator, runt, ramp and transfer decks run the generator all
-       the time, and their step is set by the circuit's truncation error.
+       82 CPU-minutes in its own runs and 97.8 in the clean-clone run of 7ccd687, which
+       took 62 min 32 s in all. The generator, runt, ramp and transfer decks run the
+       generator all the time, and their step is set by the circuit's truncation error.
      - the CI and bench times of the clean-clone run
    * - X4
      - The IREF check trips at 21 to 26 % of nominal on a slow fade, so the generator
@@ -336,8 +337,10 @@ each finding, its fix and the rows that cover it.
    * - Y4
      - The CI budget does not close with the new benches.
      - serious
-     - Not met. The new supply ripple fault reruns a bench of about 2 CPU-minutes a run,
-       and the model fault reruns the model bench.
+     - Not met. The clean-clone run of 7ccd687 took 62 min 32 s against the 25 minutes
+       of architecture section 10.7. The supply ripple fault reruns ten runs of about
+       2.7 CPU-minutes, and the enable fault five startup runs of about 5.5 (design
+       notes 8.7).
      - the CI and bench times of the clean-clone run
    * - Y5
      - Two of the stopped fast_cold runt cases fail at the operating point, which

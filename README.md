@@ -99,25 +99,24 @@ and the other cells are simulated as schematics with their estimated wire loads.
 table gives the worst value over the five corners of signoff/todramp_pwm.limits.toml, or
 over the 40 fixed-seed mismatch samples at typical, from the runs that it names. Corner
 figures are recorded in runs/corners.md and runs/corners_ramp.txt, mismatch figures in
-runs/mismatch.md. Those records predate the fixed-voltage IREF input. The rows marked
-"partial signoff run of 8efd98b" come from signoff run signoff/todramp_pwm.toml on a
-clone of that commit, which has the present circuit, stopped after its generator,
-transfer, ramp, offset, delay, startup, model, logic and flow benches. The other rows
-name their own, earlier runs.
+runs/mismatch.md. Those records predate the fixed-voltage IREF input. The rows below
+come from signoff run signoff/todramp_pwm.toml and signoff/core.toml in the clean-clone
+run of make check at 7ccd687, with the drawn core extracted and the other cells as
+schematics (the drawn cells alone for the two core rows).
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.777 to 2.199 MHz | slow_hot, fast_cold | partial signoff run of 8efd98b, extracted core (generator runs of the model bench) |
-| Duty at VC = 0.75 V | 45 to 55 % | 51.81 to 52.36 % | fast_cold, fast_hot | make corners, extracted core |
-| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | partial signoff run of 8efd98b, extracted core |
-| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.23 mV | tt, 40 samples | make mismatch, extracted comparator |
-| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.20 mV | tt, 40 samples | partial signoff run of 8efd98b, extracted core |
-| Ramp amplitude sigma/mean | 1 % | 0.28 % | tt, 40 samples | partial signoff run of 8efd98b, extracted core |
-| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make corners, extracted comparator |
-| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make core, extracted |
-| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make core, extracted |
-| First full ramp after enable | 2 us | 1.09 us | slow_hot | partial signoff run of 8efd98b, extracted core, four corners (fast_cold not reached) |
-| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.185 mA | tt | partial signoff run of 8efd98b, extracted core |
+| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.777 to 2.199 MHz | slow_hot, fast_cold | make check, 7ccd687, extracted core |
+| Duty at VC = 0.75 V | 45 to 55 % | 51.83 to 52.39 % | fast_cold, fast_hot | make check, 7ccd687, extracted core |
+| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | make check, 7ccd687, extracted core |
+| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 7ccd687, extracted core |
+| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 7ccd687, extracted core |
+| Ramp amplitude sigma/mean | 1 % | 0.28 % | tt, 40 samples | make check, 7ccd687, extracted core |
+| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make check, 7ccd687, extracted comparator |
+| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make check, 7ccd687, core, extracted |
+| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make check, 7ccd687, core, extracted |
+| First full ramp after enable | 2 us | 1.09 us | slow_hot | make check, 7ccd687, extracted core, five corners |
+| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.189 mA | tt | make check, 7ccd687, extracted core |
 
 The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
 step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
@@ -146,30 +145,26 @@ EN can be tied to VDD. SOK holds the generator off until VDD has passed the risi
 undervoltage threshold with both references present, and drops it again on a supply dip
 or a lost reference. The supervision and pulse rows below are the worst over the five
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
-generator), from a clean-clone run of signoff run signoff/todramp_pwm.toml in make check
-one revision before the comparator fixture fix, which left these rows unchanged, with the drawn core
-extracted and the other cells as schematics. The three runt rows come from signoff sim
-signoff/todramp_pwm.toml runt at every corner and level, run after the pulse_limit
-change of design note 8.6, with the same views; the clean-clone make check run of
-5a8f177 gave the same three figures. make supervision writes the same rows
-into runs/supervision.md.
+generator), from the clean-clone run of make check (signoff run
+signoff/todramp_pwm.toml) at 7ccd687, with the drawn core extracted and the other cells
+as schematics. make supervision writes the same rows into runs/supervision.md.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| UVLO rising threshold | 2.60 to 2.95 V | 2.70 to 2.74 V | every corner | make check |
-| UVLO falling threshold | 2.40 V or more | 2.54 V or more | every corner | make check |
-| UVLO hysteresis | 0.10 V or more | 0.16 V | every corner | make check |
-| Rising threshold sigma, 40 samples | 15 mV | 9.19 mV | tt | make check in the clean-clone CI run of the previous landing, same supply_ok cell |
-| supply_ok current | 15 uA | 13.0 uA | tt | make check |
+| UVLO rising threshold | 2.60 to 2.95 V | 2.722 to 2.723 V | every corner | make check |
+| UVLO falling threshold | 2.40 V or more | 2.561 V or more | every corner | make check |
+| UVLO hysteresis | 0.10 V or more | 0.161 V | slow_hot | make check |
+| Rising threshold sigma, 40 samples | 15 mV | 9.91 mV | tt | make check |
+| supply_ok current | 15 uA | 14.7 uA | tt | make check |
 | Power-up pulses, eight cases a corner | 0 | 0 | every corner | make check |
 | PWM high in a brown-out to 2.2 V | 0 | 0 | every corner | make check |
-| First pulse after recovery | 20 ns to 1.2 settled on-times | 165 ns, 0.99 on-times | fast_cold, slow_cold | make check |
-| Longest PWM high after a loss of VREF, IREF or both | 400 ns | 300 ns | slow_hot, IREF lost mid-rise | make check |
+| First pulse after recovery | 20 ns to 1.2 settled on-times | 234 ns, 1.001 on-times | fast_cold, slow_hot | make check |
+| Longest PWM high after a loss of VREF, IREF or both | 400 ns | 295 ns | slow_hot, IREF lost mid-rise | make check |
 | PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
-| IREF at which SOK falls, slow fade, % of nominal | 35 to 65 % | 43.6 to 53.8 % | slow_hot, fast_cold | signoff sim iref_fade, five corners |
-| Shortest PWM pulse, runt cases | 20 ns or none | 32.8 ns | slow_cold, VC = 0.28 V | signoff sim runt, 40 runs |
-| Shortest PWM gap, runt cases | 20 ns | 32.3 ns | fast_cold, VC = 1.2 V | signoff sim runt, 40 runs |
-| Duty with VC above the peak | 97 % | 92.5 to 94.2 % | every corner | signoff sim runt, 40 runs |
+| IREF at which SOK falls, slow fade, % of nominal | 35 to 65 % | 43.6 to 53.8 % | slow_hot, fast_cold | make check |
+| Shortest PWM pulse, runt cases | 20 ns or none | 32.8 ns | slow_cold, VC = 0.29 V | make check |
+| Shortest PWM gap, runt cases | 20 ns | 32.3 ns | fast_cold, VC = 1.2 V | make check |
+| Duty with VC above the peak | 97 % | 92.5 to 94.2 % | every corner | make check |
 
 The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
@@ -180,8 +175,8 @@ its duty is compared with the whole generator as transistors at five VC levels f
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Model duty against the transistors | 1 % of period | 0.32 to 0.40 % | fast_cold | make model, extracted core |
-| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.769 to 2.200 MHz | slow_hot, fast_cold | make model, extracted core |
+| Model duty against the transistors | 1 % of period | 0.30 to 0.43 % | fast_cold | make check, 7ccd687, extracted core |
+| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.780 to 2.202 MHz | slow_hot, fast_cold | make check, 7ccd687, extracted core |
 | Failures of the logic bench around the model | 0 | 0 | | make logic, Icarus |
 | Unknown outputs after reset with HYST and CMP unknown | 0 | 0 | | make logic, Icarus |
 | Routing, antenna and DRC violations of pwm_ctrl | 0 | 0 | | make flow |
@@ -196,17 +191,16 @@ typical, is 111 ps rms (make jitter, runs/jitter.md). It is an estimate because 
 has no periodic noise analysis.
 
 The reference input and its supply rejection are judged by the rows below, from the
-clean-clone make check run of 5a8f177 (signoff run signoff/todramp_pwm.toml), whose
-cells and benches this revision keeps, at the five corners, with the drawn core
-extracted and the other cells as schematics.
+clean-clone make check run of 7ccd687 (signoff run signoff/todramp_pwm.toml), at the
+five corners, with the drawn core extracted and the other cells as schematics.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.363 % | fast_cold, VC = 0.75 V | make check, 5a8f177 |
-| SOK falls under that ripple | 0 | 0 | every corner | make check, 5a8f177 |
-| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 5a8f177 |
-| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 5a8f177 |
-| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | make check, 5a8f177 |
+| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.362 % | fast_cold, VC = 0.75 V | make check, 7ccd687 |
+| SOK falls under that ripple | 0 | 0 | every corner | make check, 7ccd687 |
+| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 7ccd687 |
+| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 7ccd687 |
+| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | make check, 7ccd687 |
 
 At VREF = 0.95 V the generator does not switch at tt and the slow corners, because the
 VREF presence check of supply_ok rises above that level there (up to 1.02 V at

@@ -45,17 +45,17 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.777 | 1.966 | 2.199 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1416 | 0.2831 | 0.3047 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1417 | 0.2828 | 0.3042 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.215 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.00285 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002845 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.92 | 12.09 | 13.27 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.9 | 12.14 | 13.74 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9925 | 1.092 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_current | average supply current, output loaded, transistors | tt | 0.1871 | 0.1871 | 0.1871 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1416 | 0.2831 | 0.3047 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9925 | 1.093 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_current | average supply current, output loaded, transistors | tt | 0.1889 | 0.1889 | 0.1889 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1417 | 0.2828 | 0.3042 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.17 | 52.17 | 52.17 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.82 | 52.17 | 52.39 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3039 | 0.4062 | 0.432 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.83 | 52.17 | 52.39 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3038 | 0.4063 | 0.4319 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
@@ -63,7 +63,7 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3338 | 0.4207 | 0.5889 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3338 | 0.4207 | 0.5888 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.219 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.211 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -75,12 +75,12 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.2 | 265.3 | 295 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9928 | 0.9998 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 88.67 | 102.7 | 120.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 157.3 | 221.1 | 305.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 97.05 | 114.9 | 136.2 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.1 | 265.2 | 295.1 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9927 | 0.9997 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 85.51 | 97.6 | 112.6 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 198.9 | 235.2 | 289.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.3 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 92.23 | 106.7 | 123.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -106,21 +106,21 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 32.35 | 33.61 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 92.55 | 93.37 | 94.15 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.78 | 1.969 | 2.202 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
-| uvlo_rise | VDD at which SOK rises on a slow supply sweep, VREF settled | every corner | 2.721 | 2.721 | 2.722 | 2.6 to 2.95 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.559 | 2.56 | 2.561 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.1607 | 0.1614 | 0.1617 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.918 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise | VDD at which SOK rises on a slow supply sweep, VREF settled | every corner | 2.722 | 2.723 | 2.723 | 2.6 to 2.95 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.561 | 2.561 | 2.562 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.161 | 0.1617 | 0.162 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.91 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
 | early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
-| supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 12.87 | 12.87 | 12.87 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1384 | 0.318 | 0.3627 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05171 | 0.1094 | 0.1254 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 14.73 | 14.73 | 14.73 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1384 | 0.3178 | 0.3619 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.0531 | 0.1086 | 0.1262 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 0.75 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 1.11 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2666 | 0.2887 | 0.3132 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2668 | 0.2889 | 0.3135 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.884 | 2.065 | 2.209 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 36.42 | 46.94 | 62.34 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 43.61 | 48.55 | 53.78 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_string_span | drawn and extracted threshold string, span from VREF to VL, sigma over mean of 40 fixed-seed mismatch runs at typical | sigma/mean of 40 samples at tt | - | 0.0005157 | - | at most 0.01 |  | extracted (threshold_string) | signoff run signoff/core.toml |
@@ -179,9 +179,9 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 | hyst_comparator | 252 | estimate from build/netlist/hyst_comparator.spice |
 | pwm_ctrl | 373 | estimate from build/netlist/pwm_ctrl.spice |
 | output_buffer | 147 | estimate from build/netlist/output_buffer.spice |
-| supply_ok | 4920 | estimate from build/netlist/supply_ok.spice |
+| supply_ok | 9143 | estimate from build/netlist/supply_ok.spice |
 | pulse_limit | 1048 | estimate from build/netlist/pulse_limit.spice |
-| total | 30066 | drawn cells and estimates, top-level wiring excluded |
+| total | 34289 | drawn cells and estimates, top-level wiring excluded |
 
 ![Drawn core](layout_core.png)
 
@@ -195,11 +195,11 @@ The thresholds of the supply_ok cell alone are listed below. The undervoltage th
 
 | Corner | UVLO rising (V) | UVLO falling (V) | Hysteresis (V) | VREF level (V) | IREF level (uA) | Run |
 |---|---|---|---|---|---|---|
-| tt | 2.721 | 2.560 | 0.161 | 0.925 | 5.04 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 2.722 | 2.560 | 0.162 | 1.019 | 4.02 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 2.721 | 2.561 | 0.161 | 0.922 | 3.99 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 2.721 | 2.560 | 0.161 | 0.808 | 5.81 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 2.721 | 2.559 | 0.162 | 0.907 | 6.59 | signoff run signoff/todramp_pwm.toml |
+| tt | 2.723 | 2.561 | 0.162 | 0.939 | 5.23 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 2.723 | 2.561 | 0.162 | 1.030 | 4.92 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 2.723 | 2.562 | 0.161 | 0.934 | 4.75 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 2.722 | 2.561 | 0.161 | 0.828 | 5.57 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 2.723 | 2.561 | 0.162 | 0.924 | 5.75 | signoff run signoff/todramp_pwm.toml |
 
 The whole generator was run through the cases below at every corner, at VC = 0.75 V unless stated. The power-up column is the worst of eight cases (VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD, VC = 0.20 and 0.75 V), counting pulses that start under 2.6 V or last over 1.2 settled on-times. The brown-out takes VDD to 2.2 V at 1 V/us for 5 us and counts PWM high from 0.5 us after VDD passes 2.4 V until it is back above 2.6 V. The loss columns give the worst of VREF stepped to 0 V, the IREF source removed while PWM is high or halfway up a ramp, and both lost together while PWM is high. The IREF pin is held at a fixed voltage above VSS, so a supply falling at 1 V/us draws no current out of the reference and SOK falls at the undervoltage threshold.
 
@@ -207,8 +207,8 @@ The whole generator was run through the cases below at every corner, at VC = 0.7
 |---|---|---|---|---|---|---|
 | tt | 0 | 0 | 265 | 266 | 0 | signoff run signoff/todramp_pwm.toml |
 | slow_cold | 0 | 0 | 288 | 289 | 0 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0 | 0 | 295 | 305 | 0 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0 | 0 | 242 | 244 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0 | 0 | 295 | 295 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0 | 0 | 242 | 252 | 0 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0 | 0 | 234 | 236 | 0 | signoff run signoff/todramp_pwm.toml |
 
 ![Power-up and brown-out](supervision.png)
@@ -244,10 +244,10 @@ The IREF pin is held at a fixed voltage above VSS, and the PBIAS line carries on
 | Corner | Duty change, worst VC (% of period) | SOK falls | IREF pin (V) | Run |
 |---|---|---|---|---|
 | tt | 0.318 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.293 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.296 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
 | slow_hot | 0.138 | 0 | 0.649 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.317 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.363 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.319 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.362 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
 
 ![Duty under supply ripple](supply_ripple.png)
 
@@ -271,7 +271,7 @@ The design contains no feedback amplifier. The IREF input closes one positive lo
 | Corner | Input loop gain, peak | Bias settled from VDD (V) | Run |
 |---|---|---|---|
 | tt | 0.289 | 2.07 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.276 | 2.21 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.277 | 2.21 | signoff run signoff/todramp_pwm.toml |
 | slow_hot | 0.267 | 2.10 | signoff run signoff/todramp_pwm.toml |
 | fast_hot | 0.302 | 1.88 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0.313 | 1.99 | signoff run signoff/todramp_pwm.toml |
