@@ -1307,8 +1307,12 @@ high after a loss 305 ns (slow_hot, IREF lost), first pulse after a brown-out 0.
 1.001 settled on-times.
 
 The 40 power-up runs took 82 CPU-minutes (21.4 at fast_cold, 60.6 at the other four
-corners), against 242 in the clean-clone run, and the loss and brown-out runs together
-42.7 CPU-minutes against 54.7 for the loss runs alone there. The generator, runt, ramp
+corners), against 242 in the clean-clone run of c8ed870, and the loss and brown-out runs
+together 42.7 CPU-minutes against 79.8 there. Those runs were on another machine:
+the unchanged ramp, runt and transfer benches took 0.51 to 0.62 of their earlier time
+in the clean-clone run below, so the pacer's own share of the drop is smaller than the
+ratio of the two figures (the power-up bench at its old 1 ns limit was not timed on
+this machine). The generator, runt, ramp
 and transfer decks run the generator all the time, so a pacer does not shorten them:
 their step is set by the truncation error of the circuit (9903 accepted points in 3.4
 us for the generator deck at tt, 0.34 ns mean, under its 0.5 ns limit). A hand run of
@@ -1317,7 +1321,7 @@ timestep too small; the KLU solver took 49 s and trapezoidal integration 47 s, w
 same figures within 0.06 ns, and neither is adopted without a whole run of every deck.
 
 The clean-clone run of make check at 7ccd687 (with the supply_ok of 8.8) took 62 min 32 s
-on 8 cores, against 110 min for c8ed870: 2764 s for the rows and 932 s for the five
+on 8 cores, against 110 min for c8ed870 on another machine: 2764 s for the rows and 932 s for the five
 faults, with SIGNOFF PASS on both configurations. CPU-minutes of the deck benches in
 that run, from the times of each run folder: powerup 97.8 (40 runs), ramp 48.0 (40
 samples), runt 40.4 (40), ref_loss 37.2 (20), transfer 37.0 (5), supply_ok 16.0 (45),

@@ -284,9 +284,10 @@ each finding, its fix and the rows that cover it.
      - CI took 32 min 52 s, the power-up bench alone 79 CPU-minutes.
      - serious
      - Not met. The power-up, loss and brown-out decks now hold a 1 ns step only where
-       the generator may switch (design notes 8.7): the power-up bench fell from 242 to
-       82 CPU-minutes in its own runs and 97.8 in the clean-clone run of 7ccd687, which
-       took 62 min 32 s in all. The generator, runt, ramp and transfer decks run the
+       the generator may switch (design notes 8.7). The power-up bench took 97.8
+       CPU-minutes in the clean-clone run of 7ccd687 (62 min 32 s in all), against 242
+       in the run of c8ed870 on another machine, where the unchanged benches also took
+       1.6 to 2 times as long. The generator, runt, ramp and transfer decks run the
        generator all the time, and their step is set by the circuit's truncation error.
      - the CI and bench times of the clean-clone run
    * - X4
