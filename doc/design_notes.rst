@@ -1339,9 +1339,8 @@ revision and stopped by hand once a run had failed: the transfer run at fast_col
 stopped with a timestep too small at 19.1 us (node iref named). Up to then the ramp
 samples took 39.8 CPU-minutes against 48.0, the transfer runs 30.5 against 37.0 and the
 generator runs 4.9 against 5.5, about 15 % less. The configuration keeps the Sparse
-solver. Three attempts at the CI time are now recorded: saving only the measured nodes
-(before 8.3), the step pacer, and the KLU solver; the 25 minutes stay out of reach with
-the present decks, and the CI time stays open with its best figure, 62 min 32 s.
+solver. Two attempts at the CI time are recorded here, the step pacer and the KLU
+solver; the CI time stays open with its best figure, 62 min 32 s.
 
 8.8 IREF check against a reference of its own
 ---------------------------------------------
