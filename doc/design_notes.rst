@@ -1440,4 +1440,7 @@ extracted), so it replaces the cell of 8.6. The fade trip then reads 48.5 % at t
 45.5 % at slow_cold, 43.6 % at slow_hot, 51.9 % at fast_hot and 53.8 % at fast_cold, and
 with VREF and IREF lost together at fast_cold SOK falls 87 ns after the loss and PWM
 stays high for 109 ns. The other corners of the other decks were not run with this cell
-before the clean-clone run of make check.
+before the clean-clone run of make check. That run (7ccd687, signoff run
+signoff/todramp_pwm.toml) gives the rising threshold sigma as 9.91 mV in 40 runs at tt,
+not the 7.86 mV of the earlier cell run above, and with VREF and IREF lost together SOK
+falls 70 to 102 ns after the loss and PWM stays high for at most 124 ns (fast_hot).

@@ -332,7 +332,8 @@ each finding, its fix and the rows that cover it.
      - Every detector node of supply_ok has a pull of about 30 nA toward not good from
        two long PMOS with their gates at VSS, which needs neither reference, and the IREF
        check sinks against a current that does not depend on IREF (design notes 8.8).
-       With both lost together at fast_cold SOK falls 87 ns after the loss.
+       With both lost together SOK falls 70 to 102 ns after the loss over the corners
+       (clean-clone run of 7ccd687).
      - rows ref_loss_high and ref_loss_late_high at a fourth loss case (VREF and IREF
        together)
    * - Y4
