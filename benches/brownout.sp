@@ -18,20 +18,6 @@ x_inputs  iref vref vc_source vc en_source en 0  generator_inputs
 v_vc      vc_source 0  dc {vc}
 v_en      en_source 0  pwl(0 0  50n 0  55n {vdd})
 
-* Step pacer: 1 pF on a 40 MHz sine, on a node of its own. Its truncation
-* error holds the time step at 0.55 to 1.5 ns while the generator runs, down
-* to 0.5 us after VDD reaches the bottom of the dip, and again from the start
-* of the recovery. A second sine of the opposite sign, started a whole number
-* of cycles later, cancels the first for the hold, and a third restarts the
-* pacer. In the hold the step is at most 10 ns, half the shortest pulse that
-* pulse_limit lets through.
-.param pace_end={ceil((dip_start + slew_time + 0.5u)*40meg)/40meg}
-.param pace_again={dip_start + slew_time + dip_hold}
-v_pace1   pace_a 0  sin(0 1 40meg 0)
-v_pace2   pace_b pace_a  sin(0 -1 40meg {pace_end})
-v_pace3   pace pace_b  sin(0 1 40meg {pace_again})
-c_pace    pace 0    1p
-
 xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
 
 * PBIAS and VCASP at their running levels as the first guess of the
@@ -54,7 +40,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(vdd) v(sok)
-tran 0.5n $&stop 0 10n
+tran 0.5n $&stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata brownout.txt v(pwm) v(vdd) v(sok)

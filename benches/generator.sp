@@ -34,7 +34,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(xdut.ramp) v(xdut.hyst) v(xdut.vth) v(xdut.reset) v(xdut.sell) v(xdut.x_hyst.stage1_n) v(vdd) i(v_supply)
-tran 0.2n 3.4u 0 0.5n
+tran 0.2n 3.4u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata generator.txt v(pwm) v(xdut.ramp) v(xdut.hyst) v(xdut.vth) v(xdut.reset) v(xdut.sell)

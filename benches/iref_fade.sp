@@ -57,7 +57,7 @@ set num_threads=1
 save v(pwm) v(vdd) v(sok) v(sink)
 stop when v(sok) < $&sok_low
 let stop = fade_end + 0.5u
-tran 0.5n $&stop 0 0.5n
+tran 0.5n $&stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata iref_fade.txt v(pwm) v(vdd) v(sok) v(sink)

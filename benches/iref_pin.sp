@@ -43,7 +43,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(iref)
-tran 0.5n 1.6u 0 1n
+tran 0.5n 1.6u 0 5n
 meas tran pin_low min v(iref) from=0.5u to=1.6u
 meas tran pin_high max v(iref) from=0.5u to=1.6u
 let iref_pin_v = pin_low

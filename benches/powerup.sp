@@ -3,8 +3,6 @@
 .param vc=0.75 ramp_us=10 vref_rise=0
 .param ramp_end={ramp_us*1u}
 .param vref_end={vref_rise > 0.5 ? 2.0/vdd*ramp_end : 1n}
-* the step pacer starts where VDD passes 2.4 V, under the lowest UVLO rise of 2.6 V
-.param pace_start={2.4/vdd*ramp_end}
 .csparam stop={ramp_end + 2.5u}
 .include $ROOT/spice/todramp_pwm.spice
 .include $ROOT/spice/bench_fixture.spice
@@ -32,13 +30,6 @@ x_sok     sok vdd 0  sok_load
 * every pulse that PWM gives during the ramp.
 x_load    pwm 0  pwm_load
 
-* Step pacer: 1 pF on a 40 MHz sine, on a node of its own. Its truncation
-* error holds the time step at 0.55 to 1.5 ns (0.9 ns mean) from VDD = 2.4 V
-* on, where the generator may switch; before that the step is at most 10 ns,
-* half the shortest pulse that pulse_limit lets through.
-v_pace    pace 0    sin(0 1 40meg {pace_start})
-c_pace    pace 0    1p
-
 * Every node 1 Tohm to ground (3.6 pA at most), as in the other decks of the
 * whole generator (design note 8.6).
 .option rshunt=1e12
@@ -49,7 +40,7 @@ c_pace    pace 0    1p
 .control
 set num_threads=1
 save v(pwm) v(vdd) v(sok)
-tran 0.5n $&stop 0 10n
+tran 0.5n $&stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt v(pwm) v(vdd) v(sok)

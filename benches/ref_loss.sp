@@ -36,16 +36,6 @@ c_ref     vref 0    2p
 * marks the moment of the loss for the measurement
 v_mark    mark 0    pwl(0 0  {lost_at} 0  {lost_at + 1n} 1)
 
-* Step pacer: 1 pF on a 40 MHz sine, on a node of its own. Its truncation
-* error holds the time step at 0.55 to 1.5 ns while the generator runs and
-* until 1 us after the loss, where a second sine of the opposite sign,
-* started a whole number of cycles later, cancels it. From there the step is
-* at most 10 ns, half the shortest pulse that pulse_limit lets through.
-.param pace_end={ceil((lost_at + 1u)*40meg)/40meg}
-v_pace1   pace_a 0  sin(0 1 40meg 0)
-v_pace2   pace pace_a  sin(0 -1 40meg {pace_end})
-c_pace    pace 0    1p
-
 xdut      vdd iref vref vc en pwm sok 0  todramp_pwm
 
 * PBIAS and VCASP at their running levels as the first guess of the
@@ -69,7 +59,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(vdd) v(xdut.ramp) v(sok) v(mark)
-tran 0.5n 2.6u 0 10n
+tran 0.5n 1.6u 0 5n
 meas tran pwm_up when v(pwm)=1.5 rise=last
 meas tran ramp_mid when v(xdut.ramp)=0.70 rise=last
 if loss = 3
@@ -80,7 +70,7 @@ end
 let stop = moment + 5.2u
 alterparam lost_at = $&moment
 reset
-tran 0.5n $&stop 0 10n
+tran 0.5n $&stop 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata ref_loss.txt v(pwm) v(vdd) v(sok) v(mark)

@@ -39,7 +39,7 @@ x_sok_n   sok_n sok 0 0      sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .control
 set num_threads=1
 save v(pwm) v(xdut.hyst) v(en) v(vdd)
-tran 0.2n 3.4u 0 0.5n
+tran 0.2n 3.4u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata runt.txt v(pwm) v(xdut.hyst) v(en) v(vdd)

@@ -37,7 +37,7 @@ v_vc      vc_source 0  pwl(0 0.75  3.0u 0.75  3.01u 0.20  5.5u 0.20  5.51u 0.75)
 .control
 set num_threads=1
 save v(xdut.ramp) v(xdut.hyst) v(xdut.cmp) v(pwm) v(en) v(vc) v(vdd)
-tran 0.2n 6.8u 0 0.5n
+tran 0.2n 6.8u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(xdut.ramp) v(xdut.hyst) v(xdut.cmp) v(pwm) v(en) v(vc) v(vdd)

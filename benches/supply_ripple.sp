@@ -39,7 +39,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(sok) v(vdd)
-tran 0.5n 5.0u 0 1n
+tran 0.5n 5.0u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata supply_ripple.txt v(pwm) v(sok) v(vdd)

@@ -44,7 +44,7 @@ x_load_n  0 cmp_load 0 0        sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .control
 set num_threads=1
 save v(ramp) v(vth) v(hyst) v(vref) v(vdd) i(v_pin)
-tran 0.2n $STOP 0 0.5n
+tran 0.2n $STOP 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(ramp) v(vth) v(hyst) v(vref) v(vdd) i(v_pin)

@@ -32,7 +32,7 @@ x_load    pwm 0  pwm_load
 .control
 set num_threads=1
 save v(pwm) v(xdut.hyst) v(vc) v(vdd)
-tran 0.2n $STOP 0 0.5n
+tran 0.2n $STOP 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata levels.txt v(pwm) v(xdut.hyst) v(vc) v(vdd)

@@ -94,6 +94,29 @@ def test_startup_without_arming_latch_pulses(tmp_path):
     assert figures["low_vc_pulses"] >= 1
 
 
+def test_enable_known_answer(tmp_path):
+    check(post.enable(record(tmp_path, "enable_nominal")), case("enable_nominal")["expect"])
+
+
+def test_enable_reset_without_enable_is_caught(tmp_path):
+    figures = post.enable(record(tmp_path, "enable_nominal", reset_follows_enable=False))
+    assert figures["enable_faults"] >= 2
+
+
+def test_enable_needs_two_long_low_intervals(tmp_path):
+    path = record(tmp_path, "enable_nominal", enable=[[0.0, 0], [0.4e-6, 1], [1.4e-6, 0], [1.5e-6, 1]])
+    with pytest.raises(MeasurementError):
+        post.enable(path)
+
+
+def test_enable_missing_column_fails(tmp_path):
+    path = record(tmp_path, "enable_nominal")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.enable(path)
+
+
 # ------------------------------------------------------------------
 # Transfer curve
 # ------------------------------------------------------------------

@@ -136,6 +136,39 @@ def ramp(path):
             "pair_drain_gate_v": float(np.max(drain_gate))}
 
 
+def quiet_faults(table, ups, downs, level):
+    """Count nodes that are not at rest at the end of every long EN low interval."""
+    time = table["scale"]
+    faults = 0
+    lows = [(time[0], ups[0])] + [(down, ups[ups > down][0]) for down in downs if np.any(ups > down)]
+    judged = 0
+    for begin, end in lows:
+        if end - begin < LONG_ENABLE:
+            continue
+        judged += 1
+        window = (time >= end - QUIET_WINDOW) & (time < end)
+        faults += int(np.max(table[RAMP][window]) > RAMP_LOW)
+        for name in (HYST, "v(xdut.cmp)", PWM):
+            faults += int(np.max(table[name][window]) > LOW_FRACTION * 2 * level)
+    return faults, judged
+
+
+def enable(path):
+    table = load_table(path, [RAMP, HYST, PWM, EN, VDD, "v(xdut.cmp)"])
+    time, level = table["scale"], half_supply(table)
+    ups = crossings(time, table[EN], level, "rise")
+    downs = crossings(time, table[EN], level, "fall")
+    if len(ups) < 2 or len(downs) == 0:
+        raise MeasurementError("EN must rise, fall and rise again")
+    faults, judged = quiet_faults(table, ups, downs, level)
+    if judged < 2:
+        raise MeasurementError(f"{judged} EN low interval of at least {LONG_ENABLE * 1e9:.0f} ns, 2 needed")
+    hyst = crossings(time, table[HYST], level, "rise")
+    if not np.any((hyst > ups[0]) & (hyst < downs[0])):
+        raise MeasurementError("the generator never ran before the disable")
+    return {"enable_faults": faults}
+
+
 def startup(path):
     table = load_table(path, [RAMP, HYST, PWM, EN, VC, VDD, "v(xdut.cmp)"])
     time, level = table["scale"], half_supply(table)
@@ -149,16 +182,7 @@ def startup(path):
         later = downs[downs > up]
         enables.append((up, later[0] if len(later) else time[-1]))
 
-    # quiet state at the end of every long EN low interval
-    faults = 0
-    lows = [(time[0], ups[0])] + [(down, ups[ups > down][0]) for down in downs if np.any(ups > down)]
-    for begin, end in lows:
-        if end - begin < LONG_ENABLE:
-            continue
-        window = (time >= end - QUIET_WINDOW) & (time < end)
-        faults += int(np.max(table[RAMP][window]) > RAMP_LOW)
-        for name in (HYST, "v(xdut.cmp)", PWM):
-            faults += int(np.max(table[name][window]) > LOW_FRACTION * 2 * level)
+    faults, _ = quiet_faults(table, ups, downs, level)
 
     main, low_control, glitch = None, 0, 0
     for up, down in enables:
@@ -379,7 +403,7 @@ def delay(path):
 
 
 BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
-           "startup": startup, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "iref_fade": iref_fade,
+           "startup": startup, "enable": enable, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "iref_fade": iref_fade,
            "offset": offset, "delay": delay}
 
 

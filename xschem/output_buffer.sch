@@ -74,3 +74,16 @@ C {lab_pin.sym} -360 -130 0 0 {name=l44 lab=nand1}
 C {lab_pin.sym} -400 -100 0 0 {name=l45 lab=EN_INT}
 C {lab_pin.sym} -360 -70 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} -360 -100 0 0 {name=l47 lab=VSS}
+T {Wire loads on the inner stages} 880 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 880 200 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 880 170 0 0 {name=l48 lab=drive1}
+C {lab_pin.sym} 880 230 0 0 {name=l49 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 980 200 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 980 170 0 0 {name=l50 lab=drive2}
+C {lab_pin.sym} 980 230 0 0 {name=l51 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1080 200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1080 170 0 0 {name=l52 lab=drive3}
+C {lab_pin.sym} 1080 230 0 0 {name=l53 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1180 200 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1180 170 0 0 {name=l54 lab=nand1}
+C {lab_pin.sym} 1180 230 0 0 {name=l55 lab=VSS}

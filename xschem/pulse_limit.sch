@@ -473,3 +473,88 @@ C {iopin.sym} 11300 -220 0 0 {name=p5 lab=HYST}
 C {iopin.sym} 11300 -200 0 0 {name=p6 lab=EN_INT}
 C {iopin.sym} 11300 -180 0 0 {name=p7 lab=LIMITED}
 C {iopin.sym} 11300 -160 0 0 {name=p8 lab=VSS}
+T {Wire loads on every gate and stack net} 10300 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 10300 400 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10300 370 0 0 {name=l311 lab=NOFH}
+C {lab_pin.sym} 10300 430 0 0 {name=l312 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10400 400 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10400 370 0 0 {name=l313 lab=NONH}
+C {lab_pin.sym} 10400 430 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10500 400 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10500 370 0 0 {name=l315 lab=NOFG}
+C {lab_pin.sym} 10500 430 0 0 {name=l316 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10600 400 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10600 370 0 0 {name=l317 lab=NONG}
+C {lab_pin.sym} 10600 430 0 0 {name=l318 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10700 400 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10700 370 0 0 {name=l319 lab=OFB}
+C {lab_pin.sym} 10700 430 0 0 {name=l320 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10800 400 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10800 370 0 0 {name=l321 lab=ONB}
+C {lab_pin.sym} 10800 430 0 0 {name=l322 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10900 400 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10900 370 0 0 {name=l323 lab=OFSTOP}
+C {lab_pin.sym} 10900 430 0 0 {name=l324 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11000 400 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11000 370 0 0 {name=l325 lab=ONSTOP}
+C {lab_pin.sym} 11000 430 0 0 {name=l326 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11100 400 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11100 370 0 0 {name=l327 lab=OFRUN}
+C {lab_pin.sym} 11100 430 0 0 {name=l328 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11200 400 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11200 370 0 0 {name=l329 lab=ONRUN}
+C {lab_pin.sym} 11200 430 0 0 {name=l330 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11300 400 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11300 370 0 0 {name=l331 lab=OFD}
+C {lab_pin.sym} 11300 430 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11400 400 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11400 370 0 0 {name=l333 lab=DOF}
+C {lab_pin.sym} 11400 430 0 0 {name=l334 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10300 600 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10300 570 0 0 {name=l335 lab=DON}
+C {lab_pin.sym} 10300 630 0 0 {name=l336 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10400 600 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10400 570 0 0 {name=l337 lab=NS}
+C {lab_pin.sym} 10400 630 0 0 {name=l338 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10500 600 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10500 570 0 0 {name=l339 lab=NR1}
+C {lab_pin.sym} 10500 630 0 0 {name=l340 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10600 600 0 0 {name=C25 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10600 570 0 0 {name=l341 lab=NR2}
+C {lab_pin.sym} 10600 630 0 0 {name=l342 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10700 600 0 0 {name=C26 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10700 570 0 0 {name=l343 lab=NR3}
+C {lab_pin.sym} 10700 630 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10800 600 0 0 {name=C27 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10800 570 0 0 {name=l345 lab=NQ1}
+C {lab_pin.sym} 10800 630 0 0 {name=l346 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10900 600 0 0 {name=C28 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10900 570 0 0 {name=l347 lab=NQ2}
+C {lab_pin.sym} 10900 630 0 0 {name=l348 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11000 600 0 0 {name=C29 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11000 570 0 0 {name=l349 lab=NL}
+C {lab_pin.sym} 11000 630 0 0 {name=l350 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11100 600 0 0 {name=C30 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11100 570 0 0 {name=l351 lab=HD1}
+C {lab_pin.sym} 11100 630 0 0 {name=l352 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11200 600 0 0 {name=C31 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11200 570 0 0 {name=l353 lab=HD2}
+C {lab_pin.sym} 11200 630 0 0 {name=l354 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11300 600 0 0 {name=C32 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11300 570 0 0 {name=l355 lab=HDN}
+C {lab_pin.sym} 11300 630 0 0 {name=l356 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 11400 600 0 0 {name=C33 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 11400 570 0 0 {name=l357 lab=HPB}
+C {lab_pin.sym} 11400 630 0 0 {name=l358 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10300 800 0 0 {name=C34 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10300 770 0 0 {name=l359 lab=NHP}
+C {lab_pin.sym} 10300 830 0 0 {name=l360 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10400 800 0 0 {name=C35 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10400 770 0 0 {name=l361 lab=ENB}
+C {lab_pin.sym} 10400 830 0 0 {name=l362 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10500 800 0 0 {name=C36 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10500 770 0 0 {name=l363 lab=XON}
+C {lab_pin.sym} 10500 830 0 0 {name=l364 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 10600 800 0 0 {name=C37 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 10600 770 0 0 {name=l365 lab=XOF}
+C {lab_pin.sym} 10600 830 0 0 {name=l366 lab=VSS}

@@ -223,3 +223,40 @@ C {iopin.sym} 3500 -180 0 0 {name=p7 lab=SELL}
 C {iopin.sym} 3500 -160 0 0 {name=p8 lab=GATE}
 C {iopin.sym} 3500 -150 0 0 {name=p11 lab=EN_INT}
 C {iopin.sym} 3500 -140 0 0 {name=p9 lab=VSS}
+T {Wire loads on every gate and stack net} 3000 0 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 400 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 0 {name=l218 lab=ARMED}
+C {lab_pin.sym} 3000 430 0 0 {name=l219 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3100 400 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3100 370 0 0 {name=l220 lab=ARMEDB}
+C {lab_pin.sym} 3100 430 0 0 {name=l221 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3200 400 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 370 0 0 {name=l222 lab=ARMN}
+C {lab_pin.sym} 3200 430 0 0 {name=l223 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3300 400 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3300 370 0 0 {name=l224 lab=ENB}
+C {lab_pin.sym} 3300 430 0 0 {name=l225 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3400 400 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 370 0 0 {name=l226 lab=HYSTB}
+C {lab_pin.sym} 3400 430 0 0 {name=l227 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3500 400 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3500 370 0 0 {name=l228 lab=NAB}
+C {lab_pin.sym} 3500 430 0 0 {name=l229 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3600 400 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 0 {name=l230 lab=NAR}
+C {lab_pin.sym} 3600 430 0 0 {name=l231 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3700 400 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3700 370 0 0 {name=l232 lab=NEN}
+C {lab_pin.sym} 3700 430 0 0 {name=l233 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3800 400 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3800 370 0 0 {name=l234 lab=NG1}
+C {lab_pin.sym} 3800 430 0 0 {name=l235 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3900 400 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3900 370 0 0 {name=l236 lab=NG2}
+C {lab_pin.sym} 3900 430 0 0 {name=l237 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4000 400 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4000 370 0 0 {name=l238 lab=NRS}
+C {lab_pin.sym} 4000 430 0 0 {name=l239 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4100 400 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4100 370 0 0 {name=l240 lab=NSH}
+C {lab_pin.sym} 4100 430 0 0 {name=l241 lab=VSS}
