@@ -151,11 +151,11 @@ supervision: netlist layout
 	} > runs/supervision.md
 	cat runs/supervision.md
 
-# model bench at every corner, then the model's transfer curves, failures kept
+# both model benches at every corner, then the model's transfer curves, failures kept
 model: netlist layout
 	mkdir -p runs
 	set -o pipefail; status=0; \
-	$(SIM) model --samples 0 -j $(JOBS) --out $(BUILD)/model | tee $(BUILD)/model.log || status=1; \
+	$(SIM) model_blocks model --samples 0 -j $(JOBS) --out $(BUILD)/model | tee $(BUILD)/model.log || status=1; \
 	python3 -m todramp.model_record $(BUILD)/model --record runs || status=1; \
 	exit $$status
 

@@ -905,6 +905,37 @@ Each run now has a work folder under its own run folder and one core, and two co
 at once took 44 s (signoff sim signoff/todramp_pwm.toml flow logic --corner
 tt,fast_cold).
 
+6.5 Block fault caught only by the whole generator
+--------------------------------------------------
+
+The model bench ran the block decks and then the whole generator at the five check
+levels, so a fault in a block cell could only be caught by a bench of 3 to 4
+CPU-minutes a corner, and the planted fault ramp_cap_unit_missing was aimed at the
+frequency row of the generator bench instead. The block decks and the model now also
+form a bench of their own, model_blocks, which prints the model frequency at the middle
+level and the block parameters, and the row model_frequency reads it. The model bench
+keeps the levels run and the duty comparison, and repeats the block decks because
+benches share no results. Its figures at tt are unchanged by the split.
+
+The model frequency with and without the fault is listed below (signoff sim
+signoff/todramp_pwm.toml model_blocks -j 2, schematic cells with the drawn core
+extracted, the fault on a patched copy after make netlist).
+
+===========  ============  =====================  ===================
+Corner       Clean (MHz)   CR unit missing (MHz)  Run time, clean (s)
+===========  ============  =====================  ===================
+tt           1.969         2.537                  69
+slow_cold    1.811         2.337                  83
+slow_hot     1.780         2.289                  76
+fast_hot     2.151         2.761                  78
+fast_cold    2.202         2.838                  84
+===========  ============  =====================  ===================
+
+The fault moves the row out of its limit at four corners. At slow_hot it stays 11 kHz
+inside, so that corner alone would not catch it. Each run uses one core, and the five
+run times add up to the CPU time of the whole run within 1 %. The model bench took 183
+to 244 s a corner in the same session, 105 to 130 s of it in the levels deck.
+
 7 Supervision and pulse stage
 =============================
 

@@ -77,7 +77,8 @@ def test_limit_text():
 
 def test_model_logic_and_flow_rows_are_marked_by_their_bench():
     configs, rows = datasheet.load_configs(str(ROOT))
-    for name, mark in (("model_duty", "model,"), ("logic_bench", "RTL"), ("flow_slack", "flow")):
+    for name, mark in (("model_duty", "model,"), ("model_frequency", "model,"), ("logic_bench", "RTL"),
+                       ("flow_slack", "flow")):
         spec, config = rows[name]
         assert datasheet.netlist_mark(spec, config, "nowhere").split()[0] == mark
 

@@ -2,6 +2,7 @@
 # test_model_bench.py   model bench measurements against known answers
 # ------------------------------------------------------------------
 
+import json
 import pathlib
 import tomllib
 
@@ -10,10 +11,10 @@ import pytest
 
 from tests import synthetic
 from todramp import model_bench
-from todramp.model_bench import (CORE_COLUMNS, check_levels, core_parameters, model_defines,
-                                 model_duties, model_events, path_delays, predicted_period,
-                                 pulse_parameters, ramp_extremes, read_figures,
-                                 supervision_parameters, triangle, worst_difference)
+from todramp.model_bench import (CORE_COLUMNS, check_levels, core_parameters, middle_frequency,
+                                 model_defines, model_duties, model_events, parameter_figures,
+                                 path_delays, predicted_period, pulse_parameters, ramp_extremes,
+                                 read_figures, supervision_parameters, triangle, worst_difference)
 from todramp.waveform import MeasurementError, load_table
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -346,6 +347,64 @@ def test_model_forces_the_minimum_gap_above_the_peak(tmp_path):
     assert max(lows) == pytest.approx(20e-9, abs=1e-12)
     duty = model_duties(lines, [(0.0, 4e-6, 1.3)])[0][0]
     assert duty == pytest.approx(100 * (1 - 20 / 518.67), abs=0.05)
+
+
+# ------------------------------------------------------------------
+# Block figures and the model's own bench
+# ------------------------------------------------------------------
+
+def test_parameter_figures_known_answers():
+    figures = parameter_figures(dict(ideal_core(), vdd=3.3), ideal_parameters(CMP_RISE=7e-9))
+    assert figures["rise_per_amp_v_per_us_ua"] == pytest.approx(2.4 / 10.2)
+    assert figures["rise_slope_v_per_us"] == pytest.approx(2.4)
+    assert figures["t1_ns"] == pytest.approx(5.0)
+    assert figures["t2_ns"] == pytest.approx(3.0)
+    assert figures["cmp_rise_ns"] == pytest.approx(7.0)
+    assert figures["iref_ok_ua"] == pytest.approx(5.0)
+    assert figures["t_on_min_ns"] == pytest.approx(30.0)
+    assert figures["iref_ua"] == pytest.approx(10.2)
+    assert "freq_mhz" not in figures and "duty_error_pct" not in figures
+
+
+def test_parameter_figures_without_a_block_figure_fails():
+    parameters = ideal_parameters()
+    del parameters["OUT_FALL"]
+    with pytest.raises(MeasurementError):
+        parameter_figures(dict(ideal_core(), vdd=3.3), parameters)
+    with pytest.raises(MeasurementError):
+        parameter_figures(ideal_core(), ideal_parameters())
+
+
+def test_middle_frequency_known_answer():
+    assert middle_frequency([(20.0, 500e-9), (50.0, 400e-9), (80.0, 500e-9)]) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("results", [[], [(50.0, 0.0)], [(50.0, float("nan"))]])
+def test_middle_frequency_without_a_period_fails(results):
+    with pytest.raises(MeasurementError):
+        middle_frequency(results)
+
+
+def test_blocks_bench_gives_the_model_frequency(tmp_path, monkeypatch):
+    core = dict(ideal_core(), vdd=3.3)
+    levels = check_levels(core)
+    monkeypatch.setattr(model_bench, "block_parameters",
+                        lambda folder, header, netlist: (core, levels, ideal_parameters(), PINS))
+    figures = model_bench.blocks_bench(tmp_path, "header.spice", "cells.spice")
+    assert figures["freq_mhz"] == pytest.approx(1e3 / 518.67, abs=1e-3)
+    assert figures["sink_ratio"] == pytest.approx(4.0)
+    assert "duty_error_pct" not in figures
+    record = json.loads((tmp_path / "model.json").read_text())
+    duties = [level["model_duty_pct"] for level in record["levels"]]
+    assert duties == pytest.approx([15.0, 32.5, 50.0, 67.5, 85.0], abs=0.05)
+
+
+def test_main_without_the_run_folder_or_with_an_unknown_bench_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main(["blocks"]) == 2
+    with pytest.raises(SystemExit):
+        model_bench.main(["levels"])
 
 
 # ------------------------------------------------------------------

@@ -26,6 +26,7 @@ TYPICAL = "tt"
 MAIN = "todramp_pwm"
 DUTY_POINTS = (10.0, 50.0, 90.0)
 COMMAND_MARKS = {"model": "model, parameters from block runs with the extracted core",
+                 "model_blocks": "model, parameters from block runs with the extracted core",
                  "logic": "RTL", "flow": "flow"}
 # benches that run the same at every analog corner, so their rows have one figure
 SINGLE_RUN = {"logic": "Icarus, no analog corner",

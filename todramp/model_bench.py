@@ -2,6 +2,7 @@
 # model_bench.py   model parameters from block runs, model against transistors
 # ------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import os
@@ -35,6 +36,7 @@ LEVEL_COLUMNS = ["v(pwm)", "v(xdut.hyst)", "v(vc)", "v(vdd)"]
 PARAMETERS = ("RISE_PER_AMP", "SINK_RATIO", "VH_PER_VREF", "VL_PER_VREF", "T1", "T2",
               "CMP_RISE", "CMP_FALL", "OUT_RISE", "OUT_FALL",
               "UVLO_RISE", "UVLO_FALL", "VREF_OK", "IREF_OK", "SOK_DELAY", "T_ON_MIN", "T_OFF_MIN")
+CORE_FIGURES = ("rise_slope", "sink_ratio", "t1", "t2", "iref", "vref", "vdd")
 PINS = ("vdd", "vref", "iref")
 SUPERVISION_FIGURES = ("uvlo_rise_v", "uvlo_fall_v", "vref_ok_v", "iref_ok_ua")
 PULSE_FIGURES = ("min_on_ns", "min_off_ns")
@@ -425,7 +427,12 @@ def block_run(folder, name, header, netlist):
     return result.stdout.splitlines()
 
 
-def bench(folder, header, netlist):
+# ------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------
+
+def block_parameters(folder, header, netlist):
+    """Core, path, supply_ok and pulse_limit runs, and the model parameters and pins from them."""
     folder = pathlib.Path(folder)
     shutil.copy(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
                 "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -456,6 +463,64 @@ def bench(folder, header, netlist):
     parameters.update(supervision_parameters(block_run(folder, "supply_ok", header, netlist), core["vdd"]))
     parameters.update(pulse_parameters(block_run(folder, "pulse_limit", header, netlist)))
     pins = {"vdd": core["vdd"], "vref": core["vref"], "iref": core["iref"]}
+    return core, levels, parameters, pins
+
+
+def parameter_figures(core, parameters):
+    """Block figures that set the model, in the units they are printed in."""
+    missing = [name for name in PARAMETERS if name not in parameters]
+    missing += [name for name in CORE_FIGURES if name not in core]
+    if missing:
+        raise MeasurementError(f"no block figure {', '.join(missing)}")
+    return {"rise_per_amp_v_per_us_ua": parameters["RISE_PER_AMP"] * 1e-12,
+            "rise_slope_v_per_us": core["rise_slope"] * 1e-6,
+            "sink_ratio": core["sink_ratio"],
+            "vh_per_vref": parameters["VH_PER_VREF"],
+            "vl_per_vref": parameters["VL_PER_VREF"],
+            "t1_ns": core["t1"] * 1e9, "t2_ns": core["t2"] * 1e9,
+            "cmp_rise_ns": parameters["CMP_RISE"] * 1e9, "cmp_fall_ns": parameters["CMP_FALL"] * 1e9,
+            "out_rise_ns": parameters["OUT_RISE"] * 1e9, "out_fall_ns": parameters["OUT_FALL"] * 1e9,
+            "uvlo_rise_v": parameters["UVLO_RISE"], "uvlo_fall_v": parameters["UVLO_FALL"],
+            "vref_ok_v": parameters["VREF_OK"], "iref_ok_ua": parameters["IREF_OK"] * 1e6,
+            "t_on_min_ns": parameters["T_ON_MIN"] * 1e9, "t_off_min_ns": parameters["T_OFF_MIN"] * 1e9,
+            "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"], "vdd_v": core["vdd"]}
+
+
+def middle_frequency(results):
+    """Frequency (MHz) of the middle level from (duty, period) pairs."""
+    if not results:
+        raise MeasurementError("no level result")
+    period = results[len(results) // 2][1]
+    if not period > 0:
+        raise MeasurementError(f"period {period} s at the middle level is not positive")
+    return 1e-6 / period
+
+
+def write_record(folder, core, parameters, pins, levels, figures):
+    peak, valley = ramp_extremes(core)
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "parameters": parameters, "pins": pins, "peak_v": peak, "valley_v": valley,
+              "levels": levels, "figures": figures}
+    (pathlib.Path(folder) / "model.json").write_text(json.dumps(record, indent=2) + "\n")
+
+
+def blocks_bench(folder, header, netlist):
+    """Model figures from the block runs alone, the model run at the five levels."""
+    core, levels, parameters, pins = block_parameters(folder, header, netlist)
+    plateaus = schedule(core, levels)
+    model = model_duties(run_model(folder, parameters, pins, plateaus), plateaus)
+
+    figures = {"freq_mhz": middle_frequency(model), **parameter_figures(core, parameters)}
+    write_record(folder, core, parameters, pins,
+                 [{"vc_v": vc, "model_duty_pct": m[0], "model_period_ns": m[1] * 1e9}
+                  for vc, m in zip(levels, model)], figures)
+    return figures
+
+
+def comparison_bench(folder, header, netlist):
+    """Model against the whole generator as transistors at the five levels."""
+    core, levels, parameters, pins = block_parameters(folder, header, netlist)
+    common = {"HEADER": header, "NETLIST": netlist}
 
     # whole generator at the five levels
     plateaus = schedule(core, levels)
@@ -469,34 +534,26 @@ def bench(folder, header, netlist):
     # model at the same levels
     model = model_duties(run_model(folder, parameters, pins, plateaus), plateaus)
 
-    middle = len(levels) // 2
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
-              "parameters": parameters, "pins": pins,
-              "peak_v": ramp_extremes(core)[0], "valley_v": ramp_extremes(core)[1],
-              "levels": [{"vc_v": vc, "transistor_duty_pct": t[0], "model_duty_pct": m[0],
-                          "transistor_period_ns": t[1] * 1e9, "model_period_ns": m[1] * 1e9}
-                         for vc, t, m in zip(levels, transistor, model)]}
     figures = {"duty_error_pct": worst_difference([t[0] for t in transistor], [m[0] for m in model]),
-               "freq_mhz": 1e-6 / model[middle][1],
-               "transistor_freq_mhz": 1e-6 / transistor[middle][1],
-               "rise_per_amp_v_per_us_ua": parameters["RISE_PER_AMP"] * 1e-12,
-               "rise_slope_v_per_us": core["rise_slope"] * 1e-6,
-               "sink_ratio": core["sink_ratio"],
-               "vh_per_vref": parameters["VH_PER_VREF"],
-               "vl_per_vref": parameters["VL_PER_VREF"],
-               "t1_ns": core["t1"] * 1e9, "t2_ns": core["t2"] * 1e9,
-               "cmp_rise_ns": delays["cmp_rise"] * 1e9, "cmp_fall_ns": delays["cmp_fall"] * 1e9,
-               "out_rise_ns": delays["out_rise"] * 1e9, "out_fall_ns": delays["out_fall"] * 1e9,
-               "uvlo_rise_v": parameters["UVLO_RISE"], "uvlo_fall_v": parameters["UVLO_FALL"],
-               "vref_ok_v": parameters["VREF_OK"], "iref_ok_ua": parameters["IREF_OK"] * 1e6,
-               "t_on_min_ns": parameters["T_ON_MIN"] * 1e9, "t_off_min_ns": parameters["T_OFF_MIN"] * 1e9,
-               "iref_ua": core["iref"] * 1e6, "vref_v": core["vref"], "vdd_v": core["vdd"]}
-    record["figures"] = figures
-    (folder / "model.json").write_text(json.dumps(record, indent=2) + "\n")
+               "freq_mhz": middle_frequency(model),
+               "transistor_freq_mhz": middle_frequency(transistor),
+               **parameter_figures(core, parameters)}
+    write_record(folder, core, parameters, pins,
+                 [{"vc_v": vc, "transistor_duty_pct": t[0], "model_duty_pct": m[0],
+                   "transistor_period_ns": t[1] * 1e9, "model_period_ns": m[1] * 1e9}
+                  for vc, t, m in zip(levels, transistor, model)], figures)
     return figures
 
 
-def main():
+BENCH_RUNS = {"model": comparison_bench, "blocks": blocks_bench}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the figures of a model bench")
+    parser.add_argument("bench", nargs="?", default="model", choices=sorted(BENCH_RUNS),
+                        help="model: against the transistors (default), blocks: the model alone")
+    arguments = parser.parse_args(argv)
+
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -504,10 +561,10 @@ def main():
         print(f"model bench: {error.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        figures = bench(folder, header, netlist)
+        figures = BENCH_RUNS[arguments.bench](folder, header, netlist)
         lines = [f"{name} = {finite(float(value), name):.6g}" for name, value in figures.items()]
     except (MeasurementError, SimulationError, OSError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"model bench {arguments.bench}: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

@@ -169,9 +169,12 @@ as schematics. make supervision writes the same rows into runs/supervision.md.
 The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
 The real-number model, the control logic and its flow are judged by the rows below.
-The model takes every parameter from block runs at the same corner (make model), and
-its duty is compared with the whole generator as transistors at five VC levels from
-15 to 85 % of the ramp span.
+The model takes every parameter from block runs at the same corner (make model). The
+model_blocks bench runs those blocks and then the model alone, and gives the model
+frequency row, so a fault in a block cell moves a model figure without a run of the
+whole generator. The model bench repeats the block runs and compares the model's duty
+with the whole generator as transistors at five VC levels from 15 to 85 % of the ramp
+span.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
@@ -231,7 +234,7 @@ The other targets are listed below. Each writes its record in runs/, failures in
 | make layout | draws the PWM comparator and the threshold string with Magic into build/layout |
 | make core | layout, then signoff run signoff/core.toml (DRC, LVS, extraction, core rows), then make typ |
 | make plot | doc/layout_core.png from the drawn cells |
-| make model | model bench at the five corners (block runs, model against the generator at five VC levels), then the model's transfer curves in runs/model_transfer.md |
+| make model | model_blocks bench (block runs and the model alone) and model bench (the same block runs, model against the generator at five VC levels) at the five corners, then the model's transfer curves in runs/model_transfer.md |
 | make logic | self-checking bench around the model and the reset test, in Icarus |
 | make reset_test | the reset test alone |
 | make flow | pwm_ctrl through the stock OpenROAD flow, with DRC and timing at the slow and fast corners |
