@@ -1475,3 +1475,87 @@ before the clean-clone run of make check. That run (7ccd687, signoff run
 signoff/todramp_pwm.toml) gives the rising threshold sigma as 9.91 mV in 40 runs at tt,
 not the 7.86 mV of the earlier cell run above, and with VREF and IREF lost together SOK
 falls 70 to 102 ns after the loss and PWM stays high for at most 124 ns (fast_hot).
+
+9 Simulation settings and bench cost
+====================================
+
+9.1 What ends a run at a larger step
+------------------------------------
+
+Every whole-generator deck held a 0.5 or 1 ns step limit, and the power-up, loss and
+brown-out decks a step pacer, because larger limits ended runs with a timestep too
+small (8.5 to 8.7). In every such stop one Newton solve fails and then no retry
+converges down to a step of 6e-21 s, and every free node reads NaN afterwards. The
+kit's MOS and rppd models are OSDI devices, and ngspice's OSDI load routine (read in
+the ngspice source, not traced in a debugger) evaluates them at the last Newton iterate
+of the rejected solve, not at a prediction from the accepted points as the built-in
+devices do. One diverged solve therefore ends the run, whatever the retries do. What
+the circuit and the settings control is whether that first solve diverges. It does so
+where a fast flip (a timer trip, the PWM comparator crossing the falling ramp, the
+pulse latch) starts inside a step taken at the full limit.
+
+Setting the induced gate noise switch of the MOS models to zero (a diagnosis on a copy
+of the kit's model files, not kept) left every stop at the same time, so the noise node
+of the models is not the cause.
+
+9.2 Fixed set of runs
+---------------------
+
+A setting is adopted only when all of the following run through at its step limit,
+with no pacer in any deck:
+
+- every deck of signoff/todramp_pwm.toml at every corner, with all its cases (the
+  generator, transfer, startup, runt, powerup, brownout, ref_loss, supply_ripple,
+  iref_pin and iref_fade decks, 145 runs);
+- the runt deck at fast_cold with VC = 1.31 and 1.33 V, the two levels that still
+  stopped in 8.6;
+- the 40 decks of the table of 8.6 (supply ripple deck at fast_cold cut at 1.9 us,
+  VC from 0.40 to 1.0825 V in 17.5 mV steps);
+- the power-up bench at fast_cold, which the first item holds.
+
+The search itself ran on eight decks at fast_cold that had stopped at a 5 ns limit:
+the generator deck, the runt deck at VC = 1.175, 1.215, 1.31 and 1.33 V, and the
+power-up deck at VC = 0.75 V with the 10 us ramp (VREF settled and rising) and the
+50 us ramp (VREF settled). The table gives each setting with its stops among them. Every
+row but the last two ran on the cells without the wire loads of 9.3, each deck run by
+hand from a signoff sim run folder with the option or step limit changed.
+
+=========================================================  ==========  ==============
+Setting (5 ns step limit unless given)                     Decks run   Stopped
+=========================================================  ==========  ==============
+options of the configuration alone (trtol 7)              2           2
+abstol 1e-11                                               8           6
+KLU solver                                                 4           3
+voltage-based truncation error (newtrunc)                  8           7
+trtol 5                                                    8           1
+trtol 3                                                    8           0
+trtol 3, 10 ns step limit                                  8           0
+trtol 1                                                    8           0
+wire loads of 9.3 in pulse_limit only, trtol 7             4           1
+wire loads of 9.3 in all three cells, trtol 7              8           3
+=========================================================  ==========  ==============
+
+gmin at 1e-15, vntol at 1e-7 and itl4 at 50 each left the generator deck stopping at
+the same time or earlier; backward Euler (maxord 1) and chgtol at 1e-16 ran it through
+at two to four times the points, and were not run further.
+
+9.3 Wire loads on every gate and stack net
+------------------------------------------
+
+pulse_limit, pwm_ctrl and output_buffer had estimated wire loads on their outputs and
+timing nodes only. The inner nets of their gates and stacks (the hold and NAND series
+nets, the latch and reset stacks, the steering gate nets and the inverter chain) had
+device charge alone, a few fF that all but vanish while both devices on the net are
+off, so a Newton step across a flip could move them by volts. Each of these nets now
+carries 5 fF, like the other nets of those cells. On the first cut of the decks this
+alone removed the stops of the four runt decks and the generator deck at trtol 7 and
+5 ns, but not those of the power-up decks, which stop at the PWM comparator as the
+ramp falls through VC just after SOK rises.
+
+9.4 Adopted setting
+-------------------
+
+The configuration runs ngspice with gear integration, reltol 1e-4 and trtol 3, and
+every whole-generator deck with a 5 ns step limit and no pacer. trtol 3 tightens the
+truncation error test, so the step shrinks as a flip begins instead of taking the
+flip in one step. With the wire loads of 9.3, the fixed set of 9.2 ran through:

@@ -303,8 +303,8 @@ each finding, its fix and the rows that cover it.
      - The README gave no figure for the UVLO threshold sigma, and runs/sweep_tt.txt
        predated pulse_limit.
      - minor
-     - The sigma figure is in the README results. make sweep has not been run again,
-       so runs/sweep_tt.txt still predates pulse_limit, as the README says.
+     - The sigma figure is in the README results. make sweep was run again with
+       pulse_limit in place, and again with the settings of design note 9.4.
      - README section 2, runs/sweep_tt.txt
    * - X6
      - 1.766 MHz at slow_hot left 3.9 % to the limit, under the 4 % of V3.
@@ -354,3 +354,95 @@ each finding, its fix and the rows that cover it.
        to ground, after which 40 of 40 operating points at fast_cold converged
        (design notes 8.3 and 8.6).
      - rows min_high and min_low at fast_cold
+
+6 Review of the generator with its reference input, and of the plan for bench cost
+==================================================================================
+
+The generator with the fixed-voltage IREF input was run beyond CI with other step
+limits and settings and at VC levels that no bench uses, and the plan for numerical
+robustness and bench cost was read before the decks were changed. The table gives each
+finding, its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The whole generator simulated only at a 0.5 ns step limit, or with a step
+       pacer. At 5 ns the generator deck stopped at fast_cold with a timestep too
+       small, and 2 of 15 further runt levels at fast_cold stopped too, so a
+       converter's own deck could not hold the IP.
+     - serious
+     - trtol 3 in the configuration, a 5 ns step limit and no pacer in every deck,
+       and 5 fF on every gate and stack net of pulse_limit, pwm_ctrl and
+       output_buffer (design notes 9.1 to 9.4). README section 3.1 gives the
+       settings for a user's deck.
+     - the fixed set of runs of design note 9.2, and every deck at every corner in
+       the clean-clone run
+   * - Z2
+     - CI took 63 minutes, 18 of them for five faults that rerun long runs.
+     - serious
+     - The ramp amplitude sigma runs on the ramp loop alone, enable_state has a short
+       deck of its own for the enable fault, the loss deck finds its moment in a
+       shorter first pass, and the missing CR unit is caught by the model's block
+       runs. CI time stays over 25 minutes (design note 9.5).
+     - the CI and bench times of the clean-clone run
+   * - Z3
+     - No circuit fault moved a figure of the model.
+     - serious
+     - The model's block decks and the model form a bench of their own,
+       model_blocks, and the fault ramp_cap_unit_missing is aimed at model_frequency
+       (design note 6.5).
+     - the fault list, row model_frequency
+   * - Z4
+     - The supply ripple plot named a run folder outside the repository.
+     - minor
+     - The plot is drawn from the folders of make check, and its caption names that
+       command.
+     - doc/datasheet.md
+   * - Z5
+     - Review row X5 said that make sweep was not run again while the README said it
+       was.
+     - minor
+     - Row X5 now says that make sweep was run again, and runs/sweep_tt.txt is
+       written again on the present cells and settings.
+     - runs/sweep_tt.txt
+   * - Q1
+     - A power-up run that ends a fixed time after VDD passes 2.95 V has no settled
+       on-time to judge against at 3.6 V.
+     - serious
+     - The power-up runs keep their end at 2.5 us after the supply ramp, which holds
+       1 us and three periods after VDD is within 1 % of its final value.
+     - row powerup_pulses
+   * - Q2
+     - The CPU budget with synchronization does not close.
+     - serious
+     - Not met yet. The phase-error runs are to start from free running, and a sweep
+       that does not fit becomes a make target with its record in runs/.
+     - the CI and bench times of each clean-clone run
+   * - Q3
+     - A setting adopted because the CI decks pass would hide the stops that settings
+       only move.
+     - serious
+     - The set of runs was fixed before the search (design note 9.2), and each
+       setting tried is listed with its stops.
+     - design note 9.2, README section 3.1
+   * - Q4
+     - Faults moved to block rows leave whole-generator rows untested, and a short
+       startup deck could make enable_faults zero by construction.
+     - serious
+     - Every fault stays on the whole-generator row it failed before. The enable deck
+       keeps two EN low intervals of 400 ns, before the first enable and after a
+       disable of the running generator, and its measurement fails unless both are
+       judged and the generator ran in between.
+     - rows enable_state and supply_ripple_duty under their faults
+   * - Q5
+     - No fault in CI moved a figure of the model.
+     - serious
+     - As Z3.
+     - row model_frequency under the fault ramp_cap_unit_missing
