@@ -18,7 +18,8 @@ TOLERANCE = {"freq_mhz": 0.006, "duty_pct": 0.15, "idd_ma": 0.001, "t1_ns": 0.2,
              "k": 0.02, "peak_v": 0.002, "valley_v": 0.002, "first_ramp_us": 0.002,
              "first_pulse_ns": 1.0, "duty_dev_pct": 0.3, "levels": 0,
              "period_ns": 1.5, "shortest_high_ns": 1.0, "shortest_low_ns": 1.0,
-             "enable_faults": 0, "low_vc_pulses": 0, "glitch_pulses": 0}
+             "enable_faults": 0, "low_vc_pulses": 0, "glitch_pulses": 0,
+             "amplitude_v": 0.001, "reset_step_mv": 0.3, "pair_drain_gate_v": 0.001}
 
 
 def case(name):
@@ -73,6 +74,53 @@ def test_reset_step_sign(tmp_path, dump_mv):
 def test_tap_change_leads_reset(tmp_path):
     figures = post.generator(record(tmp_path, "generator_nominal"))
     assert figures["select_lead_ns"] >= 0
+
+
+# ------------------------------------------------------------------
+# Ramp loop
+# ------------------------------------------------------------------
+
+def test_ramp_loop_known_answers(tmp_path):
+    check(post.ramp_loop(record(tmp_path, "ramp_loop_nominal")), case("ramp_loop_nominal")["expect"])
+
+
+def test_ramp_loop_double_slope_doubles_the_overshoot(tmp_path):
+    figures = post.ramp_loop(record(tmp_path, "ramp_loop_nominal", slope=4.8e6))
+    assert figures["amplitude_v"] - 0.9 == pytest.approx(2 * (0.9336 - 0.9), abs=0.001)
+
+
+def test_ramp_loop_takes_the_last_period(tmp_path):
+    path = record(tmp_path, "ramp_loop_nominal", duration=3.2e-6, dump=2e-3)
+    figures = post.ramp_loop(path)
+    assert figures["amplitude_v"] == pytest.approx(0.9336, abs=0.001)
+    assert figures["reset_step_mv"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_ramp_loop_inverted_hyst_fails(tmp_path):
+    time, columns = synthetic.generator(1.7e-6, [(0.0, 0), (50e-9, 1)], [(0.0, 0.75)], dt=0.02e-9)
+    columns["v(xdut.hyst)"] = 3.3 - columns["v(xdut.hyst)"]
+    path = tmp_path / "inverted.txt"
+    synthetic.write(path, time, columns)
+    with pytest.raises(MeasurementError, match="does not fall"):
+        post.ramp_loop(path)
+
+
+def test_ramp_loop_record_cut_before_a_whole_period_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="second one needed"):
+        post.ramp_loop(record(tmp_path, "ramp_loop_nominal", duration=1.2e-6))
+
+
+def test_ramp_loop_bad_records_fail(tmp_path):
+    time, columns = synthetic.generator(1.7e-6, [(0.0, 0), (50e-9, 1)], [(0.0, 0.75)], dt=0.02e-9)
+    no_pair = tmp_path / "no_pair.txt"
+    synthetic.write(no_pair, time, columns, ["v(xdut.ramp)", "v(xdut.hyst)", "v(vdd)"])
+    garbled = tmp_path / "garbled.txt"
+    columns["v(xdut.ramp)"][9000] = np.nan
+    synthetic.write(garbled, time, columns)
+    for path in (no_pair, garbled, tmp_path / "absent.txt"):
+        with pytest.raises(MeasurementError):
+            post.ramp_loop(path)
+        assert post.main(["ramp_loop", str(path)]) == 1
 
 
 # ------------------------------------------------------------------

@@ -114,26 +114,55 @@ def transfer(path):
     return {"duty_dev_pct": deviation, "gain_pct_per_v": gain, "levels": len(points)}
 
 
+def reset_steps(time, ramp, peaks, valleys):
+    """Peak against the fall line extrapolated back to it, one per cycle."""
+    # a charge step at turn-on shows positive, the rounding of a gradual sink turn-on negative
+    steps = []
+    for (tp, vp), (tv, vv) in zip(peaks, valleys):
+        inside = (time >= tp + 0.25 * (tv - tp)) & (time <= tv - 0.25 * (tv - tp))
+        gain, offset = np.polyfit(time[inside], ramp[inside], 1)
+        steps.append(vp - (gain * tp + offset))
+    return steps
+
+
+def pair_drain_gate(table, start, stop):
+    """Hysteretic pair drain above its gate, against |Vth| for saturation."""
+    time = table["scale"]
+    cycles = (time >= start) & (time <= stop)
+    return float(np.max(table[PAIR_DRAIN][cycles] - table[RAMP][cycles]))
+
+
 def ramp(path):
     table = load_table(path, [RAMP, HYST, VDD, PAIR_DRAIN])
     time, level = table["scale"], half_supply(table)
     peaks, valleys = ramp_turns(time, table[RAMP], table[HYST], level)
-    amplitude = peaks[-MEASURED_PERIODS:, 1] - valleys[-MEASURED_PERIODS:, 1]
+    peaks, valleys = peaks[-MEASURED_PERIODS:], valleys[-MEASURED_PERIODS:]
+    return {"amplitude_v": float(np.mean(peaks[:, 1] - valleys[:, 1])),
+            "reset_step_mv": float(np.mean(reset_steps(time, table[RAMP], peaks, valleys))) * 1e3,
+            "pair_drain_gate_v": pair_drain_gate(table, peaks[0, 0], peaks[-1, 0])}
 
-    # reset step: peak against the fall line extrapolated back to it; a charge step
-    # at turn-on shows positive, the rounding of a gradual sink turn-on negative
-    steps = []
-    for (tp, vp), (tv, vv) in zip(peaks[-MEASURED_PERIODS:], valleys[-MEASURED_PERIODS:]):
-        inside = (time >= tp + 0.25 * (tv - tp)) & (time <= tv - 0.25 * (tv - tp))
-        gain, offset = np.polyfit(time[inside], table[RAMP][inside], 1)
-        steps.append(vp - (gain * tp + offset))
 
-    # hysteretic pair: drain above gate, against |Vth| for saturation
-    cycles = (time >= peaks[-MEASURED_PERIODS, 0]) & (time <= peaks[-1, 0])
-    drain_gate = table[PAIR_DRAIN][cycles] - table[RAMP][cycles]
-    return {"amplitude_v": float(np.mean(amplitude)),
-            "reset_step_mv": float(np.mean(steps)) * 1e3,
-            "pair_drain_gate_v": float(np.max(drain_gate))}
+def ramp_loop(path):
+    """Ramp figures of the last whole period of the ramp loop bench."""
+    table = load_table(path, [RAMP, HYST, VDD, PAIR_DRAIN])
+    time, level = table["scale"], half_supply(table)
+    peaks, valleys = ramp_turns(time, table[RAMP], table[HYST], level)
+
+    # sink polarity
+    rises = crossings(time, table[HYST], level, "rise")
+    falls = crossings(time, table[HYST], level, "fall")
+    for rise, fall in zip(rises, falls[falls > rises[0]]):
+        if np.interp(fall, time, table[RAMP]) >= np.interp(rise, time, table[RAMP]):
+            raise MeasurementError(f"ramp does not fall while HYST is high at {rise * 1e6:.3f} us")
+
+    # the first peak ends the ramp from ground, not a ramp from the valley
+    if len(peaks) < 2:
+        raise MeasurementError(f"{len(peaks)} ramp cycle after enable, a second one needed")
+
+    peak, valley = peaks[-1:], valleys[-1:]
+    return {"amplitude_v": float(peak[0, 1] - valley[0, 1]),
+            "reset_step_mv": reset_steps(time, table[RAMP], peak, valley)[0] * 1e3,
+            "pair_drain_gate_v": pair_drain_gate(table, peak[0, 0], rises[-1])}
 
 
 def startup(path):
@@ -378,7 +407,7 @@ def delay(path):
             "rise_delay_ns": rising * 1e9, "fall_delay_ns": falling * 1e9}
 
 
-BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp,
+BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp, "ramp_loop": ramp_loop,
            "startup": startup, "powerup": powerup, "brownout": brownout, "ref_loss": ref_loss, "iref_fade": iref_fade,
            "offset": offset, "delay": delay}
 
