@@ -1444,3 +1444,82 @@ before the clean-clone run of make check. That run (7ccd687, signoff run
 signoff/todramp_pwm.toml) gives the rising threshold sigma as 9.91 mV in 40 runs at tt,
 not the 7.86 mV of the earlier cell run above, and with VREF and IREF lost together SOK
 falls 70 to 102 ns after the loss and PWM stays high for at most 124 ns (fast_hot).
+
+8.9 Ramp loop bench
+-------------------
+
+The ramp_amplitude row is measured on benches/ramp_loop.sp, which holds the ramp loop
+(ramp_mirror, ramp_cap, ramp_reset, threshold_string, tap_select, hyst_comparator and
+pwm_ctrl) with its neighbours as loads: the extracted pwm_comparator on RAMP at VC =
+0.75 V, pulse_limit on HYST, PBIAS and VCASP, supply_ok on PBIAS and VREF, and the first
+stage of the output buffer on LIMITED. IREF, VREF, VC and EN come through the bench
+networks of the whole generator. The SOK input of pwm_ctrl is a bench source through
+1 kohm, so the start of the loop depends on EN alone, and the SOK output of supply_ok
+drives the pin load. The deck keeps the first guesses and the 1 Tohm shunt of the
+whole-generator decks and runs from EN (at 50 ns) to 1.8 us with a 5 ns step limit.
+That holds the ramp from ground, the first full ramp and one more period at every
+corner, with the third HYST rise at 1.553 us at tt and 1.706 us at slow_hot.
+
+The amplitude is the peak less the valley that follows it in the last whole cycle of
+the record, which is the cycle after the first full ramp. The first peak ends the ramp
+from ground and is not used. The measurement (python3 -m todramp.post ramp_loop) fails
+when fewer than two cycles are recorded or when the ramp does not fall while HYST is
+high. The reset step of that cycle is printed for the record.
+
+The cells are instantiated in the order of the top level, because ngspice draws the
+mismatch of each device in netlist order. Sample N of this deck then gives every device
+of the loop the draw of sample N of the generator deck. With supply_ok after the PWM
+path and the SOK pin load ahead of the loop, the same seeds gave other draws, and the
+amplitude of a sample differed from that of the generator deck by up to 6 mV.
+
+The table below compares the two decks on the same samples at tt (signoff sim
+signoff/todramp_pwm.toml ramp --corner tt --samples 40, and the generator deck with the
+ramp figures of todramp.post ramp on samples 1 to 4, drawn core extracted). The
+generator deck averages its last three periods of 3.4 us at a 0.5 ns step limit.
+
+==========  ======================  =======================
+Sample      Generator deck (V)      Ramp loop deck (V)
+==========  ======================  =======================
+1           0.952164                0.952028
+2           0.952152                0.952054
+3           0.957446                0.957447 (0.5 ns limit)
+4           0.953570                0.953414
+==========  ======================  =======================
+
+The generator deck cut at 1.8 us with a 5 ns step limit and measured like the loop
+deck gave 34 of the 40 samples, and the 28 samples that both decks gave agree within
+0.15 mV (mean difference 0.005 mV). Over the 40 samples the loop deck gives a mean
+amplitude of 0.9523 V and a sigma of 2.74 mV, so sigma/mean is 0.288 %, against
+0.2845 % for the generator deck in the clean-clone run of make check at 7ccd687. Eight
+of these samples are taken from copies of their decks with a 0.5 ns step limit, for the
+reason given below.
+
+With the 5 ns step limit, 8 of the 40 samples (3, 13, 19, 21, 23, 26, 35 and 39) and
+the nominal deck at fast_cold (at 0.997 us) stopped with a timestep too small, node iref
+named. Apart from sample 19, which stopped 29 ns after EN began to rise, every stop fell
+with RAMP at 0.755 to 0.766 V, within 16 mV of VC and after steps of 2 to 4 ns, on a
+rising or a falling ramp, so the PWM comparator was about to switch. The generator deck cut at
+1.8 us with the same limit stopped 6 of the 40 samples the same way (RAMP at 0.754 to
+0.765 V), so the stops belong to the step limit and not to the smaller deck. Every
+stopped deck ran through with a 0.5 ns limit. Until settings are found with which
+the 5 ns limit runs through, the row has no value in a run of all 40 samples.
+
+The nominal deck gives the amplitude and reset step below at the five corners (signoff
+sim signoff/todramp_pwm.toml ramp --samples 0, fast_cold from a copy with a 0.5 ns step
+limit).
+
+==========  ==============  ===============
+Corner      Amplitude (V)   Reset step (mV)
+==========  ==============  ===============
+tt          0.95186         -0.02
+slow_cold   0.94552         3.05
+slow_hot    0.95675         1.32
+fast_hot    0.96232         -1.63
+fast_cold   0.94927         2.55
+==========  ==============  ===============
+
+The 40 samples took 12.2 CPU-minutes (734 s, 32 runs through at 20.2 s each on
+average, and 8 stopped runs), against 37.7 CPU-minutes for the generator deck at the
+rate of its four samples on the same machine (56.6 s each). The eight copies at a 0.5 ns
+step limit took 24.3 to 32.5 s each, so all 40 samples at that limit would take about
+18 CPU-minutes.
