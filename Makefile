@@ -28,7 +28,7 @@ DATASHEET_RUNS ?= $(BUILD)/signoff/todramp_pwm $(BUILD)/signoff/core
 DELAY_RUN      := $(BUILD)/delay_vcm
 
 .PHONY: all netlist layout core plot plots datasheet typ duty sweep corners mismatch crossings supervision model \
-        logic reset_test flow jitter test check clean
+        logic reset_test flow jitter timestep_stop test check clean
 
 all: netlist
 
@@ -158,6 +158,12 @@ model: netlist layout
 	$(SIM) model_blocks model --samples 0 -j $(JOBS) --out $(BUILD)/model | tee $(BUILD)/model.log || status=1; \
 	python3 -m todramp.model_record $(BUILD)/model --record runs || status=1; \
 	exit $$status
+
+# the kept timestep stop: succeeds while the deck still stops as design note 9.1 describes
+timestep_stop: netlist layout
+	-signoff sim tests/cases/timestep_stop.toml timestep_stop --corner fast_cold \
+	  --out $(BUILD)/timestep_stop > $(BUILD)/timestep_stop.log 2>&1
+	grep -i -m1 "timestep too small" $(BUILD)/timestep_stop/spec/timestep_stop/fast_cold/run.log
 
 # ------------------------------------------------------------------
 # Datasheet

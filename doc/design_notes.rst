@@ -1498,6 +1498,24 @@ Setting the induced gate noise switch of the MOS models to zero (a diagnosis on 
 of the kit's model files, not kept) left every stop at the same time, so the noise node
 of the models is not the cause.
 
+The same restart from a failed iterate explains the operating points that failed in
+8.6. With the cells of 9.3, the supply ripple deck at fast_cold failed its operating
+point at VC = 0.4175 and 0.575 V: the direct Newton solve from the first guess failed,
+and gmin stepping, source stepping and the transient operating point, each starting
+where the one before had left off, failed too. With noopiter, which skips the direct
+solve and starts gmin stepping from the first guess, both operating points converged
+at once (a hand run of each deck).
+
+Which decks stop is sensitive to anything that changes the round-off of a solve. Adding
+capacitors that carry no current in the operating point changed which of those 40 decks
+failed it, and noopiter moved the stop of the generator deck at fast_cold with trtol 7
+(at 1.69 us without it, none with it). The kept reproduction is therefore a deck that
+stops with the configuration as it is and trtol 7 alone changed back:
+tests/cases/timestep_stop.sp, the power-up case at fast_cold with VC = 0.75 V, the 10 us
+ramp and VREF settled, stops at 9.516 us (make timestep_stop). With trtol 7 and noopiter,
+5 of 13 power-up decks at fast_cold stopped (VC = 0.75, 1.175 and 1.215 V), before the
+run was ended by hand.
+
 9.2 Fixed set of runs
 ---------------------
 
@@ -1555,10 +1573,75 @@ ramp falls through VC just after SOK rises.
 9.4 Adopted setting
 -------------------
 
-The configuration runs ngspice with gear integration, reltol 1e-4 and trtol 3, and
-every whole-generator deck with a 5 ns step limit and no pacer. trtol 3 tightens the
-truncation error test, so the step shrinks as a flip begins instead of taking the
-flip in one step. With the wire loads of 9.3, the fixed set of 9.2 ran through:
+The configuration runs ngspice with gear integration, reltol 1e-4, trtol 3 and
+noopiter, and every whole-generator deck with a 5 ns step limit and no pacer. trtol 3
+tightens the truncation error test, so the step shrinks as a flip begins instead of
+taking the flip in one step. noopiter makes ngspice find the operating point by gmin
+stepping from the first guess, without a direct Newton solve before it (9.1).
+
+With these settings and the wire loads of 9.3, the fixed set of 9.2 ran through with no
+stop (signoff sim signoff/todramp_pwm.toml with every bench at every corner and its
+mismatch samples, 417 run folders; signoff sim ... runt --corner fast_cold --at
+vc=1.31,1.33; and the 40 cut supply ripple decks; schematic cells with the drawn core
+extracted). The runs with the generator or its ramp loop in them were 205 in the first
+item (the ramp loop deck with its 40 samples, the model's core and levels decks and the
+new enable deck included), 2 in the second and 40 in the third, 247 in all. Every row
+of the configuration was met. A first run of the first and third items with trtol 3
+alone (without noopiter) had failed the operating point in 2 of the 40 cut decks (9.1),
+which is why noopiter was added and the whole set run again.
+
+The rows moved little against the clean-clone run of 7ccd687: frequency 1.775 to 2.198
+MHz against 1.777 to 2.199, duty deviation 0.304 % against 0.30 %, shortest runt pulse
+31.1 ns against 32.8 ns (the wire loads on the timer nets of pulse_limit), min_on 31.1
+to 34.1 ns, and the supply ripple duty change 0.360 % against 0.362 %.
+
+9.5 Bench cost
+--------------
+
+The CPU-minutes of each bench in the run of the fixed set (sum of the times of its run
+folders, one ngspice thread a run, 8 cores busy) are listed below with those of the
+clean-clone run of 7ccd687.
+
+=============================================  ==========  ===========
+Bench                                          7ccd687     This set
+=============================================  ==========  ===========
+powerup (40 runs)                              97.8        66.5
+transfer (5)                                   37.0        33.5
+runt (40)                                      40.4        27.0
+model and model_blocks (5 each)                not timed   30.4
+ramp (40 samples, ramp loop since 9.6)         48.0        18.8
+ref_loss (20)                                  37.2        16.2
+supply_ok (45)                                 16.0        13.7
+supply_ripple (10)                             13.7        13.1
+brownout (5)                                   13.1        10.0
+startup (5)                                    7.5         7.5
+generator (5)                                  5.5         5.5
+iref_fade (5)                                  8.3         5.4
+offset (120)                                   4.1         4.5
+iref_pin (10)                                  3.7         2.7
+enable (5, new)                                            2.4
+pulse_limit, delay, iref_startup, iref_loop    4.1         3.9
+=============================================  ==========  ===========
+
+The step limit with trtol 3 costs nearly as many points as the 0.5 ns limit did while
+the generator switches, because the tighter truncation test shrinks the step at every
+edge: the generator deck at fast_cold took 7700 points at trtol 3 and 5 ns against
+10755 at 0.5 ns, and the 50 us power-up run about 2300 points for each microsecond in
+which the generator switches. The savings come from the idle stretches (the supply ramp
+before SOK rises, the time after a loss), from the ramp loop deck and from the shorter
+first pass of the loss deck (1.6 us instead of 2.6 us). The model bench repeats the
+block decks of model_blocks because benches share no results, which adds about 6
+CPU-minutes.
+
+The set ran in 2052 s on 8 cores, so the spec check alone takes about 34 minutes, and
+CI with the faults, the build and the tests stays over the 25 minutes asked. This is
+the third recorded attempt at the CI time, after the step pacer and the KLU solver of
+8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
+dropped. Each fault reruns a short deck except the supply ripple one:
+reset_ignores_enable reruns the enable deck (48 s at tt with the fault in),
+ramp_cap_unit_missing reruns model_blocks (about 1.3 CPU-minutes a corner), and
+input_gate_on_cascode_bias reruns the two supply ripple runs of each corner, about 2.6
+CPU-minutes a corner against the 2 asked.
 
 9.6 Ramp loop bench
 -------------------
@@ -1616,8 +1699,9 @@ with RAMP at 0.755 to 0.766 V, within 16 mV of VC and after steps of 2 to 4 ns, 
 rising or a falling ramp, so the PWM comparator was about to switch. The generator deck cut at
 1.8 us with the same limit stopped 6 of the 40 samples the same way (RAMP at 0.754 to
 0.765 V), so the stops belong to the step limit and not to the smaller deck. Every
-stopped deck ran through with a 0.5 ns limit. Until settings are found with which
-the 5 ns limit runs through, the row has no value in a run of all 40 samples.
+stopped deck ran through with a 0.5 ns limit. These runs used the options of the
+configuration before 9.4. With the settings of 9.4 all 40 samples ran through at 5 ns
+in the run of the fixed set, with sigma/mean 0.287 % in 18.8 CPU-minutes.
 
 The nominal deck gives the amplitude and reset step below at the five corners (signoff
 sim signoff/todramp_pwm.toml ramp --samples 0, fast_cold from a copy with a 0.5 ns step

@@ -133,13 +133,13 @@ DRC with no violation and match their schematics in LVS. The picture doc/layout_
 | threshold_string | 1550.6 um2 | eight equal rppd segments in the order U U L U U L U U, so the 1:3 ratio is common centroid, with a dummy at each end |
 
 The measured transfer curve at typical is in runs/sweep_tt.txt (make sweep, schematic
-cells with the drawn core extracted, run again with the present pulse_limit). A VC
+cells with the drawn core extracted, run again with the settings of section 3.1). A VC
 between a threshold and the ramp peak or valley (about 0.26 to 0.30 V and 1.20 to
 1.215 V at typical) gives pulses or gaps that pulse_limit stretches to its minimum: in
-that run VC = 0.28 V gives 34.0 ns pulses (6.76 % duty) and VC = 1.205 V gives 33.6 ns
-gaps (93.38 %). Below the valley PWM stays low, and above the peak it keeps a forced gap
-of the same length in every period (93.37 % at VC = 1.3 V). The duty is therefore flat
-at about 6.8 % from VC = 0.30 to 0.32 V and at about 93.4 % from 1.16 V up.
+that run VC = 0.28 V gives 32.5 ns pulses (6.46 % duty) and VC = 1.205 V gives 32.2 ns
+gaps (93.67 %). Below the valley PWM stays low, and above the peak it keeps a forced gap
+of the same length in every period (93.66 % at VC = 1.3 V). The duty is therefore flat
+at about 7 % from VC = 0.30 to 0.32 V and at about 93.7 % from 1.16 V up.
 
 EN can be tied to VDD. SOK holds the generator off until VDD has passed the rising
 undervoltage threshold with both references present, and drops it again on a supply dip
@@ -239,6 +239,7 @@ The other targets are listed below. Each writes its record in runs/, failures in
 | make reset_test | the reset test alone |
 | make flow | pwm_ctrl through the stock OpenROAD flow, with DRC and timing at the slow and fast corners |
 | make jitter | .noise estimates of the duty jitter at typical, in runs/jitter.md |
+| make timestep_stop | the kept deck of section 3.1 that stops at the default truncation tolerance, at fast_cold |
 | make plots | delay bench over VC common mode, then the datasheet plots in doc/ |
 | make datasheet | doc/datasheet.md from the tables of DATASHEET_RUNS (default: the signoff run folders of make check) |
 
@@ -247,6 +248,38 @@ SPICE in spice/, and the benches are ngspice decks in benches/. The layout scrip
 in layout/. The control logic is rtl/pwm_ctrl.sv, its benches are in tb/, the model and
 its block decks are in model/, and the flow script, its settings and SDC are in flow/. The measurement code is the Python package todramp, tested by pytest in
 tests/.
+
+### 3.1 Simulating the IP in a converter deck
+
+The generator is simulated in ngspice 45 with the kit's OSDI device models. A deck that
+holds it, such as a buck converter's top level, must use the settings below. They are
+those of every bench of signoff/todramp_pwm.toml.
+
+| Setting | Value | Reason |
+|---|---|---|
+| method | gear | the kit's models stop more often with trapezoidal integration |
+| reltol | 1e-4 | |
+| trtol | 3 | the step must shrink as a comparator, timer or latch begins to flip |
+| step limit (last argument of tran) | 5 ns | the shortest pulse that pulse_limit passes is 20 ns |
+| noopiter | set | the operating point is found by gmin stepping from the first guess |
+| itl1 | 500 | |
+| rshunt | 1e12 | a floating node in the extracted PWM comparator otherwise leaves a singular matrix |
+
+The operating point needs the first guesses of the whole-generator benches (for example
+benches/generator.sp): PBIAS at VDD - 1.07 V, VCASP at VDD - 1.53 V, VCG at 1.6 V,
+nbias at 0.8 V, the IREF pin at 0.65 V, and the logic nodes that EN low holds
+(EN_INT, GATE, LIMITED, HYST and Q low, QB high). EN should be low at t = 0.
+
+In ngspice the kit's models are evaluated, after a rejected Newton solve, at the last
+iterate of that solve, so one diverged solve ends the run with a timestep too small
+(design note 9.1). The default trtol of 7 lets the step grow to the limit right up to
+a flip. The power-up deck at fast_cold with VC = 0.75 V and the 10 us supply ramp then
+stops at 9.52 us, about 2 us after SOK rises. That case is kept as
+tests/cases/timestep_stop.sp (make timestep_stop). With the settings above
+the fixed set of runs of design note 9.2 ran through with no stop: 247 runs of the
+generator or its ramp loop (every deck at every corner with its mismatch samples, two
+further runt levels and 40 further VC levels at fast_cold). A step limit of 10 ns was
+run only on the eight decks of the search, all of which ran through.
 
 ## 4 Tools
 
