@@ -1522,9 +1522,8 @@ run was ended by hand.
 A setting is adopted only when all of the following run through at its step limit,
 with no pacer in any deck:
 
-- every deck of signoff/todramp_pwm.toml at every corner, with all its cases (the
-  generator, transfer, startup, runt, powerup, brownout, ref_loss, supply_ripple,
-  iref_pin and iref_fade decks, 145 runs);
+- every bench of signoff/todramp_pwm.toml at every corner, with all its cases and
+  mismatch samples;
 - the runt deck at fast_cold with VC = 1.31 and 1.33 V, the two levels that still
   stopped in 8.6;
 - the 40 decks of the table of 8.6 (supply ripple deck at fast_cold cut at 1.9 us,
@@ -1541,7 +1540,7 @@ hand from a signoff sim run folder with the option or step limit changed.
 =========================================================  ==========  ==============
 Setting (5 ns step limit unless given)                     Decks run   Stopped
 =========================================================  ==========  ==============
-options of the configuration alone (trtol 7)              2           2
+options of the configuration alone (trtol 7)               2           2
 abstol 1e-11                                               8           6
 KLU solver                                                 4           3
 voltage-based truncation error (newtrunc)                  8           7
@@ -1567,8 +1566,8 @@ device charge alone, a few fF that all but vanish while both devices on the net 
 off, so a Newton step across a flip could move them by volts. Each of these nets now
 carries 5 fF, like the other nets of those cells. On the first cut of the decks this
 alone removed the stops of the four runt decks and the generator deck at trtol 7 and
-5 ns, but not those of the power-up decks, which stop at the PWM comparator as the
-ramp falls through VC just after SOK rises.
+5 ns, but not those of the three power-up decks. The one examined (50 us ramp) stopped
+at the PWM comparator as the ramp fell through VC just after SOK had risen.
 
 9.4 Adopted setting
 -------------------
@@ -1586,9 +1585,10 @@ vc=1.31,1.33; and the 40 cut supply ripple decks; schematic cells with the drawn
 extracted). The runs with the generator or its ramp loop in them were 205 in the first
 item (the ramp loop deck with its 40 samples, the model's core and levels decks and the
 new enable deck included), 2 in the second and 40 in the third, 247 in all. Every row
-of the configuration was met. A first run of the first and third items with trtol 3
-alone (without noopiter) had failed the operating point in 2 of the 40 cut decks (9.1),
-which is why noopiter was added and the whole set run again.
+of the configuration was met. A first run with trtol 3 alone (without noopiter) of the
+whole-generator decks of the first item as they stood then (145 runs) and of the other
+two items had failed the operating point in 2 of the 40 cut decks (9.1) and run every
+other deck through, which is why noopiter was added and the whole set run again.
 
 The rows moved little against the clean-clone run of 7ccd687: frequency 1.775 to 2.198
 MHz against 1.777 to 2.199, duty deviation 0.304 % against 0.30 %, shortest runt pulse
@@ -1598,30 +1598,32 @@ to 34.1 ns, and the supply ripple duty change 0.360 % against 0.362 %.
 9.5 Bench cost
 --------------
 
-The CPU-minutes of each bench in the run of the fixed set (sum of the times of its run
-folders, one ngspice thread a run, 8 cores busy) are listed below with those of the
-clean-clone run of 7ccd687.
+The CPU-minutes of each bench are listed below: in the clean-clone run of 7ccd687, in
+the run of the fixed set, and in the clean-clone run of make check at 13fc13a (sum of
+the times of the run folders of each bench, one ngspice thread a run, 8 cores busy, so
+each figure is somewhat above the CPU time of a run alone).
 
-=============================================  ==========  ===========
-Bench                                          7ccd687     This set
-=============================================  ==========  ===========
-powerup (40 runs)                              97.8        66.5
-transfer (5)                                   37.0        33.5
-runt (40)                                      40.4        27.0
-model and model_blocks (5 each)                not timed   30.4
-ramp (40 samples, ramp loop since 9.6)         48.0        18.8
-ref_loss (20)                                  37.2        16.2
-supply_ok (45)                                 16.0        13.7
-supply_ripple (10)                             13.7        13.1
-brownout (5)                                   13.1        10.0
-startup (5)                                    7.5         7.5
-generator (5)                                  5.5         5.5
-iref_fade (5)                                  8.3         5.4
-offset (120)                                   4.1         4.5
-iref_pin (10)                                  3.7         2.7
-enable (5, new)                                            2.4
-pulse_limit, delay, iref_startup, iref_loop    4.1         3.9
-=============================================  ==========  ===========
+=============================================  ==========  ==========  ==========
+Bench                                          7ccd687     Fixed set   13fc13a
+=============================================  ==========  ==========  ==========
+powerup (40 runs)                              97.8        66.5        73.3
+transfer (5)                                   37.0        33.5        25.7
+runt (40)                                      40.4        27.0        27.7
+model and model_blocks (5 each)                not timed   30.4        22.1
+ramp (40 samples, ramp loop since 9.6)         48.0        18.8        14.6
+ref_loss (20)                                  37.2        16.2        18.1
+supply_ok (45)                                 16.0        13.7        14.5
+supply_ripple (10)                             13.7        13.1        13.5
+brownout (5)                                   13.1        10.0        11.9
+startup (5)                                    7.5         7.5         4.5
+generator (5)                                  5.5         5.5         4.3
+iref_fade (5)                                  8.3         5.4         5.0
+offset (120)                                   4.1         4.5         2.8
+iref_pin (10)                                  3.7         2.7         3.0
+enable (5, new)                                            2.4         1.5
+pulse_limit, delay, iref_startup, iref_loop    4.1         3.9         3.6
+sum (7ccd687 without the model)                336         261         246
+=============================================  ==========  ==========  ==========
 
 The step limit with trtol 3 costs nearly as many points as the 0.5 ns limit did while
 the generator switches, because the tighter truncation test shrinks the step at every
@@ -1633,15 +1635,19 @@ first pass of the loss deck (1.6 us instead of 2.6 us). The model bench repeats 
 block decks of model_blocks because benches share no results, which adds about 6
 CPU-minutes.
 
-The set ran in 2052 s on 8 cores, so the spec check alone takes about 34 minutes, and
-CI with the faults, the build and the tests stays over the 25 minutes asked. This is
+The set ran in 2052 s on 8 cores. The clean-clone run of make check at 13fc13a (empty
+HOME, a copy of the shared folder beside it) took 45 min 43 s with SIGNOFF PASS on both
+configurations: 1902 s for the 45 spec items and 774 s for the five faults, which run
+at once and share the cores. CI therefore stays over the 25 minutes asked, and over the
+30 minutes allowed. This is
 the third recorded attempt at the CI time, after the step pacer and the KLU solver of
 8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
 dropped. Each fault reruns a short deck except the supply ripple one:
 reset_ignores_enable reruns the enable deck (48 s at tt with the fault in),
 ramp_cap_unit_missing reruns model_blocks (about 1.3 CPU-minutes a corner), and
 input_gate_on_cascode_bias reruns the two supply ripple runs of each corner, about 2.6
-CPU-minutes a corner against the 2 asked.
+CPU-minutes a corner against the 2 asked. In the clean-clone run that fault took 773 s
+of wall time, which sets the length of the fault stage.
 
 9.6 Ramp loop bench
 -------------------

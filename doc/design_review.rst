@@ -340,7 +340,7 @@ each finding, its fix and the rows that cover it.
      - The CI budget does not close with the new benches.
      - serious
      - Not met. The clean-clone run of 7ccd687 took 62 min 32 s against the 25 minutes
-       of architecture section 10.7. The supply ripple fault reruns ten runs of about
+       of architecture section 10.7, and that of 13fc13a 45 min 43 s (Z2). The supply ripple fault reruns ten runs of about
        2.7 CPU-minutes, and the enable fault five startup runs of about 5.5 (design
        notes 8.7).
      - the CI and bench times of the clean-clone run
@@ -390,7 +390,8 @@ finding, its fix and the run that covers it.
      - The ramp amplitude sigma runs on the ramp loop alone, enable_state has a short
        deck of its own for the enable fault, the loss deck finds its moment in a
        shorter first pass, and the missing CR unit is caught by the model's block
-       runs. CI time stays over 25 minutes (design note 9.5).
+       runs. Not met: the clean-clone run of 13fc13a took 45 min 43 s (spec check
+       1902 s, faults 774 s), over the 25 and 30 minutes asked (design note 9.5).
      - the CI and bench times of the clean-clone run
    * - Z3
      - No circuit fault moved a figure of the model.

@@ -101,22 +101,22 @@ over the 40 fixed-seed mismatch samples at typical, from the runs that it names.
 figures are recorded in runs/corners.md and runs/corners_ramp.txt, mismatch figures in
 runs/mismatch.md. Those records predate the fixed-voltage IREF input. The rows below
 come from signoff run signoff/todramp_pwm.toml and signoff/core.toml in the clean-clone
-run of make check at 7ccd687, with the drawn core extracted and the other cells as
+run of make check at 13fc13a, with the drawn core extracted and the other cells as
 schematics (the drawn cells alone for the two core rows).
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.777 to 2.199 MHz | slow_hot, fast_cold | make check, 7ccd687, extracted core |
-| Duty at VC = 0.75 V | 45 to 55 % | 51.83 to 52.39 % | fast_cold, fast_hot | make check, 7ccd687, extracted core |
-| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | make check, 7ccd687, extracted core |
-| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 7ccd687, extracted core |
-| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 7ccd687, extracted core |
-| Ramp amplitude sigma/mean | 1 % | 0.28 % | tt, 40 samples | make check, 7ccd687, extracted core |
-| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make check, 7ccd687, extracted comparator |
-| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make check, 7ccd687, core, extracted |
-| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make check, 7ccd687, core, extracted |
-| First full ramp after enable | 2 us | 1.09 us | slow_hot | make check, 7ccd687, extracted core, five corners |
-| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.189 mA | tt | make check, 7ccd687, extracted core |
+| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.775 to 2.198 MHz | slow_hot, fast_cold | make check, 13fc13a, extracted core |
+| Duty at VC = 0.75 V | 45 to 55 % | 51.85 to 52.41 % | fast_cold, fast_hot | make check, 13fc13a, extracted core |
+| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | make check, 13fc13a, extracted core |
+| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 13fc13a, extracted core |
+| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 13fc13a, extracted core |
+| Ramp amplitude sigma/mean, ramp loop deck | 1 % | 0.29 % | tt, 40 samples | make check, 13fc13a, extracted core |
+| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make check, 13fc13a, extracted comparator |
+| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make check, 13fc13a, core, extracted |
+| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make check, 13fc13a, core, extracted |
+| First full ramp after enable | 2 us | 1.09 us | slow_hot | make check, 13fc13a, extracted core, five corners |
+| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.190 mA | tt | make check, 13fc13a, extracted core |
 
 The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
 step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
@@ -146,7 +146,7 @@ undervoltage threshold with both references present, and drops it again on a sup
 or a lost reference. The supervision and pulse rows below are the worst over the five
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
 generator), from the clean-clone run of make check (signoff run
-signoff/todramp_pwm.toml) at 7ccd687, with the drawn core extracted and the other cells
+signoff/todramp_pwm.toml) at 13fc13a, with the drawn core extracted and the other cells
 as schematics. make supervision writes the same rows into runs/supervision.md.
 
 | Figure | Limit | Result | Where | Run |
@@ -159,12 +159,12 @@ as schematics. make supervision writes the same rows into runs/supervision.md.
 | Power-up pulses, eight cases a corner | 0 | 0 | every corner | make check |
 | PWM high in a brown-out to 2.2 V | 0 | 0 | every corner | make check |
 | First pulse after recovery | 20 ns to 1.2 settled on-times | 234 ns, 1.001 on-times | fast_cold, slow_hot | make check |
-| Longest PWM high after a loss of VREF, IREF or both | 400 ns | 295 ns | slow_hot, IREF lost mid-rise | make check |
+| Longest PWM high after a loss of VREF, IREF or both | 400 ns | 296 ns | slow_hot, IREF lost mid-rise | make check |
 | PWM high 2 to 5 us after a loss | 0 ns | 0 ns | every corner | make check |
 | IREF at which SOK falls, slow fade, % of nominal | 35 to 65 % | 43.6 to 53.8 % | slow_hot, fast_cold | make check |
-| Shortest PWM pulse, runt cases | 20 ns or none | 32.8 ns | slow_cold, VC = 0.29 V | make check |
-| Shortest PWM gap, runt cases | 20 ns | 32.3 ns | fast_cold, VC = 1.2 V | make check |
-| Duty with VC above the peak | 97 % | 92.5 to 94.2 % | every corner | make check |
+| Shortest PWM pulse, runt cases | 20 ns or none | 31.1 ns | fast_cold, VC = 0.28 V | make check |
+| Shortest PWM gap, runt cases | 20 ns | 30.7 ns | fast_cold, VC = 1.3 V | make check |
+| Duty with VC above the peak | 97 % | 92.8 to 94.4 % | every corner | make check |
 
 The datasheet (section 7 and 8) gives these rows corner by corner from the same run.
 
@@ -178,8 +178,8 @@ span.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Model duty against the transistors | 1 % of period | 0.30 to 0.43 % | fast_cold | make check, 7ccd687, extracted core |
-| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.780 to 2.202 MHz | slow_hot, fast_cold | make check, 7ccd687, extracted core |
+| Model duty against the transistors | 1 % of period | 0.34 to 0.43 % | fast_cold | make check, 13fc13a, extracted core |
+| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.778 to 2.201 MHz | slow_hot, fast_cold | make check, 13fc13a, extracted core |
 | Failures of the logic bench around the model | 0 | 0 | | make logic, Icarus |
 | Unknown outputs after reset with HYST and CMP unknown | 0 | 0 | | make logic, Icarus |
 | Routing, antenna and DRC violations of pwm_ctrl | 0 | 0 | | make flow |
@@ -194,20 +194,20 @@ typical, is 111 ps rms (make jitter, runs/jitter.md). It is an estimate because 
 has no periodic noise analysis.
 
 The reference input and its supply rejection are judged by the rows below, from the
-clean-clone make check run of 7ccd687 (signoff run signoff/todramp_pwm.toml), at the
+clean-clone make check run of 13fc13a (signoff run signoff/todramp_pwm.toml), at the
 five corners, with the drawn core extracted and the other cells as schematics.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.362 % | fast_cold, VC = 0.75 V | make check, 7ccd687 |
-| SOK falls under that ripple | 0 | 0 | every corner | make check, 7ccd687 |
-| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 7ccd687 |
-| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 7ccd687 |
-| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | make check, 7ccd687 |
+| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.360 % | fast_cold, VC = 0.75 V | make check, 13fc13a |
+| SOK falls under that ripple | 0 | 0 | every corner | make check, 13fc13a |
+| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 13fc13a |
+| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 13fc13a |
+| VDD from which the ramp copy is within 2 % of its settled current | 2.6 V | 2.21 V | slow_cold | make check, 13fc13a |
 
 At VREF = 0.95 V the generator does not switch at tt and the slow corners, because the
 VREF presence check of supply_ok rises above that level there (up to 1.03 V at
-slow_cold in the supply_ok bench of the clean-clone run of 7ccd687), so the pin figure of that case is taken with SOK low.
+slow_cold in the supply_ok bench of the clean-clone run of 13fc13a), so the pin figure of that case is taken with SOK low.
 
 The datasheet doc/datasheet.md is generated by make datasheet from the tables of the
 signoff runs, with its plots from make plots.
@@ -220,6 +220,9 @@ The main job and the test command are:
 make typ      # whole generator at typical: frequency, duty and supply current
 make check    # measurement tests, then signoff run on every configuration
 ```
+
+make check took 45 min 43 s on 8 cores in the clean-clone run of 13fc13a, over the 25
+minutes that the bench budget aims at (design note 9.5, and signoff/pending).
 
 The other targets are listed below. Each writes its record in runs/, failures included.
 

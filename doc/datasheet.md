@@ -44,18 +44,18 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.777 | 1.966 | 2.199 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1417 | 0.2828 | 0.3042 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.775 | 1.965 | 2.198 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1435 | 0.2851 | 0.3039 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.215 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002845 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.92 | 12.09 | 13.27 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.9 | 12.14 | 13.74 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8905 | 0.9925 | 1.093 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_current | average supply current, output loaded, transistors | tt | 0.1889 | 0.1889 | 0.1889 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1417 | 0.2828 | 0.3042 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.17 | 52.17 | 52.17 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.83 | 52.17 | 52.39 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3038 | 0.4063 | 0.4319 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002866 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 11.14 | 11.93 | 13.07 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.9 | 11.98 | 13.75 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8908 | 0.993 | 1.093 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_current | average supply current, output loaded, transistors | tt | 0.1897 | 0.1897 | 0.1897 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1435 | 0.2851 | 0.3039 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.2 | 52.2 | 52.2 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.84 | 52.2 | 52.41 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3426 | 0.4217 | 0.4323 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
@@ -63,7 +63,7 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3338 | 0.4207 | 0.5888 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3739 | 0.4796 | 0.6797 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.219 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.211 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -75,51 +75,51 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.1 | 265.2 | 295.1 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9927 | 0.9997 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 85.51 | 97.6 | 112.6 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 198.9 | 235.2 | 289.4 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.4 | 265.9 | 295.3 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 92.23 | 106.7 | 123.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.3 | 265.6 | 295.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9927 | 0.9998 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 85.87 | 97.87 | 112.9 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 199.1 | 235.5 | 289.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.6 | 266.3 | 295.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 92.58 | 107 | 124.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 4 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 32.82 | 34.12 | 35.3 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 32.22 | 33.52 | 34.5 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 32.23 | 33.52 | 34.6 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 31.08 | 32.57 | 34.12 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 30.67 | 32.1 | 33.35 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 30.69 | 32.12 | 33.65 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 34.95 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 32.77 | 34.01 | 35.11 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 32.77 | 34.01 | 35.11 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 420.8 | 474.3 | 532.3 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 420.7 | 474.3 | 532.4 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 420.7 | 474.3 | 532.4 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 420 | 473.7 | 532.3 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 33.61 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 31.08 | 32.54 | 34.07 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 31.08 | 32.54 | 34.07 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 422.6 | 476.1 | 533.8 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 422.6 | 476 | 533.8 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 422.5 | 476 | 533.8 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 421.9 | 475.4 | 533.8 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 426.6 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 419.5 | 468.9 | 521.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 419.6 | 469 | 521.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 32.35 | 33.62 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 32.35 | 33.61 | 34.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 92.55 | 93.37 | 94.15 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.78 | 1.969 | 2.202 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 427.8 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 418.5 | 467.6 | 522.2 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 0.29 V, every corner | 418.6 | 467.7 | 522.2 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.2 V, every corner | 30.68 | 32.19 | 33.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.205 V, every corner | 30.68 | 32.19 | 33.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.21 V, every corner | 30.68 | 32.19 | 33.79 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| min_low | shortest whole PWM low gap while running, 10 us printed with no gap, VC in both runt bands and beyond both ends | vc = 1.3 V, every corner | 30.68 | 32.19 | 33.78 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| max_duty | duty with VC above the ramp peak | vc = 1.3 V, every corner | 92.83 | 93.66 | 94.43 | at most 97 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| model_frequency | frequency of the real-number model at the middle check level, parameters from block runs at the same corner | every corner | 1.778 | 1.968 | 2.201 | 1.7 to 2.3 | MHz | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | uvlo_rise | VDD at which SOK rises on a slow supply sweep, VREF settled | every corner | 2.722 | 2.723 | 2.723 | 2.6 to 2.95 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.561 | 2.561 | 2.562 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.161 | 0.1617 | 0.162 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.91 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
+| uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.909 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
 | early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
 | supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 14.73 | 14.73 | 14.73 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1384 | 0.3178 | 0.3619 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.0531 | 0.1086 | 0.1262 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1315 | 0.3194 | 0.3597 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05567 | 0.1136 | 0.1248 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 0.75 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 1.11 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2668 | 0.2889 | 0.3135 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.884 | 2.065 | 2.209 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 43.61 | 48.55 | 53.78 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
@@ -138,10 +138,10 @@ The control voltages for 10, 50 and 90 % duty are interpolated between the measu
 
 | Corner | VC at 10 % (V) | VC at 50 % (V) | VC at 90 % (V) | Gain (%/V) | Deviation (% of period) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.349 | 0.729 | 1.117 | 104.2 | 0.28 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.354 | 0.730 | 1.115 | 105.1 | 0.30 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.346 | 0.727 | 1.117 | 103.7 | 0.30 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.342 | 0.727 | 1.119 | 102.9 | 0.24 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.349 | 0.729 | 1.116 | 104.1 | 0.29 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.353 | 0.730 | 1.115 | 105.0 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.345 | 0.727 | 1.117 | 103.6 | 0.30 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.341 | 0.727 | 1.119 | 102.8 | 0.24 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0.351 | 0.732 | 1.117 | 104.4 | 0.14 | signoff run signoff/todramp_pwm.toml |
 
 ![Transfer curve at the five corners](transfer_corners.png)
@@ -162,7 +162,7 @@ The plots below show the generator at typical and the PWM comparator alone.
 
 ![PWM comparator offset](offset_histogram.png)
 
-*PWM comparator offset at VC = 0.75 V, 40 fixed-seed mismatch samples at tt, sigma 1.23 mV, offset bench, signoff run signoff/todramp_pwm.toml (extracted pwm_comparator)*
+*PWM comparator offset at VC = 0.75 V, 40 fixed-seed mismatch samples at tt, sigma 1.22 mV, offset bench, signoff run signoff/todramp_pwm.toml (extracted pwm_comparator)*
 
 ## 6 Area
 
@@ -205,11 +205,11 @@ The whole generator was run through the cases below at every corner, at VC = 0.7
 
 | Corner | Power-up pulses | Brown-out pulses | First pulse after recovery (ns) | Longest PWM high after a loss (ns) | PWM high 2 to 5 us after a loss (ns) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0 | 265 | 266 | 0 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0 | 0 | 288 | 289 | 0 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0 | 0 | 295 | 295 | 0 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0 | 0 | 242 | 252 | 0 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0 | 0 | 234 | 236 | 0 | signoff run signoff/todramp_pwm.toml |
+| tt | 0 | 0 | 266 | 266 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0 | 0 | 289 | 289 | 0 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0 | 0 | 296 | 296 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0 | 0 | 242 | 253 | 0 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0 | 0 | 234 | 237 | 0 | signoff run signoff/todramp_pwm.toml |
 
 ![Power-up and brown-out](supervision.png)
 
@@ -221,11 +221,11 @@ Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, bec
 
 | Corner | Cell minimum on (ns) | Cell minimum off (ns) | Cell forced gap (ns) | Shortest PWM high (ns) | Shortest PWM low (ns) | Duty at VC = 1.30 V (%) | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 34.1 | 33.5 | 33.5 | 34.0 | 33.6 | 93.4 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 32.9 | 32.2 | 32.2 | 32.8 | 32.4 | 94.2 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 35.3 | 34.4 | 34.6 | 35.1 | 34.8 | 93.9 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 35.0 | 34.5 | 34.5 | 35.0 | 34.6 | 92.5 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 32.8 | 32.3 | 32.3 | 32.8 | 32.3 | 92.8 | signoff run signoff/todramp_pwm.toml |
+| tt | 32.6 | 32.1 | 32.1 | 32.5 | 32.2 | 93.7 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 31.3 | 30.7 | 30.8 | 31.2 | 30.9 | 94.4 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 34.1 | 33.3 | 33.6 | 34.1 | 33.8 | 94.0 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 33.6 | 33.2 | 33.2 | 33.6 | 33.3 | 92.8 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 31.1 | 30.7 | 30.7 | 31.1 | 30.7 | 93.2 | signoff run signoff/todramp_pwm.toml |
 
 A VC between a threshold and the ramp valley or peak gives stretched pulses or gaps of the minimum length instead of runts. The bands below come from the valley, peak and selected tap voltages of the generator runs at VC = 0.75 V.
 
@@ -233,8 +233,8 @@ A VC between a threshold and the ramp valley or peak gives stretched pulses or g
 |---|---|---|---|---|---|---|---|
 | tt | 0.262 | 0.299 | 1.198 | 1.214 | 0.262 to 0.299 | 1.198 to 1.214 | signoff run signoff/todramp_pwm.toml |
 | slow_cold | 0.266 | 0.300 | 1.198 | 1.212 | 0.266 to 0.300 | 1.198 to 1.212 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.258 | 0.300 | 1.198 | 1.215 | 0.258 to 0.300 | 1.198 to 1.215 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.255 | 0.299 | 1.198 | 1.217 | 0.255 to 0.299 | 1.198 to 1.217 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.258 | 0.300 | 1.198 | 1.216 | 0.258 to 0.300 | 1.198 to 1.216 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.255 | 0.299 | 1.198 | 1.218 | 0.255 to 0.299 | 1.198 to 1.218 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0.264 | 0.299 | 1.198 | 1.213 | 0.264 to 0.299 | 1.198 to 1.213 | signoff run signoff/todramp_pwm.toml |
 
 ## 9 Supply rejection
@@ -243,15 +243,15 @@ The IREF pin is held at a fixed voltage above VSS, and the PBIAS line carries on
 
 | Corner | Duty change, worst VC (% of period) | SOK falls | IREF pin (V) | Run |
 |---|---|---|---|---|
-| tt | 0.318 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.296 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.138 | 0 | 0.649 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.319 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.362 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.319 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.293 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.132 | 0 | 0.649 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.318 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.360 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
 
 ![Duty under supply ripple](supply_ripple.png)
 
-*Duty of each PWM period against the last period before a 100 mV peak, 2.7 MHz supply ripple (supply_ripple bench), signoff sim --out ../../tmp/ripple/all2 (extracted pwm_comparator, threshold_string)*
+*Duty of each PWM period against the last period before a 100 mV peak, 2.7 MHz supply ripple (supply_ripple bench), signoff run signoff/todramp_pwm.toml (extracted pwm_comparator, threshold_string)*
 
 ## 10 Duty jitter
 
@@ -272,7 +272,7 @@ The design contains no feedback amplifier. The IREF input closes one positive lo
 |---|---|---|---|
 | tt | 0.289 | 2.07 | signoff run signoff/todramp_pwm.toml |
 | slow_cold | 0.277 | 2.21 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.267 | 2.10 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.267 | 2.09 | signoff run signoff/todramp_pwm.toml |
 | fast_hot | 0.302 | 1.88 | signoff run signoff/todramp_pwm.toml |
 | fast_cold | 0.313 | 1.99 | signoff run signoff/todramp_pwm.toml |
 
