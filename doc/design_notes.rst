@@ -934,7 +934,9 @@ fast_cold    2.202         2.838                  84
 The fault moves the row out of its limit at four corners. At slow_hot it stays 11 kHz
 inside, so that corner alone would not catch it. Each run uses one core, and the five
 run times add up to the CPU time of the whole run within 1 %. The model bench took 183
-to 244 s a corner in the same session, 105 to 130 s of it in the levels deck.
+to 244 s a corner in the same session, 105 to 130 s of it in the levels deck. These
+runs predate the wire loads and settings of 9.3 and 9.4. In the clean-clone run of make
+check at 13fc13a, model_frequency reads 1.778 to 2.201 MHz.
 
 7 Supervision and pulse stage
 =============================

@@ -263,7 +263,7 @@ those of every bench of signoff/todramp_pwm.toml.
 | method | gear | the kit's models stop more often with trapezoidal integration |
 | reltol | 1e-4 | |
 | trtol | 3 | the step must shrink as a comparator, timer or latch begins to flip |
-| step limit (last argument of tran) | 5 ns | the shortest pulse that pulse_limit passes is 20 ns |
+| step limit (last argument of tran) | 5 ns | the limit with which the set of runs below ran through |
 | noopiter | set | the operating point is found by gmin stepping from the first guess |
 | itl1 | 500 | |
 | rshunt | 1e12 | a floating node in the extracted PWM comparator otherwise leaves a singular matrix |
@@ -281,8 +281,9 @@ stops at 9.52 us, about 2 us after SOK rises. That case is kept as
 tests/cases/timestep_stop.sp (make timestep_stop). With the settings above
 the fixed set of runs of design note 9.2 ran through with no stop: 247 runs of the
 generator or its ramp loop (every deck at every corner with its mismatch samples, two
-further runt levels and 40 further VC levels at fast_cold). A step limit of 10 ns was
-run only on the eight decks of the search, all of which ran through.
+further runt levels and 40 further VC levels at fast_cold). A step limit of 10 ns with
+trtol 3 was run only on the eight decks of the search, on the cells before the wire
+loads of design note 9.3, and all eight ran through.
 
 ## 4 Tools
 
