@@ -48,8 +48,8 @@ xdut      vdd pbias vcasp gate hyst en_int limited 0  pulse_limit
 * ------------------------------------------------------------------
 * Load: first stage of the output buffer, NAND of LIMITED and EN_INT
 * ------------------------------------------------------------------
-x_load_p1 nand limited vdd vdd   sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
-x_load_p2 nand en_int vdd vdd    sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+x_load_p1 nand limited vdd vdd   sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+x_load_p2 nand en_int vdd vdd    sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 x_load_n1 nand limited mid 0     sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 x_load_n2 mid en_int 0 0         sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 

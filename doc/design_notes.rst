@@ -1730,3 +1730,9 @@ average, and 8 stopped runs), against 37.7 CPU-minutes for the generator deck at
 rate of its four samples on the same machine (56.6 s each). The eight copies at a 0.5 ns
 step limit took 24.3 to 32.5 s each, so all 40 samples at that limit would take about
 18 CPU-minutes.
+
+The load of the pulse_limit bench had 0.6 um PMOS on LIMITED and EN_INT, where the
+first stage of output_buffer has 0.3 um. The bench now has the sizes of the cell, and
+min_on, min_off and forced_gap moved by under 0.01 ns (signoff sim
+signoff/todramp_pwm.toml pulse_limit, schematic, five corners: 31.08 to 34.12 ns,
+30.67 to 33.35 ns and 30.69 to 33.65 ns).
