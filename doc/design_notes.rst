@@ -1640,8 +1640,10 @@ CPU-minutes.
 The set ran in 2052 s on 8 cores. The clean-clone run of make check at 13fc13a (empty
 HOME, a copy of the shared folder beside it) took 45 min 43 s with SIGNOFF PASS on both
 configurations: 1902 s for the 45 spec items and 774 s for the five faults, which run
-at once and share the cores. CI therefore stays over the 25 minutes asked, and over the
-30 minutes allowed. This is
+at once and share the cores. The clean-clone run of a53d894, with the pulse_limit bench
+load of 9.6 as the only change to a deck, took 41 min 7 s (1758 s and 646 s), so the
+time moves by several minutes from run to run. CI therefore stays over the 25 minutes
+asked, and over the 30 minutes allowed. This is
 the third recorded attempt at the CI time, after the step pacer and the KLU solver of
 8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
 dropped. Each fault reruns a short deck except the supply ripple one:

@@ -390,8 +390,9 @@ finding, its fix and the run that covers it.
      - The ramp amplitude sigma runs on the ramp loop alone, enable_state has a short
        deck of its own for the enable fault, the loss deck finds its moment in a
        shorter first pass, and the missing CR unit is caught by the model's block
-       runs. Not met: the clean-clone run of 13fc13a took 45 min 43 s (spec check
-       1902 s, faults 774 s), over the 25 and 30 minutes asked (design note 9.5).
+       runs. Not met: the clean-clone runs of 13fc13a and a53d894 took 45 min 43 s
+       and 41 min 7 s (spec check 1902 and 1758 s, faults 774 and 646 s), over the 25
+       and 30 minutes asked (design note 9.5).
      - the CI and bench times of the clean-clone run
    * - Z3
      - No circuit fault moved a figure of the model.

@@ -221,8 +221,9 @@ make typ      # whole generator at typical: frequency, duty and supply current
 make check    # measurement tests, then signoff run on every configuration
 ```
 
-make check took 45 min 43 s on 8 cores in the clean-clone run of 13fc13a, over the 25
-minutes that the bench budget aims at (design note 9.5, and signoff/pending).
+make check took 41 min 7 s on 8 cores in the clean-clone run of a53d894 (45 min 43 s
+in that of 13fc13a), over the 25 minutes that the bench budget aims at (design note
+9.5, and signoff/pending).
 
 The other targets are listed below. Each writes its record in runs/, failures included.
 

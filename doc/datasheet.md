@@ -85,9 +85,9 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 4 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 31.08 | 32.57 | 34.12 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 31.08 | 32.58 | 34.12 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 30.67 | 32.1 | 33.35 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 30.69 | 32.12 | 33.65 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 30.69 | 32.12 | 33.64 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 33.61 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 31.08 | 32.54 | 34.07 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
