@@ -1513,8 +1513,9 @@ capacitors that carry no current in the operating point changed which of those 4
 failed it, and noopiter moved the stop of the generator deck at fast_cold with trtol 7
 (at 1.69 us without it, none with it). The kept reproduction is therefore a deck that
 stops with the configuration as it is and trtol 7 alone changed back:
-tests/cases/timestep_stop.sp, the power-up case at fast_cold with VC = 0.75 V, the 10 us
-ramp and VREF settled, stops at 9.516 us (make timestep_stop). With trtol 7 and noopiter,
+tests/cases/timestep_stop.sp includes the power-up bench with its default case (VC =
+0.75 V, the 10 us ramp, VREF settled) and sets trtol 7, and at fast_cold it stops at
+9.516 us (make timestep_stop). With trtol 7 and noopiter,
 5 of 13 power-up decks at fast_cold stopped (VC = 0.75, 1.175 and 1.215 V), before the
 run was ended by hand.
 
@@ -1569,7 +1570,8 @@ off, so a Newton step across a flip could move them by volts. Each of these nets
 carries 5 fF, like the other nets of those cells. On the first cut of the decks this
 alone removed the stops of the four runt decks and the generator deck at trtol 7 and
 5 ns, but not those of the three power-up decks. The one examined (50 us ramp) stopped
-at the PWM comparator as the ramp fell through VC just after SOK had risen.
+at the PWM comparator as the ramp fell through VC, with VDD at 2.76 V, just past the
+rising UVLO threshold.
 
 9.4 Adopted setting
 -------------------
@@ -1626,6 +1628,9 @@ enable (5, new)                                            2.4         1.5
 pulse_limit, delay, iref_startup, iref_loop    4.1         3.9         3.6
 sum (7ccd687 without the model)                336         261         246
 =============================================  ==========  ==========  ==========
+
+The 7ccd687 figure of the last bench row leaves out iref_loop, which was not timed
+there, and the model bench of that run was not timed either.
 
 The step limit with trtol 3 costs nearly as many points as the 0.5 ns limit did while
 the generator switches, because the tighter truncation test shrinks the step at every

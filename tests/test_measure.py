@@ -127,28 +127,20 @@ def test_ramp_loop_bad_records_fail(tmp_path):
 # Start-up
 # ------------------------------------------------------------------
 
-def test_startup_known_answers(tmp_path):
-    check(post.startup(record(tmp_path, "startup_nominal")), case("startup_nominal")["expect"])
-
-
-def test_startup_reset_without_enable_is_caught(tmp_path):
-    figures = post.startup(record(tmp_path, "startup_nominal", reset_follows_enable=False))
-    assert figures["enable_faults"] >= 1
+# startup and the short enable deck judge the same EN low state
+@pytest.mark.parametrize("bench, name, caught", [("startup", "startup_nominal", 1),
+                                                 ("enable", "enable_nominal", 2)])
+def test_enable_state(tmp_path, bench, name, caught):
+    measure = getattr(post, bench)
+    check(measure(record(tmp_path, name)), case(name)["expect"])
+    figures = measure(record(tmp_path, name, reset_follows_enable=False))
+    assert figures["enable_faults"] >= caught
 
 
 def test_startup_without_arming_latch_pulses(tmp_path):
     figures = post.startup(record(tmp_path, "startup_nominal", arming=False))
     assert figures["glitch_pulses"] >= 1
     assert figures["low_vc_pulses"] >= 1
-
-
-def test_enable_known_answer(tmp_path):
-    check(post.enable(record(tmp_path, "enable_nominal")), case("enable_nominal")["expect"])
-
-
-def test_enable_reset_without_enable_is_caught(tmp_path):
-    figures = post.enable(record(tmp_path, "enable_nominal", reset_follows_enable=False))
-    assert figures["enable_faults"] >= 2
 
 
 def test_enable_needs_two_long_low_intervals(tmp_path):

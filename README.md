@@ -278,8 +278,9 @@ In ngspice the kit's models are evaluated, after a rejected Newton solve, at the
 iterate of that solve, so one diverged solve ends the run with a timestep too small
 (design note 9.1). The default trtol of 7 lets the step grow to the limit right up to
 a flip. The power-up deck at fast_cold with VC = 0.75 V and the 10 us supply ramp then
-stops at 9.52 us, about 2 us after SOK rises. That case is kept as
-tests/cases/timestep_stop.sp (make timestep_stop). With the settings above
+stops at 9.52 us, with VDD at 3.43 V on its ramp and so above the rising UVLO
+threshold. That case is kept as tests/cases/timestep_stop.sp, which includes the
+power-up bench and changes trtol alone (make timestep_stop). With the settings above
 the fixed set of runs of design note 9.2 ran through with no stop: 247 runs of the
 generator or its ramp loop (every deck at every corner with its mismatch samples, two
 further runt levels and 40 further VC levels at fast_cold). A step limit of 10 ns with
