@@ -1,13 +1,22 @@
 * iref_startup.sp   reference bias from a supply ramp from 0 V
 
+.param sink=0
 .include $ROOT/spice/bench_fixture.spice
 
 * ------------------------------------------------------------------
 * Supply from 0 V in 10 us, references settled
 * ------------------------------------------------------------------
 v_supply  vdd 0     pwl(0 0  10u {vdd}  13u {vdd})
-x_iref    iref 0    iref_bench
 x_vref    vref 0    vref_bench
+
+* IREF from the bench sink (sink 0), which holds 10 uA with the pin below
+* VSS, or from an NMOS mirror (sink 1), which cannot pull it there
+.param mirror_sink={sink}
+.if (mirror_sink == 0)
+x_iref    iref 0    iref_bench
+.else
+x_iref    iref 0    iref_mirror
+.endif
 
 * ------------------------------------------------------------------
 * Mirror with the other users of PBIAS

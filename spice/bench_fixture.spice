@@ -9,6 +9,15 @@ r_leak    IREF VSS  10meg
 c_pin     IREF VSS  5p
 .ends iref_bench
 
+* IREF sink of a user's reference: NMOS mirror fed from 10 uA, 5 pF.
+* Unlike iref_bench it cannot pull the pin below VSS.
+.subckt iref_mirror IREF VSS
+i_feed    VSS DIODE  dc 10u
+x_diode   DIODE DIODE VSS VSS  sg13_hv_nmos w=8u l=2u ng=1 m=1
+x_out     IREF DIODE VSS VSS   sg13_hv_nmos w=8u l=2u ng=1 m=1
+c_pin     IREF VSS  5p
+.ends iref_mirror
+
 * VREF bench reference: 1.2 V through 200 ohm, 2 pF at the pin
 .subckt vref_bench VREF VSS
 v_ref     SOURCE VSS  dc 1.2

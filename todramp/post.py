@@ -27,6 +27,7 @@ IDD = "i(v_supply)"
 SOK = "v(sok)"
 MARK = "v(mark)"
 SINK = "v(sink)"
+PBIAS = "v(xdut.pbias)"
 
 MEASURED_PERIODS = 3
 SETTLE = 50e-9
@@ -38,6 +39,7 @@ GLITCH = 100e-9
 LOW_CONTROL = 0.25
 SETTLED = 0.01
 SETTLED_SPAN = 1e-6
+BIAS_SETTLED = 0.02
 SUPPLY_FLOOR = 0.2
 UVLO_LIMIT = 2.6
 LONG_PULSE = 1.2
@@ -198,6 +200,20 @@ def enable(path):
     return {"enable_faults": faults}
 
 
+def first_full_ramp(table, level, up, down):
+    """Peak time of the first ramp that starts from the valley after EN rises at up."""
+    time = table["scale"]
+    hyst = crossings(time, table[HYST], level, "rise")
+    hyst = hyst[(hyst > up) & (hyst < down)]
+    falls = crossings(time, table[HYST], level, "fall")
+    if len(hyst) < 2:
+        raise MeasurementError(f"fewer than two ramps in the {(down - up) * 1e6:.2f} us after enable")
+    after = falls[falls > hyst[1]]
+    stop = after[0] if len(after) else down
+    span = (time >= hyst[1]) & (time <= stop)
+    return time[span][np.argmax(table[RAMP][span])]
+
+
 def startup(path):
     table = load_table(path, [RAMP, HYST, PWM, EN, VC, VDD, "v(xdut.cmp)"])
     time, level = table["scale"], half_supply(table)
@@ -226,15 +242,7 @@ def startup(path):
         raise MeasurementError("no normal enable in the record")
 
     up, down = main
-    hyst = crossings(time, table[HYST], level, "rise")
-    hyst = hyst[(hyst > up) & (hyst < down)]
-    falls = crossings(time, table[HYST], level, "fall")
-    if len(hyst) < 2:
-        raise MeasurementError("fewer than two ramps after enable")
-    after = falls[falls > hyst[1]]
-    stop = after[0] if len(after) else down
-    span = (time >= hyst[1]) & (time <= stop)
-    peak_time = time[span][np.argmax(table[RAMP][span])]
+    peak_time = first_full_ramp(table, level, up, down)
 
     pulse_rise = crossings(time, table[PWM], level, "rise")
     pulse_fall = crossings(time, table[PWM], level, "fall")
@@ -298,8 +306,7 @@ def powerup(path):
     if final <= UVLO_LIMIT:
         raise MeasurementError(f"VDD ends at {final:.3f} V, below {UVLO_LIMIT} V")
 
-    away = np.nonzero(np.abs(supply - final) > SETTLED * final)[0]
-    settled = time[away[-1] + 1] if len(away) else time[0]
+    settled = settled_after(time, supply, final, SETTLED)
     if settled + SETTLED_SPAN > time[-1]:
         raise MeasurementError("VDD settles less than 1 us before the record ends")
 
@@ -324,6 +331,32 @@ def powerup(path):
             "settled_on_ns": on_time * 1e9,
             "highest_pwm_v": float(np.max(pwm[below])) if np.any(below) else 0.0,
             "sok_rise_v": supply_at(time, supply, [sok_rise])[0]}
+
+
+def settled_after(time, value, final, tolerance):
+    """First time from which value stays within tolerance (a fraction) of final."""
+    away = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    return float(time[away[-1] + 1]) if len(away) else float(time[0])
+
+
+def powerup_enable(path):
+    table = load_table(path, [RAMP, HYST, PWM, EN, VDD, SOK, PBIAS])
+    time, supply = table["scale"], table[VDD]
+    final = float(supply[-1])
+    level = 0.5 * final
+    settled = settled_after(time, supply, final, SETTLED)
+
+    up = first_crossing(time, table[EN], level, "rise", time[0], "EN rising")
+    if up <= settled:
+        raise MeasurementError("EN rises before VDD has settled")
+    sok_rise = first_crossing(time, table[SOK], level, "rise", time[0], "SOK rising")
+    peak_time = first_full_ramp(table, level, up, time[-1])
+
+    # bias from the drop across the reference diode, settled at the record end
+    drop = supply - table[PBIAS]
+    return {"first_ramp_us": (peak_time - up) * 1e6,
+            "sok_after_vdd_us": (sok_rise - settled) * 1e6,
+            "bias_after_vdd_us": (settled_after(time, drop, float(drop[-1]), BIAS_SETTLED) - settled) * 1e6}
 
 
 def brownout(path):
@@ -432,8 +465,8 @@ def delay(path):
 
 
 BENCHES = {"generator": generator, "transfer": transfer, "ramp": ramp, "ramp_loop": ramp_loop,
-           "startup": startup, "enable": enable, "powerup": powerup, "brownout": brownout,
-           "ref_loss": ref_loss, "iref_fade": iref_fade,
+           "startup": startup, "enable": enable, "powerup": powerup, "powerup_enable": powerup_enable,
+           "brownout": brownout, "ref_loss": ref_loss, "iref_fade": iref_fade,
            "offset": offset, "delay": delay}
 
 
