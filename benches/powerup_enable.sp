@@ -1,6 +1,6 @@
 * powerup_enable.sp   enable after power-up, IREF from an NMOS-mirror sink
 
-.param vc=0.75 record_us=3
+.param vc=0.75 record_us=2.5
 .param ramp_end=1u
 .param enable={ramp_end + 1u}
 .param record_end={enable+record_us*1u}

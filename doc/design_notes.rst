@@ -1743,3 +1743,46 @@ first stage of output_buffer has 0.3 um. The bench now has the sizes of the cell
 min_on, min_off and forced_gap moved by under 0.01 ns (signoff sim
 signoff/todramp_pwm.toml pulse_limit, schematic, five corners: 31.08 to 34.12 ns,
 30.67 to 33.35 ns and 30.69 to 33.65 ns).
+
+10 Reference input start-up
+===========================
+
+10.1 Slow start from a sink that cannot pull the pin below VSS
+--------------------------------------------------------------
+
+The powerup_enable bench ramps VDD from 0 V to the corner's supply in 1 us, raises EN
+1 us after VDD has settled and draws IREF through an NMOS mirror (8/2 um, fed from
+10 uA, 5 pF on the pin), which cannot pull the pin below VSS. With the cells of f201091
+the first full ramp came 4.11 us (tt), 5.47 us (slow_cold), 7.59 us (slow_hot), 3.28 us
+(fast_hot) and 2.12 us (fast_cold) after EN rose, against the 2 us of the first_ramp
+row, and SOK rose 2.47 to 7.64 us after VDD had settled (signoff sim
+signoff/todramp_pwm.toml powerup_enable --at record_us=10, schematic cells with the drawn
+core extracted). The iref_startup bench with the same sink found no settled ramp copy
+within 13 us at tt, slow_cold and slow_hot, and at the fast corners only after the
+supply ramp had ended.
+
+The common-gate input MIN carries no current until VCG is a threshold above the pin.
+VCG holds the 2.4 pF of CVCG, and MST (0.5/100 um) charged it through the diode MSD
+with a fraction of a microamp, so PBIAS, every copy and the IREF check of supply_ok
+waited for that charge. The bench sink is an ideal source, which holds 10 uA with the
+pin below VSS and so forward-biases the source of MIN at once. Every bench that ramps
+the supply used that sink, and the startup bench starts from an operating point at the
+running bias, so no row saw the slow start.
+
+MSD is replaced by MSF, a 2/1 um NMOS follower with its drain on VDD and its gate on
+the node that MST pulls up. MST now charges a gate only, and VCG is charged from VDD.
+Once the bias runs, MSK holds that node at VSS and MSF is off with its gate about
+1.6 V below its source. MST carries the same current as before, so the supply current
+is unchanged. With the follower the first full ramp came 0.90 to 1.10 us after EN at
+the five corners, and SOK rose at most 0.30 us after VDD had settled (signoff sim
+signoff/todramp_pwm.toml powerup_enable, one run a corner). The iref_startup figure
+with the mirror sink is 2.29 V (fast_cold), 2.31 V (tt) and 2.43 V (slow_hot), and
+with the bench sink it is the same as before the change.
+
+At slow_hot the input starts only as VDD reaches its final value, because MST charges
+its node slowly, and VDD - PBIAS comes within 2 % of its final value 1.12 us after VDD
+has settled (0.45 us at fast_cold). A fade of the bench sink from 10 uA to zero over
+20 us at fast_cold (ramp_mirror with supply_ok and pulse_limit, a deck that is not kept)
+showed that MST overcomes MSK only below about 25 % of the nominal current, after SOK
+has fallen at 55 %. VCG then rises slowly to 2.13 V and the ramp copy keeps 0.26 uA,
+most of it through the 10 Mohm of the pin, so SOK stays low.

@@ -448,3 +448,9 @@ finding, its fix and the run that covers it.
      - serious
      - As Z3.
      - row model_frequency under the fault ramp_cap_unit_missing
+   * - Z6
+     - With an NMOS-mirror IREF sink the first full ramp after a 1 us power-up came
+       2.1 to 7.6 us after enable.
+     - serious
+     - An NMOS follower charges VCG from VDD while the bias is off.
+     - row first_ramp_after_powerup

@@ -250,10 +250,52 @@ def test_iref_fade_without_a_fade_fails(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Enable after power-up
+# ------------------------------------------------------------------
+
+def powerup_enable_record(tmp_path, enable=None, duration=None, sok_rise=None):
+    settings = case("powerup_enable_nominal")["input"]
+    time, columns = synthetic.generator(duration or settings["duration"],
+                                        [tuple(pair) for pair in (enable or settings["enable"])],
+                                        [tuple(pair) for pair in settings["control"]])
+    vdd = columns["v(vdd)"][0]
+    supply = vdd * np.minimum(time / settings["ramp"], 1.0)
+    drop, begin, tau = settings["bias"]
+    bias = np.where(time > begin, drop * (1.0 - np.exp(-(time - begin) / tau)), 0.0)
+    rise = settings["sok_rise"] if sok_rise is None else sok_rise
+    columns.update({"v(vdd)": supply, "v(sok)": supply * (time >= rise), "v(xdut.pbias)": supply - bias})
+    return write(tmp_path, "powerup_enable", time, columns)
+
+
+def test_powerup_enable_known_answers(tmp_path):
+    figures = post.powerup_enable(powerup_enable_record(tmp_path))
+    for name, value in case("powerup_enable_nominal")["expect"].items():
+        assert figures[name] == pytest.approx(value, abs=2e-3), name
+
+
+def test_powerup_enable_sok_before_vdd_settles(tmp_path):
+    figures = post.powerup_enable(powerup_enable_record(tmp_path, sok_rise=0.5e-6))
+    assert figures["sok_after_vdd_us"] == pytest.approx(-0.49, abs=2e-3)
+
+
+@pytest.mark.parametrize("enable, duration", [([[0.0, 0], [0.5e-6, 1]], None),
+                                              ([[0.0, 0], [2.0e-6, 1]], 2.8e-6)])
+def test_powerup_enable_early_enable_or_short_record_fails(tmp_path, enable, duration):
+    with pytest.raises(MeasurementError):
+        post.powerup_enable(powerup_enable_record(tmp_path, enable=enable, duration=duration))
+
+
+def test_powerup_enable_without_sok_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.powerup_enable(powerup_enable_record(tmp_path, sok_rise=1.0))
+
+
+# ------------------------------------------------------------------
 # Records that cannot be read
 # ------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", [post.powerup, post.brownout, post.ref_loss, post.iref_fade])
+@pytest.mark.parametrize("bench", [post.powerup, post.powerup_enable, post.brownout, post.ref_loss,
+                                   post.iref_fade])
 @pytest.mark.parametrize("name", ["garbled_columns.txt", "garbled_value.txt", "missing_column.txt"])
 def test_bad_record_fails(bench, name):
     with pytest.raises(MeasurementError):

@@ -389,15 +389,17 @@ def post_figures(folders, bench, where):
     return folder, figures
 
 
-def worst_by_corner(values, rows, name):
-    """Worst value of a row at each corner over its conditions, by the side its limit binds."""
+def worst_by_corner(values, rows, name, at=None):
+    """Worst value of a row at each corner over its conditions, by the side its limit binds.
+
+    With at (such as "sink=1") only the runs of that condition count."""
     if name not in rows:
         raise DatasheetError(f"no row {name} in the configurations")
     spec = rows[name][0]
     pick = max if "max" in spec else min
     found = {}
     for entry in values:
-        if entry["row"] == name and not entry["statistic"]:
+        if entry["row"] == name and not entry["statistic"] and (at is None or entry.get("at") == at):
             found.setdefault(entry["corner"], []).append(entry)
     return {corner: (pick(e["value"] for e in entries), entries[0]["folder"])
             for corner, entries in found.items()}
@@ -406,8 +408,11 @@ def worst_by_corner(values, rows, name):
 def row_columns(values, rows, corners, commands, names, formats, pending=()):
     """One line per corner with the worst value of each named row and the runs used.
 
+    A name may be a (row, condition) pair, which takes the runs of that condition alone.
     A row named in pending may lack figures, and is then printed as not measured."""
-    columns = [worst_by_corner(values, rows, name) for name in names]
+    columns = [worst_by_corner(values, rows, *((name,) if isinstance(name, str) else name))
+               for name in names]
+    names = [name if isinstance(name, str) else name[0] for name in names]
     lines = []
     for corner in corners:
         for name, column in zip(names, columns):
@@ -756,8 +761,9 @@ def build(root, folders):
         out += ["No duty jitter run has been made (runs/jitter.md is absent).", ""]
 
     # stability and start-up
-    loop_lines = row_columns(values, rows, corners, commands, ["iref_loop_gain", "iref_startup"],
-                             [".3f", ".2f"])
+    loop_lines = row_columns(values, rows, corners, commands,
+                             ["iref_loop_gain", ("iref_startup", "sink=0"), ("iref_startup", "sink=1"),
+                              "first_ramp_after_powerup"], [".3f", ".2f", ".2f", ".2f"])
     out += ["## 11 Stability and start-up", "",
             "The design contains no feedback amplifier. The IREF input closes one positive loop: the "
             "gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the "
@@ -765,11 +771,18 @@ def build(root, folders):
             "is held under 1 at every frequency, so the loop cannot oscillate or latch. The loop gain "
             "below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held "
             "idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in "
-            "place. VCG is started by a weak pull that the running bias switches off. The start-up "
-            "figure is the VDD from which the ramp copy stays within 2 % of its settled current, with "
-            "VDD ramped from 0 V in 10 us. The oscillator's start-up is shown by the first_ramp row in "
-            "section 3.", "",
-            table(["Corner", "Input loop gain, peak", "Bias settled from VDD (V)", "Run"], loop_lines), ""]
+            "place.", "",
+            "While the bias is off, a weak pull raises the gate of an NMOS follower that charges VCG "
+            "from VDD, so the input starts with a sink that cannot pull the pin below VSS. The running "
+            "bias holds that gate at VSS, and the follower is then off. The bias settling figures give "
+            "the VDD from which the ramp copy stays within 2 % of its settled current, with VDD ramped "
+            "from 0 V in 10 us and IREF drawn either by the bench sink (an ideal 10 uA source) or by an "
+            "NMOS mirror fed from 10 uA. The last column is the first full ramp of the whole generator "
+            "with VDD ramped from 0 V in 1 us, EN rising 1 us after VDD has settled and the NMOS-mirror "
+            "sink, timed as the first_ramp row of section 3 (limit 2 us).", "",
+            table(["Corner", "Input loop gain, peak", "Bias settled from VDD, bench sink (V)",
+                   "Bias settled from VDD, NMOS-mirror sink (V)", "First full ramp after power-up (us)",
+                   "Run"], loop_lines), ""]
 
     out += ["## 12 Not simulated", "",
             "The following were not simulated or not built:", "",

@@ -188,22 +188,23 @@ C {lab_pin.sym} 600 -850 0 0 {name=l240 lab=start}
 C {lab_pin.sym} 600 -910 0 0 {name=l241 lab=VDD}
 C {lab_pin.sym} 560 -880 0 0 {name=l242 lab=VSS}
 C {lab_pin.sym} 600 -880 0 0 {name=l243 lab=VDD}
-T {start-up pull, a few hundred nA} 610 -820 0 0 0.2 0.2 {}
+T {start-up pull, a few hundred nA into a gate} 610 -820 0 0 0.2 0.2 {}
 T {needs neither IREF nor VREF} 610 -800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 -640 0 0 {name=MSD l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 600 -670 0 0 {name=l244 lab=start}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -640 0 0 {name=MSF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 -670 0 0 {name=l244 lab=VDD}
 C {lab_pin.sym} 600 -610 0 0 {name=l245 lab=VCG}
 C {lab_pin.sym} 560 -640 0 0 {name=l246 lab=start}
 C {lab_pin.sym} 600 -640 0 0 {name=l247 lab=VSS}
-T {diode into VCG, off once start is pulled low} 610 -580 0 0 0.2 0.2 {}
+T {follower, charges VCG from VDD while start is high} 610 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -520 0 0 {name=MSK l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -550 0 0 {name=l248 lab=start}
 C {lab_pin.sym} 600 -490 0 0 {name=l249 lab=VSS}
 C {lab_pin.sym} 560 -520 0 0 {name=l252 lab=nbias}
 C {lab_pin.sym} 600 -520 0 0 {name=l253 lab=VSS}
-T {takes the start-up pull to VSS once the bias runs} 610 -460 0 0 0.2 0.2 {}
-T {The pull's current rises with VDD, so it is kept off VCG while the} 610 -440 0 0 0.2 0.2 {}
-T {bias runs; nbias falls and releases it whenever the bias stops.} 610 -420 0 0 0.2 0.2 {}
+T {holds start at VSS once the bias runs} 610 -460 0 0 0.2 0.2 {}
+T {A sink cannot pull the pin below VSS, so MIN conducts only once VCG} 610 -440 0 0 0.2 0.2 {}
+T {is a threshold above it. MSF takes VCG there from VDD, and nbias} 610 -420 0 0 0.2 0.2 {}
+T {turns it off as soon as the bias runs.} 610 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -760 0 0 {name=CVCG model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -790 0 0 {name=l250 lab=VCG}
 C {lab_pin.sym} 760 -730 0 0 {name=l251 lab=VSS}

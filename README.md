@@ -13,7 +13,9 @@ a cap_cmim capacitor or an rppd resistor, and nothing is trimmed.
 
 The IREF pin is the source of an NMOS common-gate input whose gate sits two NMOS diode
 drops above VSS, so the pin stays near 0.6 to 0.8 V whatever VDD and VREF do and its
-capacitance sees no supply slew. The input passes the pin current into a cascoded PMOS
+capacitance sees no supply slew. While the bias is off, an NMOS follower charges that
+gate from VDD, so the input starts with a sink that cannot pull the pin below VSS, and
+the running bias turns the follower off. The input passes the pin current into a cascoded PMOS
 diode whose gate line PBIAS carries only static copies. A cascoded PMOS mirror copies
 the 10 uA reference into the ramp capacitor CR. A hysteretic comparator compares the
 ramp with one tap of an rppd string fed from the 1.2 V reference, and its output
@@ -61,7 +63,7 @@ The ports of todramp_pwm are listed below.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V |
+| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V. |
 | VREF | input | 1.2 V, loaded by about 10 uA |
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
