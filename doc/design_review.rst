@@ -454,3 +454,9 @@ finding, its fix and the run that covers it.
      - serious
      - An NMOS follower charges VCG from VDD while the bias is off.
      - row first_ramp_after_powerup
+   * - Z7
+     - Documents claimed 20 ns pulses through a disable, set no IREF pin capacitance,
+       and omitted that EN waits for SOK.
+     - minor
+     - The claims are narrowed, 5 pF is allowed and the SOK delay is given.
+     - datasheet sections 2, 7, 8 and 11

@@ -683,6 +683,12 @@ def build(root, folders):
     system_lines = row_columns(values, rows, corners, commands,
                                ["powerup_pulses", "brownout_pulses", "brownout_recovery_pulse",
                                 "ref_loss_high", "ref_loss_late_high"], ["g", "g", ".0f", ".0f", ".0f"])
+    sok_lines = []
+    for corner in corners:
+        folder, figures = post_figures(folders, "powerup_enable", corner)
+        if "sok_after_vdd_us" not in figures:
+            raise DatasheetError(f"{folder}: no sok_after_vdd_us in the powerup_enable run at {corner}")
+        sok_lines.append([corner, f"{figures['sok_after_vdd_us']:.2f}", commands[folder]])
     out += ["## 7 Enable and supervision", "",
             "PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising "
             "undervoltage threshold with VREF above its presence level and the IREF copy above its own, "
@@ -691,6 +697,11 @@ def build(root, folders):
             "so the first pulse after enable, power-up or recovery starts on the first falling ramp. "
             "A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses "
             "and low_vc_pulses). EN can therefore be tied to VDD.", "",
+            "EN takes effect only once SOK is high, so an EN that rises earlier waits for SOK. The times "
+            "below run from VDD settling within 1 % of its final value to SOK rising, with VDD ramped "
+            "from 0 V in 1 us and IREF drawn by an NMOS mirror fed from 10 uA (the powerup_enable bench "
+            "of section 11). A negative time means that SOK rose before VDD had settled.", "",
+            table(["Corner", "SOK high after VDD settles (us)", "Run"], sok_lines), "",
             "The thresholds of the supply_ok cell alone are listed below. The undervoltage thresholds "
             "come from a slow supply sweep with VREF settled, the VREF and IREF levels are those at "
             "which SOK falls as each reference is lowered slowly.", "",
@@ -717,6 +728,8 @@ def build(root, folders):
     out += ["## 8 Minimum pulse and maximum duty", "",
             "Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because "
             "pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. "
+            "This holds while EN and SOK stay high. A fall of EN or SOK ends PWM at once, so a pulse "
+            "under way can be cut shorter than 20 ns. "
             "No pulse or gap is ever removed, so a VC above the peak gives the maximum duty rather than "
             "PWM held high. The timers run from IREF copies into cmim capacitors. The stretched pulse, "
             "gap and forced gap of the cell alone and the shortest PWM pulse and gap of the whole "
@@ -768,7 +781,9 @@ def build(root, folders):
             "The design contains no feedback amplifier. The IREF input closes one positive loop: the "
             "gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the "
             "pin capacitance through the common-gate device, which raises the PBIAS current. Its gain "
-            "is held under 1 at every frequency, so the loop cannot oscillate or latch. The loop gain "
+            "is held under 1 at every frequency with at most 5 pF on the IREF pin, so the loop cannot "
+            "oscillate or latch. The gain grows with the pin capacitance, and well above that value the "
+            "bias oscillates. The loop gain "
             "below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held "
             "idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in "
             "place.", "",

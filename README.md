@@ -37,10 +37,11 @@ The control logic runs from the internal enable EN_INT = EN and SOK, so a supply
 a lost reference or a power-up with EN tied to VDD all act like EN held low. A
 pulse stage, pulse_limit, between the control logic and the output buffer stretches
 every PWM pulse and every gap to at least 20 ns from their own edges and forces a gap
-at each ramp peak, so no runt reaches the gate driver and the duty stays below 97 %.
-Its timer currents are steered between their timing capacitors and a dump and never
-stop, so no switched drain moves on the PBIAS line. EN_INT acts again at the buffer
-input, after that stage.
+at each ramp peak, so the duty stays below 97 % and no runt reaches the gate driver
+while EN and SOK stay high. Its timer currents are steered between their timing
+capacitors and a dump and never stop, so no switched drain moves on the PBIAS line.
+EN_INT acts again at the buffer input, after that stage. A fall of EN or SOK therefore
+ends PWM at once, and a pulse under way can be cut shorter than 20 ns.
 
 ```
   IREF --> ramp_mirror (common-gate input, PBIAS, VCASP)
@@ -63,7 +64,7 @@ The ports of todramp_pwm are listed below.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V. |
+| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V. The source and its wiring may add at most 5 pF at the pin |
 | VREF | input | 1.2 V, loaded by about 10 uA |
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
