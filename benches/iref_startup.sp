@@ -10,7 +10,9 @@ v_supply  vdd 0     pwl(0 0  10u {vdd}  13u {vdd})
 x_vref    vref 0    vref_bench
 
 * IREF from the bench sink (sink 0), which holds 10 uA with the pin below
-* VSS, or from an NMOS mirror (sink 1), which cannot pull it there
+* VSS, or from an NMOS mirror (sink 1), which cannot pull it there. The
+* condition tests a copy of sink, because signoff looks for {sink} in the
+* circuit lines and .if takes no braces.
 .param mirror_sink={sink}
 .if (mirror_sink == 0)
 x_iref    iref 0    iref_bench

@@ -1603,31 +1603,35 @@ to 34.1 ns, and the supply ripple duty change 0.360 % against 0.362 %.
 --------------
 
 The CPU-minutes of each bench are listed below: in the clean-clone run of 7ccd687, in
-the run of the fixed set, and in the clean-clone run of make check at 13fc13a (sum of
-the times of the run folders of each bench, one ngspice thread a run, 8 cores busy, so
-each figure is somewhat above the CPU time of a run alone).
+the run of the fixed set, and in the clean-clone runs of make check at 13fc13a and
+f60b398 (sum of the times of the run folders of each bench, one ngspice thread a run,
+8 cores busy, so each figure is somewhat above the CPU time of a run alone). The run of
+f60b398 was made on a machine where the benches that did not change took 2.2 to 2.7
+times as long as at 13fc13a. There iref_startup, which runs both IREF sinks since
+10.1, took 1.9 CPU-minutes for its ten runs, and iref_loop 0.7.
 
-=============================================  ==========  ==========  ==========
-Bench                                          7ccd687     Fixed set   13fc13a
-=============================================  ==========  ==========  ==========
-powerup (40 runs)                              97.8        66.5        73.3
-transfer (5)                                   37.0        33.5        25.7
-runt (40)                                      40.4        27.0        27.7
-model and model_blocks (5 each)                not timed   30.4        22.1
-ramp (40 samples, ramp loop since 9.6)         48.0        18.8        14.6
-ref_loss (20)                                  37.2        16.2        18.1
-supply_ok (45)                                 16.0        13.7        14.5
-supply_ripple (10)                             13.7        13.1        13.5
-brownout (5)                                   13.1        10.0        11.9
-startup (5)                                    7.5         7.5         4.5
-generator (5)                                  5.5         5.5         4.3
-iref_fade (5)                                  8.3         5.4         5.0
-offset (120)                                   4.1         4.5         2.8
-iref_pin (10)                                  3.7         2.7         3.0
-enable (5, new)                                            2.4         1.5
-pulse_limit, delay, iref_startup, iref_loop    4.1         3.9         3.6
-sum (7ccd687 without the model)                336         261         246
-=============================================  ==========  ==========  ==========
+=============================================  ==========  ==========  ==========  ==========
+Bench                                          7ccd687     Fixed set   13fc13a     f60b398
+=============================================  ==========  ==========  ==========  ==========
+powerup (40 runs)                              97.8        66.5        73.3        169.3
+transfer (5)                                   37.0        33.5        25.7        70.5
+runt (40)                                      40.4        27.0        27.7        60.5
+model and model_blocks (5 each)                not timed   30.4        22.1        53.3
+ramp (40 samples, ramp loop since 9.6)         48.0        18.8        14.6        38.7
+ref_loss (20)                                  37.2        16.2        18.1        44.3
+supply_ok (45)                                 16.0        13.7        14.5        28.3
+supply_ripple (10)                             13.7        13.1        13.5        31.8
+brownout (5)                                   13.1        10.0        11.9        25.5
+startup (5)                                    7.5         7.5         4.5         11.3
+generator (5)                                  5.5         5.5         4.3         12.5
+iref_fade (5)                                  8.3         5.4         5.0         11.9
+offset (120)                                   4.1         4.5         2.8         5.9
+iref_pin (10)                                  3.7         2.7         3.0         7.1
+enable (5, new)                                            2.4         1.5         3.3
+powerup_enable (5, new)                                                            7.8
+pulse_limit, delay, iref_startup, iref_loop    4.1         3.9         3.6         9.3
+sum (7ccd687 without the model)                336         261         246         591
+=============================================  ==========  ==========  ==========  ==========
 
 The 7ccd687 figure of the last bench row leaves out iref_loop, which was not timed
 there, and the model bench of that run was not timed either.
@@ -1647,8 +1651,10 @@ HOME, a copy of the shared folder beside it) took 45 min 43 s with SIGNOFF PASS 
 configurations: 1902 s for the 45 spec items and 774 s for the five faults, which run
 at once and share the cores. The clean-clone run of a53d894, with the pulse_limit bench
 load of 9.6 as the only change to a deck, took 41 min 7 s (1758 s and 646 s), so the
-time moves by several minutes from run to run. CI therefore stays over the 25 minutes
-asked, and over the 30 minutes allowed. This is
+time moves by several minutes from run to run. The clean-clone run of f60b398, on the
+slower machine of the last column, took 1 h 52 min 44 s for the whole of .ci/run, with
+4559 s for the 46 spec items and 1657 s for the faults. CI therefore stays over the 25
+minutes asked, and over the 30 minutes allowed. This is
 the third recorded attempt at the CI time, after the step pacer and the KLU solver of
 8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
 dropped. Each fault reruns a short deck except the supply ripple one:
@@ -1777,7 +1783,9 @@ is unchanged. With the follower the first full ramp came 0.90 to 1.10 us after E
 the five corners, and SOK rose at most 0.30 us after VDD had settled (signoff sim
 signoff/todramp_pwm.toml powerup_enable, one run a corner). The iref_startup figure
 with the mirror sink is 2.29 V (fast_cold), 2.31 V (tt) and 2.43 V (slow_hot), and
-with the bench sink it is the same as before the change.
+with the bench sink it is the same as before the change. The clean-clone run of make
+check at f60b398 gave the same first-ramp and start-up figures, and every row held at
+every corner (46 spec items, SIGNOFF PASS on both configurations).
 
 At slow_hot the input starts only as VDD reaches its final value, because MST charges
 its node slowly, and VDD - PBIAS comes within 2 % of its final value 1.12 us after VDD

@@ -69,6 +69,11 @@ def test_sigma_rows_give_the_sigma(tmp_path):
     assert offset[3:7] == ["-", "1.233", "-", "at most 2"]
 
 
+def test_condition_text_gives_volts_to_voltages_only():
+    assert datasheet.condition_text("ramp_us=10 vc=0.2 vref_rise=1") == "ramp_us = 10, vc = 0.2 V, vref_rise = 1"
+    assert datasheet.condition_text("sink=0") == "sink = 0"
+
+
 def test_limit_text():
     assert datasheet.limit_text({"min": 1.7, "max": 2.3}) == "1.7 to 2.3"
     assert datasheet.limit_text({"max": 0.5, "stretch": True}) == "at most 0.5 (stretch)"

@@ -38,6 +38,9 @@ PLOTS = [("waveform_typ.png", "Ramp, HYST and PWM"),
          ("delay_vcm.png", "PWM comparator delay"),
          ("offset_histogram.png", "PWM comparator offset")]
 
+# bench parameters that are voltages; the others are counts or switches
+CONDITION_UNITS = {"vc": " V", "vcm": " V", "vref": " V"}
+
 # layout factor over the summed device area: MOS and rppd from the drawn comparator's
 # bounding box over its devices, cap_cmim for the spacing of a plain MIM array
 FACTORS = {"mos": 10.0, "rppd": 3.0, "cap_cmim": 1.2}
@@ -235,6 +238,15 @@ def limit_text(spec):
     return text + (" (stretch)" if spec.get("stretch") else "")
 
 
+def condition_text(at):
+    """Bench parameters of a run as words, such as "vc = 0.2 V, vref_rise = 1"."""
+    parts = []
+    for pair in at.split():
+        name, _, value = pair.partition("=")
+        parts.append(f"{name} = {value}{CONDITION_UNITS.get(name, '')}")
+    return ", ".join(parts)
+
+
 def characteristics(values, rows, corners, commands):
     """Table lines, row by row and condition by condition, and the rows with no figure."""
     known = set(corners)
@@ -271,7 +283,7 @@ def characteristics(values, rows, corners, commands):
                 if bench in SINGLE_RUN and low == high:
                     condition, typical = SINGLE_RUN[bench], low
             if at:
-                condition = f"{at.replace('=', ' = ')} V, {condition}"
+                condition = f"{condition_text(at)}, {condition}"
             lines.append([name, spec.get("about", ""), condition, number(low), number(typical),
                           number(high), limit_text(spec), first["unit"] or spec.get("unit", ""),
                           netlist_mark(spec, config, first["folder"]), commands[first["folder"]]])

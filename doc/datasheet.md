@@ -31,7 +31,7 @@ The pins of todramp_pwm are listed below.
 | Port | Direction | Level |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V |
+| IREF | current input | 10 uA drawn out of the pin, pin held at 0.56 to 0.79 V by the IP, so the external sink must keep its current down to 0.5 V. The source and its wiring may add at most 5 pF at the pin |
 | VREF | input | 1.2 V, loaded by about 10 uA |
 | VC | input | about 0.35 to 1.12 V for 10 to 90 % duty at typical, a MOS gate |
 | EN | input | CMOS at VDD, active high |
@@ -45,17 +45,17 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | Row | Parameter | Condition | Min | Typ | Max | Limit | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | frequency | switching frequency at VC = 0.75 V, extracted core, transistors | every corner | 1.775 | 1.965 | 2.198 | 1.7 to 2.3 | MHz | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1435 | 0.2851 | 0.3039 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity | largest duty deviation from the best-fit line over the levels whose duty lies within 10 to 90 %, extracted core, transistors | every corner | 0.1431 | 0.2851 | 0.3038 | at most 1 | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset | PWM comparator input offset, 40 fixed-seed mismatch runs at typical, extracted, transistors | sigma of 40 samples at tt | - | 1.215 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002866 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 11.14 | 11.93 | 13.07 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
+| ramp_amplitude | ramp amplitude spread, mismatch at typical, extracted string, transistors | sigma/mean of 40 samples at tt | - | 0.002865 | - | at most 0.01 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 0.39 V, every corner | 10.92 | 11.93 | 13.07 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | pwm_delay | PWM comparator delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates, extracted, transistors | vcm = 1.11 V, every corner | 10.9 | 11.98 | 13.75 | at most 20 | ns | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | first_ramp | EN rising to the end of the first ramp that starts from the valley, supply settled, transistors | every corner | 0.8908 | 0.993 | 1.093 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_current | average supply current, output loaded, transistors | tt | 0.1897 | 0.1897 | 0.1897 | at most 0.26 | mA | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1435 | 0.2851 | 0.3039 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| duty_linearity_stretch | stretch goal for the duty deviation at the worst corner | every corner | 0.1431 | 0.2851 | 0.3038 | at most 0.5 (stretch) | % of period | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | function_typ | duty at VC = 0.75 V, whole generator as transistors, typical | tt | 52.2 | 52.2 | 52.2 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | function | duty at VC = 0.75 V, whole generator as transistors, every corner | every corner | 51.84 | 52.2 | 52.41 | 45 to 55 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3426 | 0.4217 | 0.4323 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
+| model_duty | real-number model against the transistors on duty, parameters from block runs at the same corner | every corner | 0.3431 | 0.4219 | 0.4347 | at most 1 | % of period | model, parameters from block runs with the extracted core | signoff run signoff/todramp_pwm.toml |
 | logic_bench | self-checking bench around the model of the control logic | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | logic_reset | reset test in Icarus, counting outputs that are unknown after reset | Icarus, no analog corner | 0 | 0 | 0 | at most 0 |  | RTL | signoff run signoff/todramp_pwm.toml |
 | flow_violations | routing and DRC violations of the control logic through the kit's stock OpenROAD flow | the kit's slow and fast Liberty, no analog corner | 0 | 0 | 0 | at most 0 |  | flow | signoff run signoff/todramp_pwm.toml |
@@ -63,31 +63,32 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | enable_state | RAMP, HYST, CMP and PWM low while EN is low, before the first enable and after a disable | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | low_vc_pulses | no PWM pulse when enabled with VC = 0.20 V, below the valley | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | glitch_pulses | no PWM pulse from a 10 ns EN glitch | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.3739 | 0.4796 | 0.6797 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| select_before_reset | SELL rises no later than RESET at every ramp peak | every corner | 0.374 | 0.4796 | 0.6797 | at least 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_low | PWM comparator input offset at VC = 0.39 V, the pair's least headroom, 40 fixed-seed mismatch runs at typical | vcm = 0.39 V, sigma of 40 samples at tt | - | 1.219 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
 | pwm_offset_high | PWM comparator input offset at VC = 1.11 V, 40 fixed-seed mismatch runs at typical | vcm = 1.11 V, sigma of 40 samples at tt | - | 1.211 | - | at most 2 | mV | extracted core (pwm_comparator) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.2 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.2 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.2 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 0 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50 vc = 0.75 vref_rise = 1 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10, vc = 0.2 V, vref_rise = 0, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10, vc = 0.2 V, vref_rise = 1, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10, vc = 0.75 V, vref_rise = 0, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 10, vc = 0.75 V, vref_rise = 1, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50, vc = 0.2 V, vref_rise = 0, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50, vc = 0.2 V, vref_rise = 1, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50, vc = 0.75 V, vref_rise = 0, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| powerup_pulses | PWM pulses that start while VDD is under 2.6 V or last longer than 1.2 settled on-times, VDD from 0 V in 10 and 50 us with EN tied to VDD, VREF settled or rising with VDD | ramp_us = 50, vc = 0.75 V, vref_rise = 1, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| first_ramp_after_powerup | EN rising to the end of the first ramp that starts from the valley, VDD from 0 V in 1 us, EN 1 us after VDD has settled, VC = 0.75 V, IREF drawn by an NMOS mirror that cannot pull the pin below VSS | every corner | 0.9008 | 1.01 | 1.101 | at most 2 | us | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_pulses | PWM high at any time from 0.5 us after VDD falls below 2.4 V until it is back above 2.6 V, VDD down to 2.2 V at 1 V/us for 5 us while running at VC = 0.75 V | every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | brownout_recovery_pulse | first PWM pulse after VDD is back above 2.6 V | every corner | 234.3 | 265.6 | 295.6 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9927 | 0.9998 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1 V, every corner | 85.87 | 97.87 | 112.9 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2 V, every corner | 199.1 | 235.5 | 289.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3 V, every corner | 236.6 | 266.3 | 295.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4 V, every corner | 92.58 | 107 | 124.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 1 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 4 V, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| brownout_recovery_ratio | first PWM pulse after recovery against the settled on-time before the dip | every corner | 0.9927 | 0.9997 | 1.001 | at most 1.2 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 1, every corner | 85.86 | 97.87 | 112.9 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 2, every corner | 199.1 | 235.5 | 289.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 3, every corner | 236.6 | 266.3 | 295.8 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_high | longest PWM high that starts or continues after VREF is stepped to 0 V (loss 1), IREF's source is removed while PWM is high (2) or halfway up a rise (3), or both are lost together while PWM is high (4), at VC = 0.75 V | loss = 4, every corner | 92.58 | 107 | 124.1 | at most 400 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 1, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 2, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 3, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| ref_loss_late_high | PWM high time from 2 to 5 us after the loss of VREF, IREF or both | loss = 4, every corner | 0 | 0 | 0 | at most 0 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_on | LIMITED pulse from a 3 ns GATE pulse, pulse_limit alone | every corner | 31.08 | 32.58 | 34.12 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_off | LIMITED gap from a 3 ns GATE gap, pulse_limit alone | every corner | 30.67 | 32.1 | 33.35 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
-| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 30.69 | 32.12 | 33.64 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
+| forced_gap | LIMITED gap forced by a HYST rise with GATE held high, pulse_limit alone | every corner | 30.69 | 32.12 | 33.65 | at least 20 | ns | schematic | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.2 V, every corner | 1e+04 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.27 V, every corner | 33.61 | 1e+04 | 1e+04 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | min_high | shortest whole PWM high pulse after start-up, 10 us printed with no pulse, VC in both runt bands and beyond both ends | vc = 0.28 V, every corner | 31.08 | 32.54 | 34.07 | at least 20 | ns | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -112,14 +113,15 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.909 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
 | early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
 | supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 14.73 | 14.73 | 14.73 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1315 | 0.3194 | 0.3597 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05567 | 0.1136 | 0.1248 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1315 | 0.3214 | 0.3607 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05574 | 0.1136 | 0.1243 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 0.75 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_sok_falls | SOK falls during the supply ripple run | vc = 1.11 V, every corner | 0 | 0 | 0 | at most 0 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2668 | 0.2889 | 0.3135 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2667 | 0.2889 | 0.3134 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 0, every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 1, every corner | 2.271 | 2.312 | 2.426 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 43.61 | 48.55 | 53.78 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
@@ -138,7 +140,7 @@ The control voltages for 10, 50 and 90 % duty are interpolated between the measu
 
 | Corner | VC at 10 % (V) | VC at 50 % (V) | VC at 90 % (V) | Gain (%/V) | Deviation (% of period) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.349 | 0.729 | 1.116 | 104.1 | 0.29 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.349 | 0.729 | 1.117 | 104.1 | 0.29 | signoff run signoff/todramp_pwm.toml |
 | slow_cold | 0.353 | 0.730 | 1.115 | 105.0 | 0.30 | signoff run signoff/todramp_pwm.toml |
 | slow_hot | 0.345 | 0.727 | 1.117 | 103.6 | 0.30 | signoff run signoff/todramp_pwm.toml |
 | fast_hot | 0.341 | 0.727 | 1.119 | 102.8 | 0.24 | signoff run signoff/todramp_pwm.toml |
@@ -172,7 +174,7 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 |---|---|---|
 | threshold_string | 1551 | drawn, signoff run signoff/core.toml |
 | pwm_comparator | 4095 | drawn, signoff run signoff/core.toml |
-| ramp_mirror | 13830 | estimate from build/netlist/ramp_mirror.spice |
+| ramp_mirror | 13840 | estimate from build/netlist/ramp_mirror.spice |
 | ramp_cap | 2988 | estimate from build/netlist/ramp_cap.spice |
 | ramp_reset | 853 | estimate from build/netlist/ramp_reset.spice |
 | tap_select | 9 | estimate from build/netlist/tap_select.spice |
@@ -181,7 +183,7 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 | output_buffer | 147 | estimate from build/netlist/output_buffer.spice |
 | supply_ok | 9143 | estimate from build/netlist/supply_ok.spice |
 | pulse_limit | 1048 | estimate from build/netlist/pulse_limit.spice |
-| total | 34289 | drawn cells and estimates, top-level wiring excluded |
+| total | 34299 | drawn cells and estimates, top-level wiring excluded |
 
 ![Drawn core](layout_core.png)
 
@@ -190,6 +192,16 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 ## 7 Enable and supervision
 
 PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising undervoltage threshold with VREF above its presence level and the IREF copy above its own, and falls when VDD drops below the falling threshold or either reference is lost. While EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, so the first pulse after enable, power-up or recovery starts on the first falling ramp. A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses and low_vc_pulses). EN can therefore be tied to VDD.
+
+EN takes effect only once SOK is high, so an EN that rises earlier waits for SOK. The times below run from VDD settling within 1 % of its final value to SOK rising, with VDD ramped from 0 V in 1 us and IREF drawn by an NMOS mirror fed from 10 uA (the powerup_enable bench of section 11). A negative time means that SOK rose before VDD had settled.
+
+| Corner | SOK high after VDD settles (us) | Run |
+|---|---|---|
+| tt | 0.11 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.14 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.30 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.10 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | -0.03 | signoff run signoff/todramp_pwm.toml |
 
 The thresholds of the supply_ok cell alone are listed below. The undervoltage thresholds come from a slow supply sweep with VREF settled, the VREF and IREF levels are those at which SOK falls as each reference is lowered slowly.
 
@@ -217,7 +229,7 @@ The whole generator was run through the cases below at every corner, at VC = 0.7
 
 ## 8 Minimum pulse and maximum duty
 
-Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. No pulse or gap is ever removed, so a VC above the peak gives the maximum duty rather than PWM held high. The timers run from IREF copies into cmim capacitors. The stretched pulse, gap and forced gap of the cell alone and the shortest PWM pulse and gap of the whole generator over the runt cases (VC in both bands and beyond both ends) are listed below, with the duty at VC = 1.30 V.
+Every PWM high pulse is at least 20 ns long and every gap is at least 20 ns, because pulse_limit stretches both from the output's own edges and forces a gap at each ramp peak. This holds while EN and SOK stay high. A fall of EN or SOK ends PWM at once, so a pulse under way can be cut shorter than 20 ns. No pulse or gap is ever removed, so a VC above the peak gives the maximum duty rather than PWM held high. The timers run from IREF copies into cmim capacitors. The stretched pulse, gap and forced gap of the cell alone and the shortest PWM pulse and gap of the whole generator over the runt cases (VC in both bands and beyond both ends) are listed below, with the duty at VC = 1.30 V.
 
 | Corner | Cell minimum on (ns) | Cell minimum off (ns) | Cell forced gap (ns) | Shortest PWM high (ns) | Shortest PWM low (ns) | Duty at VC = 1.30 V (%) | Run |
 |---|---|---|---|---|---|---|---|
@@ -243,11 +255,11 @@ The IREF pin is held at a fixed voltage above VSS, and the PBIAS line carries on
 
 | Corner | Duty change, worst VC (% of period) | SOK falls | IREF pin (V) | Run |
 |---|---|---|---|---|
-| tt | 0.319 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
+| tt | 0.321 | 0 | 0.696 | signoff run signoff/todramp_pwm.toml |
 | slow_cold | 0.293 | 0 | 0.791 | signoff run signoff/todramp_pwm.toml |
 | slow_hot | 0.132 | 0 | 0.649 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.318 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.360 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.319 | 0 | 0.562 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.361 | 0 | 0.702 | signoff run signoff/todramp_pwm.toml |
 
 ![Duty under supply ripple](supply_ripple.png)
 
@@ -266,15 +278,17 @@ The edge jitter below is an estimate at typical from .noise runs of both compara
 
 ## 11 Stability and start-up
 
-The design contains no feedback amplifier. The IREF input closes one positive loop: the gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the pin capacitance through the common-gate device, which raises the PBIAS current. Its gain is held under 1 at every frequency, so the loop cannot oscillate or latch. The loop gain below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in place. VCG is started by a weak pull that the running bias switches off. The start-up figure is the VDD from which the ramp copy stays within 2 % of its settled current, with VDD ramped from 0 V in 10 us. The oscillator's start-up is shown by the first_ramp row in section 3.
+The design contains no feedback amplifier. The IREF input closes one positive loop: the gate level VCG is made by NMOS diodes fed from a PBIAS copy, and a rise of VCG charges the pin capacitance through the common-gate device, which raises the PBIAS current. Its gain is held under 1 at every frequency with at most 5 pF on the IREF pin, so the loop cannot oscillate or latch. The gain grows with the pin capacitance, and well above that value the bias oscillates. The loop gain below is the peak magnitude from 1 kHz to 1 GHz of an ac run of the whole generator held idle, with the loop broken at the gate of the common-gate device and the 5 pF bench pin in place.
 
-| Corner | Input loop gain, peak | Bias settled from VDD (V) | Run |
-|---|---|---|---|
-| tt | 0.289 | 2.07 | signoff run signoff/todramp_pwm.toml |
-| slow_cold | 0.277 | 2.21 | signoff run signoff/todramp_pwm.toml |
-| slow_hot | 0.267 | 2.09 | signoff run signoff/todramp_pwm.toml |
-| fast_hot | 0.302 | 1.88 | signoff run signoff/todramp_pwm.toml |
-| fast_cold | 0.313 | 1.99 | signoff run signoff/todramp_pwm.toml |
+While the bias is off, a weak pull raises the gate of an NMOS follower that charges VCG from VDD, so the input starts with a sink that cannot pull the pin below VSS. The running bias holds that gate at VSS, and the follower is then off. The bias settling figures give the VDD from which the ramp copy stays within 2 % of its settled current, with VDD ramped from 0 V in 10 us and IREF drawn either by the bench sink (an ideal 10 uA source) or by an NMOS mirror fed from 10 uA. The last column is the first full ramp of the whole generator with VDD ramped from 0 V in 1 us, EN rising 1 us after VDD has settled and the NMOS-mirror sink, timed as the first_ramp row of section 3 (limit 2 us).
+
+| Corner | Input loop gain, peak | Bias settled from VDD, bench sink (V) | Bias settled from VDD, NMOS-mirror sink (V) | First full ramp after power-up (us) | Run |
+|---|---|---|---|---|---|
+| tt | 0.289 | 2.07 | 2.31 | 1.01 | signoff run signoff/todramp_pwm.toml |
+| slow_cold | 0.276 | 2.21 | 2.39 | 1.10 | signoff run signoff/todramp_pwm.toml |
+| slow_hot | 0.267 | 2.09 | 2.43 | 1.09 | signoff run signoff/todramp_pwm.toml |
+| fast_hot | 0.302 | 1.88 | 2.27 | 0.92 | signoff run signoff/todramp_pwm.toml |
+| fast_cold | 0.313 | 1.99 | 2.29 | 0.90 | signoff run signoff/todramp_pwm.toml |
 
 ## 12 Not simulated
 
