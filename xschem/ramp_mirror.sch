@@ -202,7 +202,7 @@ C {lab_pin.sym} 600 -490 0 0 {name=l249 lab=VSS}
 C {lab_pin.sym} 560 -520 0 0 {name=l252 lab=nbias}
 C {lab_pin.sym} 600 -520 0 0 {name=l253 lab=VSS}
 T {holds start at VSS once the bias runs} 610 -460 0 0 0.2 0.2 {}
-T {A sink cannot pull the pin below VSS, so MIN conducts only once VCG} 610 -440 0 0 0.2 0.2 {}
+T {An external sink cannot pull the pin below VSS, so MIN conducts only once VCG} 610 -440 0 0 0.2 0.2 {}
 T {is a threshold above it. MSF takes VCG there from VDD, and nbias} 610 -420 0 0 0.2 0.2 {}
 T {turns it off as soon as the bias runs.} 610 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 760 -760 0 0 {name=CVCG model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
