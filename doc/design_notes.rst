@@ -1653,7 +1653,9 @@ at once and share the cores. The clean-clone run of a53d894, with the pulse_limi
 load of 9.6 as the only change to a deck, took 41 min 7 s (1758 s and 646 s), so the
 time moves by several minutes from run to run. The clean-clone run of f60b398, on the
 slower machine of the last column, took 1 h 52 min 44 s for the whole of .ci/run, with
-4559 s for the 46 spec items and 1657 s for the faults. CI therefore stays over the 25
+4559 s for the 46 spec items and 1657 s for the faults, and that of 28d5ea3, with the
+mirror sink as a row of its own, 1 h 46 min 10 s (4454 s for 47 spec items, 1744 s for
+the faults). CI therefore stays over the 25
 minutes asked, and over the 30 minutes allowed. This is
 the third recorded attempt at the CI time, after the step pacer and the KLU solver of
 8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
@@ -1783,9 +1785,10 @@ is unchanged. With the follower the first full ramp came 0.90 to 1.10 us after E
 the five corners, and SOK rose at most 0.30 us after VDD had settled (signoff sim
 signoff/todramp_pwm.toml powerup_enable, one run a corner). The iref_startup figure
 with the mirror sink is 2.29 V (fast_cold), 2.31 V (tt) and 2.43 V (slow_hot), and
-with the bench sink it is the same as before the change. The clean-clone run of make
-check at f60b398 gave the same first-ramp and start-up figures, and every row held at
-every corner (46 spec items, SIGNOFF PASS on both configurations).
+with the bench sink it is the same as before the change. The clean-clone runs of make
+check at f60b398 and at 28d5ea3, where the mirror case is the row iref_startup_mirror,
+gave the same first-ramp and start-up figures, and every row held at every corner (46
+and 47 spec items, SIGNOFF PASS on both configurations).
 
 At slow_hot the input starts only as VDD reaches its final value, because MST charges
 its node slowly, and VDD - PBIAS comes within 2 % of its final value 1.12 us after VDD

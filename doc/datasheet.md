@@ -120,8 +120,8 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2667 | 0.2889 | 0.3134 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 0, every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 1, every corner | 2.271 | 2.312 | 2.426 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup_mirror | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by an NMOS mirror fed from 10 uA that cannot pull the pin below VSS | sink = 1, every corner | 2.271 | 2.312 | 2.426 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 43.61 | 48.55 | 53.78 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
