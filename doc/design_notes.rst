@@ -1786,7 +1786,7 @@ the five corners, and SOK rose at most 0.30 us after VDD had settled (signoff si
 signoff/todramp_pwm.toml powerup_enable, one run a corner). The iref_startup figure
 with the mirror sink is 2.29 V (fast_cold), 2.31 V (tt) and 2.43 V (slow_hot), and
 with the bench sink it is the same as before the change. The clean-clone runs of make
-check at f60b398 and at 28d5ea3, where the mirror case is the row iref_startup_mirror,
+check at f60b398 and at 28d5ea3, where the mirror case stood as a row of its own,
 gave the same first-ramp and start-up figures, and every row held at every corner (46
 and 47 spec items, SIGNOFF PASS on both configurations).
 

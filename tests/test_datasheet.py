@@ -232,6 +232,19 @@ def test_worst_by_corner_takes_the_binding_side_in_both_orders(order):
     assert datasheet.worst_by_corner(entries, supervision_rows(), "brownout_recovery_pulse") == {"tt": (90.0, "run")}
 
 
+def test_row_columns_keep_conditions_apart():
+    rows = {"iref_startup": ({"max": 2.6}, None)}
+    entries = [{"row": "iref_startup", "corner": "tt", "at": at, "statistic": "", "value": value,
+                "folder": "run"} for at, value in (("sink=0", 2.07), ("sink=1", 2.31))]
+    lines = datasheet.row_columns(entries, rows, ["tt"], {"run": "make check"},
+                                  ["iref_startup", ("iref_startup", "sink=0"), ("iref_startup", "sink=1")],
+                                  [".2f", ".2f", ".2f"])
+    assert lines == [["tt", "2.31", "2.07", "2.31", "make check"]]
+    with pytest.raises(DatasheetError, match="tt"):
+        datasheet.row_columns(entries, rows, ["tt"], {"run": "make check"}, [("iref_startup", "sink=2")],
+                              [".2f"])
+
+
 def test_row_columns_need_every_corner():
     entries = [{"row": "powerup_pulses", "corner": "tt", "statistic": "", "value": 0, "folder": "run"}]
     lines = datasheet.row_columns(entries, supervision_rows(), ["tt"], {"run": "make check"},

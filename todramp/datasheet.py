@@ -401,15 +401,17 @@ def post_figures(folders, bench, where):
     return folder, figures
 
 
-def worst_by_corner(values, rows, name):
-    """Worst value of a row at each corner over its conditions, by the side its limit binds."""
+def worst_by_corner(values, rows, name, at=None):
+    """Worst value of a row at each corner over its conditions, by the side its limit binds.
+
+    With at (such as "sink=1") only the runs of that condition count."""
     if name not in rows:
         raise DatasheetError(f"no row {name} in the configurations")
     spec = rows[name][0]
     pick = max if "max" in spec else min
     found = {}
     for entry in values:
-        if entry["row"] == name and not entry["statistic"]:
+        if entry["row"] == name and not entry["statistic"] and (at is None or entry.get("at") == at):
             found.setdefault(entry["corner"], []).append(entry)
     return {corner: (pick(e["value"] for e in entries), entries[0]["folder"])
             for corner, entries in found.items()}
@@ -418,8 +420,11 @@ def worst_by_corner(values, rows, name):
 def row_columns(values, rows, corners, commands, names, formats, pending=()):
     """One line per corner with the worst value of each named row and the runs used.
 
+    A name may be a (row, condition) pair, which takes the runs of that condition alone.
     A row named in pending may lack figures, and is then printed as not measured."""
-    columns = [worst_by_corner(values, rows, name) for name in names]
+    columns = [worst_by_corner(values, rows, *((name,) if isinstance(name, str) else name))
+               for name in names]
+    names = [name if isinstance(name, str) else name[0] for name in names]
     lines = []
     for corner in corners:
         for name, column in zip(names, columns):
@@ -782,7 +787,7 @@ def build(root, folders):
 
     # stability and start-up
     loop_lines = row_columns(values, rows, corners, commands,
-                             ["iref_loop_gain", "iref_startup", "iref_startup_mirror",
+                             ["iref_loop_gain", ("iref_startup", "sink=0"), ("iref_startup", "sink=1"),
                               "first_ramp_after_powerup"], [".3f", ".2f", ".2f", ".2f"])
     out += ["## 11 Stability and start-up", "",
             "The design contains no feedback amplifier. The IREF input closes one positive loop: the "
