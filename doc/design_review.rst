@@ -209,8 +209,8 @@ the other cells as schematics.
    * - W4
      - With EN tied to VDD, PWM pulses before VDD settles at every range crossing.
      - serious
-     - SOK stays low from VDD = 0 V up to the rising threshold, also with VREF rising
-       with VDD. No pulse in the eight cases at any corner.
+     - With supply_ok alone, SOK stays low from VDD = 0 V up to the rising threshold, also
+       with VREF rising with VDD. No pulse in the eight cases at any corner.
      - row powerup_pulses (eight cases a corner), row early_sok of the cell alone
    * - W5
      - The drawn PWM comparator is mostly empty, at 9.8 times its device area.
@@ -460,3 +460,9 @@ finding, its fix and the run that covers it.
      - minor
      - The claims are narrowed, 5 pF is allowed and the SOK delay is given.
      - datasheet sections 2, 7, 8 and 11
+   * - Z8
+     - Documents said SOK is high only above the undervoltage threshold; it can pulse
+       high as a slow power-up starts the bias.
+     - minor
+     - Statements narrowed. PWM stays low.
+     - README section 1, datasheet section 7, row early_sok; no project bench runs it

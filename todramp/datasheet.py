@@ -704,7 +704,9 @@ def build(root, folders):
     out += ["## 7 Enable and supervision", "",
             "PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising "
             "undervoltage threshold with VREF above its presence level and the IREF copy above its own, "
-            "and falls when VDD drops below the falling threshold or either reference is lost. While "
+            "and falls when VDD drops below the falling threshold or either reference is lost. Early in "
+            "a slow power-up, while VDD is still far below the undervoltage threshold, SOK can pulse "
+            "high briefly as the bias starts. PWM stays low. While "
             "EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, "
             "so the first pulse after enable, power-up or recovery starts on the first falling ramp. "
             "A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses "

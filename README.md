@@ -30,9 +30,11 @@ A supervision cell, supply_ok, gives SOK, which is high only while VDD is above 
 undervoltage threshold with hysteresis (ratiometric to VREF through an rppd divider),
 VREF is above about 0.9 V, and the IREF copy is above a current that the cell sets
 itself from an rppd string, so the check does not depend on VREF. Every detector node
-has a weak pull toward not good that needs neither reference. On a slow fade SOK falls
-at 43.6 to 53.8 % of the nominal IREF over the five corners (row iref_trip_pct, signoff
-sim signoff/todramp_pwm.toml iref_fade, schematic cells with the drawn core extracted).
+has a weak pull toward not good that needs neither reference. One exception is known:
+early in a slow power-up, while VDD is still far below the undervoltage threshold, SOK
+can pulse high briefly as the bias starts. PWM stays low. On a slow fade SOK falls at
+43.6 to 53.8 % of the nominal IREF over the five corners (row iref_trip_pct, signoff sim
+signoff/todramp_pwm.toml iref_fade, schematic cells with the drawn core extracted).
 The control logic runs from the internal enable EN_INT = EN and SOK, so a supply dip,
 a lost reference or a power-up with EN tied to VDD all act like EN held low. A
 pulse stage, pulse_limit, between the control logic and the output buffer stretches
@@ -144,7 +146,7 @@ gaps (93.67 %). Below the valley PWM stays low, and above the peak it keeps a fo
 of the same length in every period (93.66 % at VC = 1.3 V). The duty is therefore flat
 at about 7 % from VC = 0.30 to 0.32 V and at about 93.7 % from 1.16 V up.
 
-EN can be tied to VDD. SOK holds the generator off until VDD has passed the rising
+EN can be tied to VDD. SOK keeps PWM low until VDD has passed the rising
 undervoltage threshold with both references present, and drops it again on a supply dip
 or a lost reference. The supervision and pulse rows below are the worst over the five
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
