@@ -106,22 +106,22 @@ over the 40 fixed-seed mismatch samples at typical, from the runs that it names.
 figures are recorded in runs/corners.md and runs/corners_ramp.txt, mismatch figures in
 runs/mismatch.md. Those records predate the fixed-voltage IREF input. The rows below
 come from signoff run signoff/todramp_pwm.toml and signoff/core.toml in the clean-clone
-run of make check at 28d5ea3, with the drawn core extracted and the other cells as
+run of make check at e2e6c7d, with the drawn core extracted and the other cells as
 schematics (the drawn cells alone for the two core rows).
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.775 to 2.198 MHz | slow_hot, fast_cold | make check, 28d5ea3, extracted core |
-| Duty at VC = 0.75 V | 45 to 55 % | 51.85 to 52.41 % | fast_cold, fast_hot | make check, 28d5ea3, extracted core |
-| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | make check, 28d5ea3, extracted core |
-| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 28d5ea3, extracted core |
-| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.22 mV | tt, 40 samples | make check, 28d5ea3, extracted core |
-| Ramp amplitude sigma/mean, ramp loop deck | 1 % | 0.29 % | tt, 40 samples | make check, 28d5ea3, extracted core |
-| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make check, 28d5ea3, extracted comparator |
-| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make check, 28d5ea3, core, extracted |
-| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make check, 28d5ea3, core, extracted |
-| First full ramp after enable | 2 us | 1.09 us | slow_hot | make check, 28d5ea3, extracted core, five corners |
-| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.190 mA | tt | make check, 28d5ea3, extracted core |
+| Frequency at VC = 0.75 V | 1.7 to 2.3 MHz | 1.775 to 2.198 MHz | slow_hot, fast_cold | make check, e2e6c7d, extracted core |
+| Duty at VC = 0.75 V | 45 to 55 % | 51.85 to 52.41 % | fast_cold, fast_hot | make check, e2e6c7d, extracted core |
+| Duty deviation from best-fit line | 1 % of period | 0.30 % | slow_hot | make check, e2e6c7d, extracted core |
+| PWM comparator offset sigma at VC = 0.75 V | 2 mV | 1.22 mV | tt, 40 samples | make check, e2e6c7d, extracted core |
+| PWM comparator offset sigma at VC = 0.39 V and 1.11 V | 2 mV | 1.22 mV | tt, 40 samples | make check, e2e6c7d, extracted core |
+| Ramp amplitude sigma/mean, ramp loop deck | 1 % | 0.29 % | tt, 40 samples | make check, e2e6c7d, extracted core |
+| PWM comparator delay, in the generator | 20 ns | 13.7 ns | slow_hot, VC = 1.11 V | make check, e2e6c7d, extracted comparator |
+| PWM comparator delay, drawn cell alone | 20 ns | 14.0 ns | slow_hot, VC = 1.11 V | make check, e2e6c7d, core, extracted |
+| Threshold string span sigma/mean | 1 % | 0.052 % | tt, 40 samples | make check, e2e6c7d, core, extracted |
+| First full ramp after enable | 2 us | 1.09 us | slow_hot | make check, e2e6c7d, extracted core, five corners |
+| Supply current, with supply_ok and pulse_limit | 0.26 mA | 0.190 mA | tt | make check, e2e6c7d, extracted core |
 
 The duty deviation also meets the stretch goal of 0.5 % of the period. The reset charge
 step at the ramp peak lies within -3.2 to +2.6 mV over the corners (runs/corners_ramp.txt).
@@ -151,7 +151,7 @@ undervoltage threshold with both references present, and drops it again on a sup
 or a lost reference. The supervision and pulse rows below are the worst over the five
 corners (cell rows of supply_ok and pulse_limit alone, the others with the whole
 generator), from the clean-clone run of make check (signoff run
-signoff/todramp_pwm.toml) at 28d5ea3, with the drawn core extracted and the other cells
+signoff/todramp_pwm.toml) at e2e6c7d, with the drawn core extracted and the other cells
 as schematics. make supervision writes the same rows into runs/supervision.md.
 
 | Figure | Limit | Result | Where | Run |
@@ -183,8 +183,8 @@ span.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Model duty against the transistors | 1 % of period | 0.34 to 0.43 % | fast_cold | make check, 28d5ea3, extracted core |
-| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.778 to 2.201 MHz | slow_hot, fast_cold | make check, 28d5ea3, extracted core |
+| Model duty against the transistors | 1 % of period | 0.34 to 0.43 % | fast_cold | make check, e2e6c7d, extracted core |
+| Model frequency at the middle level | 1.7 to 2.3 MHz | 1.778 to 2.201 MHz | slow_hot, fast_cold | make check, e2e6c7d, extracted core |
 | Failures of the logic bench around the model | 0 | 0 | | make logic, Icarus |
 | Unknown outputs after reset with HYST and CMP unknown | 0 | 0 | | make logic, Icarus |
 | Routing, antenna and DRC violations of pwm_ctrl | 0 | 0 | | make flow |
@@ -199,21 +199,21 @@ typical, is 111 ps rms (make jitter, runs/jitter.md). It is an estimate because 
 has no periodic noise analysis.
 
 The reference input and its supply rejection are judged by the rows below, from the
-clean-clone make check run of 28d5ea3 (signoff run signoff/todramp_pwm.toml), at the
+clean-clone make check run of e2e6c7d (signoff run signoff/todramp_pwm.toml), at the
 five corners, with the drawn core extracted and the other cells as schematics.
 
 | Figure | Limit | Result | Where | Run |
 |---|---|---|---|---|
-| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.361 % | fast_cold, VC = 0.75 V | make check, 28d5ea3 |
-| SOK falls under that ripple | 0 | 0 | every corner | make check, 28d5ea3 |
-| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, 28d5ea3 |
-| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, 28d5ea3 |
-| VDD from which the ramp copy is within 2 % of its settled current, VDD from 0 V in 10 us, bench sink or NMOS-mirror sink | 2.6 V | 2.43 V | slow_hot, NMOS-mirror sink | make check, 28d5ea3 |
-| First full ramp after enable, VDD from 0 V in 1 us and EN 1 us after it settles, NMOS-mirror sink | 2 us | 1.10 us | slow_cold | make check, 28d5ea3 |
+| Duty change of any period under 100 mV peak, 2.7 MHz supply ripple | 0.5 % of period | 0.361 % | fast_cold, VC = 0.75 V | make check, e2e6c7d |
+| SOK falls under that ripple | 0 | 0 | every corner | make check, e2e6c7d |
+| IREF pin voltage while running, VREF at 1.2 and 0.95 V | 0.5 V or more | 0.562 V | fast_hot | make check, e2e6c7d |
+| Peak gain of the input's positive loop | 0.8 | 0.313 | fast_cold | make check, e2e6c7d |
+| VDD from which the ramp copy is within 2 % of its settled current, VDD from 0 V in 10 us, bench sink or NMOS-mirror sink | 2.6 V | 2.43 V | slow_hot, NMOS-mirror sink | make check, e2e6c7d |
+| First full ramp after enable, VDD from 0 V in 1 us and EN 1 us after it settles, NMOS-mirror sink | 2 us | 1.10 us | slow_cold | make check, e2e6c7d |
 
 At VREF = 0.95 V the generator does not switch at tt and the slow corners, because the
 VREF presence check of supply_ok rises above that level there (up to 1.03 V at
-slow_cold in the supply_ok bench of the clean-clone run of 28d5ea3), so the pin figure of that case is taken with SOK low.
+slow_cold in the supply_ok bench of the clean-clone run of e2e6c7d), so the pin figure of that case is taken with SOK low.
 
 The datasheet doc/datasheet.md is generated by make datasheet from the tables of the
 signoff runs, with its plots from make plots.
@@ -227,11 +227,12 @@ make typ      # whole generator at typical: frequency, duty and supply current
 make check    # measurement tests, then signoff run on every configuration
 ```
 
-make check took 41 min 7 s on 8 cores in the clean-clone run of a53d894 (45 min 43 s
-in that of 13fc13a). The clean-clone runs of f60b398 and 28d5ea3 took 1 h 52 min 44 s
-and 1 h 46 min 10 s for the whole of .ci/run, on a machine with 8 cores where the
-unchanged benches took 2.2 to 2.7 times their CPU time in the run of 13fc13a. All are over the 25 minutes that the bench budget
-aims at (design note 9.5, and signoff/pending).
+make check took 41 min 7 s on 8 cores in the clean-clone run of a53d894 (45 min 43 s in
+that of 13fc13a). The clean-clone runs of f60b398 and 28d5ea3 took 1 h 52 min 44 s and
+1 h 46 min 10 s for the whole of .ci/run, on a machine with 8 cores where the unchanged
+benches took 2.2 to 2.7 times their CPU time in the run of 13fc13a, and that of e2e6c7d
+took 1 h 0 min 46 s (spec 2093 s, faults 706 s). All are over the 25 minutes that the
+bench budget aims at (design note 9.5, and signoff/pending).
 
 The other targets are listed below. Each writes its record in runs/, failures included.
 

@@ -111,7 +111,7 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | uvlo_fall | VDD at which SOK falls on a slow supply sweep, VREF settled | every corner | 2.561 | 2.561 | 2.562 | at least 2.4 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_hysteresis | rising less falling UVLO threshold | every corner | 0.161 | 0.1617 | 0.162 | at least 0.1 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | uvlo_rise_sigma | spread of the rising UVLO threshold, 40 fixed-seed mismatch runs at typical | sigma of 40 samples at tt | - | 9.909 | - | at most 15 | mV | schematic | signoff run signoff/todramp_pwm.toml |
-| early_sok | SOK rising above half VDD while VDD is under 2.6 V, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
+| early_sok | SOK rising above half VDD while VDD is under 2.6 V, measured on supply_ok alone with the bench IREF sink, power-up from 0 V with VREF rising with VDD | every corner | 0 | 0 | 0 | at most 0 |  | schematic | signoff run signoff/todramp_pwm.toml |
 | supply_ok_current | supply current of supply_ok with SOK high, divider included | tt | 14.73 | 14.73 | 14.73 | at most 15 | uA | schematic | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 0.75 V, every corner | 0.1315 | 0.3214 | 0.3607 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | supply_ripple_duty | largest change of the duty of a whole PWM period from its value before the ripple, VDD with 100 mV peak at 2.7 MHz for 3.1 us | vc = 1.11 V, every corner | 0.05574 | 0.1136 | 0.1243 | at most 0.5 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
@@ -120,8 +120,8 @@ Every figure below comes from the transistor-level generator in ngspice. thresho
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 1.2 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_pin | lowest IREF pin voltage from 0.5 to 1.6 us after EN rises at VC = 0.75 V, VREF at 1.2 and 0.95 V, against the compliance of a cascoded external sink | vref = 0.95 V, every corner | 0.5619 | 0.6958 | 0.7909 | at least 0.5 | V | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | iref_loop_gain | peak magnitude of the positive loop VCG, MIN, PBIAS, MLV from 1 kHz to 1 GHz, with the 5 pF bench pin and every user of PBIAS in place | every corner | 0.2667 | 0.2889 | 0.3134 | at most 0.8 |  | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
-| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the IREF bench network and the other PBIAS users | every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
-| iref_startup_mirror | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by an NMOS mirror fed from 10 uA that cannot pull the pin below VSS | sink = 1, every corner | 2.271 | 2.312 | 2.426 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 0, every corner | 1.882 | 2.066 | 2.207 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
+| iref_startup | VDD from which the RAMP copy stays within 2 % of its settled current, VDD from 0 V in 10 us, ramp_mirror with the other PBIAS users, IREF drawn by the bench sink (sink 0) or by an NMOS mirror (sink 1) | sink = 1, every corner | 2.271 | 2.312 | 2.426 | at most 2.6 | V | schematic | signoff run signoff/todramp_pwm.toml |
 | iref_trip_pct | IREF sink current at which SOK falls, as a share of the nominal 10 uA, sink fading linearly from 10 to 2 uA over 5 us while running at VC = 0.75 V | every corner | 43.61 | 48.55 | 53.78 | 35 to 65 | % | extracted core (pwm_comparator, threshold_string) | signoff run signoff/todramp_pwm.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 0.39 V, every corner | 11.09 | 12.11 | 13.31 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
 | core_pwm_delay | drawn and extracted PWM comparator, delay into its next stage, input stepped from -100 mV to +10 mV and in mirror image, timed from the zero crossing at its gates | vcm = 1.11 V, every corner | 11.07 | 12.16 | 13.96 | at most 20 | ns | extracted (pwm_comparator) | signoff run signoff/core.toml |
@@ -191,7 +191,7 @@ The areas of the drawn cells are their layout bounding boxes. Every other leaf c
 
 ## 7 Enable and supervision
 
-PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising undervoltage threshold with VREF above its presence level and the IREF copy above its own, and falls when VDD drops below the falling threshold or either reference is lost. While EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, so the first pulse after enable, power-up or recovery starts on the first falling ramp. A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses and low_vc_pulses). EN can therefore be tied to VDD.
+PWM switches only while EN is high and SOK is high. SOK rises once VDD passes the rising undervoltage threshold with VREF above its presence level and the IREF copy above its own, and falls when VDD drops below the falling threshold or either reference is lost. Early in a slow power-up, while VDD is still far below the undervoltage threshold, SOK can pulse high briefly as the bias starts. PWM stays low. While EN or SOK is low the ramp is held at ground, the arming latch is cleared and PWM is low, so the first pulse after enable, power-up or recovery starts on the first falling ramp. A 10 ns EN glitch and an enable with VC below the valley give no pulse (rows glitch_pulses and low_vc_pulses). EN can therefore be tied to VDD.
 
 EN takes effect only once SOK is high, so an EN that rises earlier waits for SOK. The times below run from VDD settling within 1 % of its final value to SOK rising, with VDD ramped from 0 V in 1 us and IREF drawn by an NMOS mirror fed from 10 uA (the powerup_enable bench of section 11). A negative time means that SOK rose before VDD had settled.
 
