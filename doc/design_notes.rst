@@ -1656,7 +1656,8 @@ slower machine of the last column, took 1 h 52 min 44 s for the whole of .ci/run
 4559 s for the 46 spec items and 1657 s for the faults, and that of 28d5ea3, with the
 mirror sink as a row of its own, 1 h 46 min 10 s (4454 s for 47 spec items, 1744 s for
 the faults). That of e2e6c7d took 1 h 0 min 46 s (2093 s for 46 spec items, 706 s
-for the faults). CI therefore stays over the 25 minutes asked, and over the 30 minutes allowed. This is
+for the faults), and that of e7e4a42, the same sources, 1 h 0 min 11 s (1828 s, 882 s).
+CI therefore stays over the 25 minutes asked, and over the 30 minutes allowed. This is
 the third recorded attempt at the CI time, after the step pacer and the KLU solver of
 8.7. What remains would take fewer cases or a cheaper device evaluation, and no case is
 dropped. Each fault reruns a short deck except the supply ripple one:
